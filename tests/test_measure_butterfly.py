@@ -1,0 +1,175 @@
+# ----------------------------------------------------------------------------
+# test_measure_butterfly.py : static noise margin from butterfly curves
+# ----------------------------------------------------------------------------
+
+import math
+
+import numpy
+import pytest
+
+from yertime.measure import MeasureError
+from yertime.measure.butterfly import lobes, snm
+
+VDD       = 1.0
+FORCED    = numpy.linspace(0.0, VDD, 1001)
+TOLERANCE = 0.002
+
+
+def inverter(switch, width=0.02, low=0.0, high=VDD, forced=FORCED):
+    return numpy.interp(forced, [switch - width / 2, switch + width / 2],
+                        [high, low])
+
+
+# curve A: y = 1 for x <= 0.39, y = 0 for x >= 0.41
+# curve B: x = 1 for y <= 0.59, x = 0 for y >= 0.61
+# D(c) = x_A - x_B on the line x - y = c
+# lobe one, -D:
+#   c in [ 0.41, 1.00]: x_A = c, x_B = 1                   -> -D = 1 - c
+#   c in [-0.61, 0.41]: x_A = 0.39 + 0.02 (c + 0.61) / 1.02
+#                       x_B = 1 - (0.41 - c) / 1.02
+#                       -D  = 0.61 - (0.4222 - 0.98 c) / 1.02
+#   max at c = 0.41: 1 - 0.41 = 0.59, square [0.41, 1.00] x [0.00, 0.59]
+# lobe two, D:
+#   c in [-1.00, -0.61]: x_A = 1 + c, x_B = 0              -> D = 1 + c
+#   c in [-0.61,  0.41]: dD/dc = (0.02 - 1) / 1.02 < 0
+#   max at c = -0.61: 1 - 0.61 = 0.39, square [0.00, 0.39] x [0.61, 1.00]
+# switches 0.30 and 0.70: 1 - 0.31 = 0.69 and 0.30 - 0.01 = 0.29
+# switches 0.50 and 0.50: 0.49 and 0.49
+@pytest.mark.parametrize("switch_a, switch_b, lobe_one, lobe_two", [
+    (0.4, 0.6, 0.59, 0.39),
+    (0.6, 0.4, 0.39, 0.59),
+    (0.3, 0.7, 0.69, 0.29),
+    (0.7, 0.3, 0.29, 0.69),
+    (0.5, 0.5, 0.49, 0.49),
+])
+def test_hand_case(switch_a, switch_b, lobe_one, lobe_two):
+    response_a, response_b = inverter(switch_a), inverter(switch_b)
+    measured = lobes(FORCED, response_a, response_b, VDD)
+    assert measured == pytest.approx((lobe_one, lobe_two), abs=TOLERANCE)
+    assert snm(FORCED, response_a, response_b, VDD) == pytest.approx(
+        min(lobe_one, lobe_two), abs=TOLERANCE)
+
+
+def test_coarse_sweep():
+    forced = numpy.linspace(0.0, VDD, 101)
+    response_a = inverter(0.4, forced=forced)
+    response_b = inverter(0.6, forced=forced)
+    assert lobes(forced, response_a, response_b, VDD) == pytest.approx(
+        (0.59, 0.39), abs=TOLERANCE)
+
+
+def rotated_lobes(x_a, y_a, x_b, y_b):
+    # axes turned by 45 degrees
+    root = math.sqrt(2)
+    u_a, v_a = (x_a - y_a) / root, (x_a + y_a) / root
+    u_b, v_b = (x_b - y_b) / root, (x_b + y_b) / root
+    order_a, order_b = numpy.argsort(u_a), numpy.argsort(u_b)
+    u = numpy.linspace(max(u_a.min(), u_b.min()), min(u_a.max(), u_b.max()),
+                       100001)
+    gap = (numpy.interp(u, u_b[order_b], v_b[order_b])
+           - numpy.interp(u, u_a[order_a], v_a[order_a]))
+    # diagonal = vertical gap, side = diagonal / sqrt(2)
+    return gap.max() / root, (-gap).max() / root
+
+
+def test_rotated_axes_agree():
+    vdd = 1.8
+
+    def read_inverter(x, low, switch, width):
+        return low + (vdd - low) * (1 - numpy.tanh((x - switch) / width)) / 2
+
+    curve_a = dict(low=0.15, switch=0.80, width=0.08)
+    curve_b = dict(low=0.10, switch=0.95, width=0.10)
+
+    # 10 mV sweep as a bench writes it
+    forced = numpy.linspace(0.0, vdd, 181)
+    measured = lobes(forced, read_inverter(forced, **curve_a),
+                     read_inverter(forced, **curve_b), vdd)
+
+    # dense analytic curves
+    dense = numpy.linspace(0.0, vdd, 20001)
+    expected = rotated_lobes(dense, read_inverter(dense, **curve_a),
+                             read_inverter(dense, **curve_b), dense)
+    assert measured == pytest.approx(expected, abs=TOLERANCE)
+    assert expected[0] - expected[1] > 0.05
+
+
+# curve A: y = 1 for x <= 0.39, 0.15 for x >= 0.41
+# curve B: x = 1 for y <= 0.07, 0 for y >= 0.09
+# lobe one: A stays above B's transition, no lobe
+# lobe two: lower left (0, 0.09) on B, upper right on A
+#   A: x = 0.39 + 0.02 t, y = 1 - 0.85 t
+#   y - x = 0.09: 0.61 - 0.87 t = 0.09 -> t = 0.5977, x = 0.40195
+def test_read_upset_is_monostable():
+    response_a = inverter(0.4, low=0.15)
+    response_b = inverter(0.08)
+    lobe_one, lobe_two = lobes(FORCED, response_a, response_b, VDD)
+    assert lobe_one <= 0
+    assert lobe_two == pytest.approx(0.40195, abs=TOLERANCE)
+    assert snm(FORCED, response_a, response_b, VDD) <= 0
+
+
+# A: y = 0.9 - 0.8 x, B: x = 0.9 - 0.8 y, one crossing at (0.5, 0.5)
+# D = c / 9: 0.1 at c = 0.9 and -0.1 at c = -0.9, both past the crossing
+def test_low_gain_is_monostable():
+    response = 0.9 - 0.8 * FORCED
+    assert snm(FORCED, response, response, VDD) <= 0
+
+
+def test_metastable_start():
+    forced = numpy.linspace(0.5, VDD, 501)
+    response = inverter(0.5, forced=forced)
+    with pytest.raises(MeasureError, match="spans 0.5 V"):
+        snm(forced, response, response, VDD)
+
+
+def test_response_starting_midway():
+    response = 0.47 - 0.4 * FORCED
+    with pytest.raises(MeasureError, match="does not start from a held state"):
+        snm(FORCED, response, response, VDD)
+
+
+def test_never_flips():
+    with pytest.raises(MeasureError, match="curve A ends at 1 V"):
+        snm(FORCED, numpy.full_like(FORCED, VDD), inverter(0.5), VDD)
+
+
+@pytest.mark.parametrize("curve, level, value, passes", [
+    ("a", "high", 0.81, True), ("a", "high", 0.79, False),
+    ("b", "high", 0.81, True), ("b", "high", 0.79, False),
+    ("a", "low",  0.19, True), ("a", "low",  0.21, False),
+    ("b", "low",  0.19, True), ("b", "low",  0.21, False),
+])
+def test_state_thresholds(curve, level, value, passes):
+    responses = {"a": inverter(0.5), "b": inverter(0.5)}
+    responses[curve] = inverter(0.5, **{level: value * VDD})
+    if passes:
+        assert snm(FORCED, responses["a"], responses["b"], VDD) > 0.2
+    else:
+        with pytest.raises(MeasureError, match="held state|never flips"):
+            snm(FORCED, responses["a"], responses["b"], VDD)
+
+
+def test_short_sweep():
+    forced = numpy.linspace(0.0, 0.9, 901)
+    response = inverter(0.45, forced=forced)
+    with pytest.raises(MeasureError, match="expected at least 0 V to 0.95 V"):
+        snm(forced, response, response, VDD)
+
+
+def test_bad_curves():
+    response = inverter(0.5)
+    with pytest.raises(MeasureError, match="not strictly ascending"):
+        snm(FORCED[::-1], response, response, VDD)
+    bumped = response.copy()
+    bumped[700] += 0.1
+    with pytest.raises(MeasureError, match="curve A: x - y is not monotonic"):
+        snm(FORCED, bumped, response, VDD)
+    broken = response.copy()
+    broken[300] = numpy.nan
+    with pytest.raises(MeasureError, match="NaN"):
+        snm(FORCED, response, broken, VDD)
+    with pytest.raises(MeasureError, match="differ in length"):
+        snm(FORCED, response[:-1], response, VDD)
+    with pytest.raises(MeasureError, match="positive voltage"):
+        snm(FORCED, response, response, 0.0)

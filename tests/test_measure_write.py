@@ -1,0 +1,83 @@
+# ----------------------------------------------------------------------------
+# test_measure_write.py : write trip point from a falling bitline sweep
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy
+import pytest
+
+from yertime.measure import MeasureError
+from yertime.measure.table import read_table
+from yertime.measure.write import write_trip
+
+CASES     = Path(__file__).parent / "cases" / "measure"
+VDD       = 1.8
+BITLINE   = numpy.linspace(VDD, 0.0, 181)
+TOLERANCE = 0.001
+
+
+def flip(trip, width=0.02):
+    q = VDD / 2 * (1 + numpy.tanh((BITLINE - trip) / width))
+    return q, VDD - q
+
+
+@pytest.mark.parametrize("trip", [0.40, 0.4037, 1.2])
+def test_flip(trip):
+    assert write_trip(BITLINE, *flip(trip), VDD) == pytest.approx(
+        trip, abs=TOLERANCE)
+
+
+@pytest.mark.parametrize("node, point, value, passes", [
+    ("q",   0, 0.81, True), ("q",   0, 0.79, False),
+    ("qb",  0, 0.19, True), ("qb",  0, 0.21, False),
+    ("q",  -1, 0.19, True), ("q",  -1, 0.21, False),
+    ("qb", -1, 0.81, True), ("qb", -1, 0.79, False),
+])
+def test_state_thresholds(node, point, value, passes):
+    q, qb = flip(0.40)
+    {"q": q, "qb": qb}[node][point] = value * VDD
+    if passes:
+        assert write_trip(BITLINE, q, qb, VDD) == pytest.approx(
+            0.40, abs=TOLERANCE)
+    else:
+        with pytest.raises(MeasureError, match="point has q ="):
+            write_trip(BITLINE, q, qb, VDD)
+
+
+def test_metastable_start():
+    q, qb = flip(0.40)
+    q[0] = qb[0] = 0.47 * VDD
+    with pytest.raises(MeasureError, match="first point"):
+        write_trip(BITLINE, q, qb, VDD)
+
+
+def test_never_flips():
+    q, qb = flip(-1.0)
+    with pytest.raises(MeasureError, match="last point"):
+        write_trip(BITLINE, q, qb, VDD)
+
+
+def test_rising_bitline():
+    q, qb = flip(0.40)
+    with pytest.raises(MeasureError, match="not strictly descending"):
+        write_trip(BITLINE[::-1], q, qb, VDD)
+
+
+def trip_from_file(folder):
+    table = read_table(CASES / folder / "write_margin.txt", 3)
+    return write_trip(table[:, 0], table[:, 1], table[:, 2], VDD)
+
+
+def test_bench_file():
+    assert trip_from_file("good") == pytest.approx(0.55, abs=TOLERANCE)
+
+
+@pytest.mark.parametrize("folder, reason", [
+    ("truncated", "truncated"),
+    ("garbled",   "not a finite number"),
+    ("stopped",   "last point"),
+])
+def test_broken_file(folder, reason):
+    with pytest.raises(MeasureError, match=reason):
+        trip_from_file(folder)

@@ -1,0 +1,104 @@
+# ----------------------------------------------------------------------------
+# butterfly.py : static noise margin from butterfly curves
+# ----------------------------------------------------------------------------
+
+import numpy
+
+from yertime.measure import MeasureError
+from yertime.measure.curves import curves, supply
+
+# fractions of VDD
+HELD_HIGH = 0.8    # least response at the first point
+HELD_LOW  = 0.2    # most response at the last point
+SWEEP_LOW = 1e-6   # most start of the forced sweep
+SWEEP_TOP = 0.95   # least end of the forced sweep
+ZERO_BAND = 1e-6   # distance taken as a crossing
+
+
+def check_sweep(forced, response_a, response_b, vdd):
+    vdd = supply(vdd)
+    forced, response_a, response_b = curves(
+        forced=forced, response_a=response_a, response_b=response_b)
+    if not numpy.all(numpy.diff(forced) > 0):
+        raise MeasureError("forced sweep is not strictly ascending")
+    if forced[0] > SWEEP_LOW * vdd or forced[-1] < SWEEP_TOP * vdd:
+        raise MeasureError(
+            f"forced sweep spans {forced[0]:.4g} V to {forced[-1]:.4g} V, "
+            f"expected at least 0 V to {SWEEP_TOP * vdd:.4g} V")
+    for name, response in (("A", response_a), ("B", response_b)):
+        if response[0] < HELD_HIGH * vdd:
+            raise MeasureError(
+                f"curve {name} starts at {response[0]:.4g} V, below "
+                f"{HELD_HIGH} VDD: the cell does not start from a held state")
+        if response[-1] > HELD_LOW * vdd:
+            raise MeasureError(
+                f"curve {name} ends at {response[-1]:.4g} V, above "
+                f"{HELD_LOW} VDD: the cell never flips")
+    return forced, response_a, response_b, vdd
+
+
+def distance_along_diagonals(forced, response_a, response_b):
+    # curve A: x = Q forced, y = QB
+    # curve B: x = Q, y = QB forced
+    # c = x - y along each curve
+    diagonal_a = forced - response_a
+    diagonal_b = response_b - forced
+    if not numpy.all(numpy.diff(diagonal_a) > 0):
+        raise MeasureError("curve A: x - y is not monotonic, not an inverter")
+    if not numpy.all(numpy.diff(diagonal_b) < 0):
+        raise MeasureError("curve B: x - y is not monotonic, not an inverter")
+    diagonal_b, x_b = diagonal_b[::-1], response_b[::-1]
+
+    # common range, every breakpoint of either curve
+    low = max(diagonal_a[0], diagonal_b[0])
+    high = min(diagonal_a[-1], diagonal_b[-1])
+    diagonals = numpy.union1d(diagonal_a, diagonal_b)
+    diagonals = diagonals[(diagonals > low) & (diagonals < high)]
+    diagonals = numpy.concatenate(([low], diagonals, [high]))
+
+    x_a = numpy.interp(diagonals, diagonal_a, forced)
+    x_b = numpy.interp(diagonals, diagonal_b, x_b)
+    return diagonals, x_a - x_b
+
+
+def zero_crossing(diagonals, distance, before):
+    if distance[before + 1] == 0:
+        return diagonals[before + 1]
+    fraction = distance[before] / (distance[before] - distance[before + 1])
+    return diagonals[before] + fraction * (diagonals[before + 1] - diagonals[before])
+
+
+def lobes(forced, response_a, response_b, vdd):
+    forced, response_a, response_b, vdd = check_sweep(
+        forced, response_a, response_b, vdd)
+    diagonals, distance = distance_along_diagonals(forced, response_a, response_b)
+    distance = numpy.where(numpy.abs(distance) <= ZERO_BAND * vdd, 0.0, distance)
+
+    # sign changes of D = x_A - x_B with c ascending
+    nonzero = numpy.flatnonzero(distance)
+    turns = [(before, after) for before, after in zip(nonzero[:-1], nonzero[1:])
+             if (distance[before] > 0) != (distance[after] > 0)]
+    falling = [(before, after) for before, after in turns if distance[before] > 0]
+
+    # lobe one: Q high, QB low, c above the metastable point
+    # lobe two: Q low, QB high, c below it
+    if len(falling) > 1:
+        raise MeasureError("curves cross more than once between the lobes")
+    if falling:
+        split = zero_crossing(diagonals, distance, falling[0][0])
+        lobe_one = numpy.max(-distance[diagonals >= split])
+        lobe_two = numpy.max(distance[diagonals <= split])
+        return float(lobe_one), float(lobe_two)
+
+    # Monostable: ignore the curves past the stable point, because there they
+    # enclose no lobe however far apart they are.
+    if not turns:
+        return float(numpy.max(-distance)), float(numpy.max(distance))
+    stable = zero_crossing(diagonals, distance, turns[0][0])
+    if stable < (diagonals[0] + diagonals[-1]) / 2:
+        return 0.0, float(numpy.max(distance[diagonals >= stable]))
+    return float(numpy.max(-distance[diagonals <= stable])), 0.0
+
+
+def snm(forced, response_a, response_b, vdd):
+    return min(lobes(forced, response_a, response_b, vdd))

@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------------
+# write.py : write trip point from a falling bitline sweep
+# ----------------------------------------------------------------------------
+
+import numpy
+
+from yertime.measure import MeasureError
+from yertime.measure.curves import curves, supply
+
+# fractions of VDD
+HELD_HIGH = 0.8    # least voltage of the high node
+HELD_LOW  = 0.2    # most voltage of the low node
+
+
+def check_states(q, qb, vdd):
+    # Q high first, Q low last
+    for point, high, low in ((0, "q", "qb"), (-1, "qb", "q")):
+        nodes = {"q": q[point], "qb": qb[point]}
+        if nodes[high] < HELD_HIGH * vdd or nodes[low] > HELD_LOW * vdd:
+            where = "first" if point == 0 else "last"
+            raise MeasureError(
+                f"{where} point has q = {nodes['q']:.4g} V, "
+                f"qb = {nodes['qb']:.4g} V, expected {high} >= {HELD_HIGH} VDD "
+                f"and {low} <= {HELD_LOW} VDD")
+
+
+def write_trip(bitline, q, qb, vdd):
+    vdd = supply(vdd)
+    bitline, q, qb = curves(bitline=bitline, q=q, qb=qb)
+    if not numpy.all(numpy.diff(bitline) < 0):
+        raise MeasureError("bitline sweep is not strictly descending")
+    check_states(q, qb, vdd)
+
+    # first fall of q - qb to zero or below
+    difference = q - qb
+    below = numpy.flatnonzero(difference <= 0)
+    if below.size == 0:
+        raise MeasureError("q - qb never crosses zero, the cell never flips")
+    after = below[0]
+    before = after - 1
+    fraction = difference[before] / (difference[before] - difference[after])
+    return float(bitline[before] + fraction * (bitline[after] - bitline[before]))

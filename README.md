@@ -1,0 +1,50 @@
+# yertime
+
+yertime is a Python library of layout primitives and the SRAM blocks built from them, for SKY130 at 1.8 V and SG13G2 at 1.2 V. Its central block is a replica-bitline self-timing circuit that fires the sense amplifiers at a bitline split of 60 mV to 300 mV over corners, supply and mismatch, after extraction. Python writes the Magic Tcl of every layout, xschem holds every schematic and testbench, and ngspice runs every simulation.
+
+## 1 Setting up and running
+
+On a fresh machine with the process kits under `$PDK_ROOT`, two commands set up and run the whole project:
+
+```
+bash .ci/run        # installs what is missing, then runs make test
+make test           # pytest, then every kit with a configuration, signed off whole
+```
+
+`make KIT=sky130` builds every cell of one kit (layouts, cell netlists and bench decks) and runs `signoff run signoff/sram_sky130.toml`. `make test` runs pytest first and prints the open items of signoff/pending at the end.
+
+## 2 Tools
+
+The following tools must be on the PATH.
+
+| Tool | Use |
+|------|-----|
+| Magic | draws every layout from the generated Tcl, writes GDS, extracts |
+| Netgen | compares layout and schematic |
+| KLayout | design-rule deck of the kit |
+| ngspice 45 | every simulation |
+| xschem | schematics, symbols and testbenches, netlisted to SPICE |
+| signoff | the project's sign-off command (DRC, LVS, extraction, the specification table) |
+
+The Python packages (numpy, scipy, spicelib, jinja2, pytest) are installed by `.ci/run` into a virtual environment under build/.
+
+## 3 Sign-off verdict
+
+The last line of `signoff run` is the verdict. Only SIGNOFF PASS means that a configuration is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which names each row, cell, check and study not yet met or built.
+
+## 4 Layout of the repository
+
+The following table lists the main folders.
+
+| Folder | Holds |
+|--------|-------|
+| yertime/kits | layers, design rules and devices of each kit |
+| yertime/layout | shapes in nanometres and the Magic Tcl writer |
+| yertime/cells | one module per cell |
+| yertime/sizing | the bitcell sizing search |
+| yertime/measure | figures computed from simulation output, run as bench post scripts |
+| sizes | device sizes of each kit |
+| xschem | device symbols, cell schematics and testbenches |
+| signoff | configurations, the locked specification and the open items |
+| tests | pytest tests and their inputs |
+| docs | datasheet, design notes and the review table |
