@@ -3,16 +3,20 @@
 # ----------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy
 import pytest
 
 from yertime.measure import MeasureError
+from yertime.measure.table import read_table
 from yertime.measure.butterfly import lobes, snm
 
 VDD       = 1.0
 FORCED    = numpy.linspace(0.0, VDD, 1001)
 TOLERANCE = 0.002
+
+CASES = Path(__file__).parent / "cases" / "measure"
 
 
 def inverter(switch, width=0.02, low=0.0, high=VDD, forced=FORCED):
@@ -97,16 +101,27 @@ def test_rotated_axes_agree():
 # curve A: y = 1 for x <= 0.39, 0.15 for x >= 0.41
 # curve B: x = 1 for y <= 0.07, 0 for y >= 0.09
 # lobe one: A stays above B's transition, no lobe
-# lobe two: lower left (0, 0.09) on B, upper right on A
-#   A: x = 0.39 + 0.02 t, y = 1 - 0.85 t
-#   y - x = 0.09: 0.61 - 0.87 t = 0.09 -> t = 0.5977, x = 0.40195
+# lobe two: the curves meet at (0, 1) and never again, so no region closes
 def test_read_upset_is_monostable():
     response_a = inverter(0.4, low=0.15)
     response_b = inverter(0.08)
     lobe_one, lobe_two = lobes(FORCED, response_a, response_b, VDD)
     assert lobe_one <= 0
-    assert lobe_two == pytest.approx(0.40195, abs=TOLERANCE)
+    assert lobe_two == 0
     assert snm(FORCED, response_a, response_b, VDD) <= 0
+
+
+# Read curves of an unsized cell at sf_cold and 1.62 V: the read curve has a
+# gain near 0.9 in the middle, so it crosses its mirror three times and a
+# third stable state sits between two lobes of about 10 mV.
+def test_third_stable_state_gives_the_small_lobes():
+    table = read_table(CASES / "tristable" / "snm.txt", 5)
+    forced = table[:, 0]
+    read = lobes(forced, table[:, 1], table[:, 2], 1.62)
+    hold = lobes(forced, table[:, 3], table[:, 4], 1.62)
+    assert max(read) < 0.02
+    assert min(read) > 0.005
+    assert min(hold) > 0.5
 
 
 # A: y = 0.9 - 0.8 x, B: x = 0.9 - 0.8 y, one crossing at (0.5, 0.5)

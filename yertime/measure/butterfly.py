@@ -76,28 +76,28 @@ def lobes(forced, response_a, response_b, vdd):
 
     # sign changes of D = x_A - x_B with c ascending
     nonzero = numpy.flatnonzero(distance)
-    turns = [(before, after) for before, after in zip(nonzero[:-1], nonzero[1:])
+    turns = [before for before, after in zip(nonzero[:-1], nonzero[1:])
              if (distance[before] > 0) != (distance[after] > 0)]
-    falling = [(before, after) for before, after in turns if distance[before] > 0]
+    crossings = [zero_crossing(diagonals, distance, before) for before in turns]
 
-    # lobe one: Q high, QB low, c above the metastable point
-    # lobe two: Q low, QB high, c below it
-    if len(falling) > 1:
-        raise MeasureError("curves cross more than once between the lobes")
-    if falling:
-        split = zero_crossing(diagonals, distance, falling[0][0])
-        lobe_one = numpy.max(-distance[diagonals >= split])
-        lobe_two = numpy.max(distance[diagonals <= split])
-        return float(lobe_one), float(lobe_two)
+    # A lobe is a region that the curves close on both sides: at a crossing,
+    # or at an end of the common range where they meet on the rails. A read
+    # curve of low gain crosses its mirror three times near the middle, and
+    # the small lobes of that third stable state count, so such a cell fails.
+    bounds = [diagonals[0], *crossings, diagonals[-1]]
+    closed = [distance[0] == 0, *[True] * len(crossings), distance[-1] == 0]
 
-    # Monostable: ignore the curves past the stable point, because there they
-    # enclose no lobe however far apart they are.
-    if not turns:
-        return float(numpy.max(-distance)), float(numpy.max(distance))
-    stable = zero_crossing(diagonals, distance, turns[0][0])
-    if stable < (diagonals[0] + diagonals[-1]) / 2:
-        return 0.0, float(numpy.max(distance[diagonals >= stable]))
-    return float(numpy.max(-distance[diagonals <= stable])), 0.0
+    # lobe one: Q high, QB low, D < 0; lobe two: Q low, QB high, D > 0
+    lobe_one, lobe_two = [], []
+    for index, (low, high) in enumerate(zip(bounds[:-1], bounds[1:])):
+        if not (closed[index] and closed[index + 1]):
+            continue
+        inside = distance[(diagonals >= low) & (diagonals <= high)]
+        if numpy.max(-inside) > numpy.max(inside):
+            lobe_one.append(float(numpy.max(-inside)))
+        elif numpy.max(inside) > 0:
+            lobe_two.append(float(numpy.max(inside)))
+    return min(lobe_one, default=0.0), min(lobe_two, default=0.0)
 
 
 def snm(forced, response_a, response_b, vdd):

@@ -178,19 +178,26 @@ def check_log(text, folder):
         raise SizingError(f"ngspice stopped before the end of its runs in {folder}")
 
 
-def figures(folder, index, run):
-    # figures of one run from its table
+def figures(folder, index, run, strict=True):
+    # figures of one run from its table, each figure or its error
     columns = vectors(run)
     table = read_table(Path(folder) / output_name(index), 1 + len(columns))
     forced = table[:, 0]
     column = {name: table[:, position + 1] for position, name in enumerate(columns)}
-    read_mv = write_mv = None
-    if run.read:
-        read_mv = 1000 * snm(forced, column["v(read_a_qb)"], column["v(read_b_q)"], run.supply)
-    if run.write:
-        write_mv = 1000 * write_trip(column["v(write_bl)"], column["v(write_q)"],
-                                     column["v(write_qb)"], run.supply)
-    return Figures(read_mv, write_mv)
+    measured = {}
+    for name, wanted, measure in (
+            ("read_mv", run.read, lambda: snm(forced, column["v(read_a_qb)"], column["v(read_b_q)"], run.supply)),
+            ("write_mv", run.write, lambda: write_trip(column["v(write_bl)"], column["v(write_q)"],
+                                                       column["v(write_qb)"], run.supply))):
+        if not wanted:
+            continue
+        try:
+            measured[name] = 1000 * measure()
+        except MeasureError as error:
+            if strict:
+                raise
+            measured[name] = error
+    return Figures(**measured)
 
 
 def prepare(folder, text):
@@ -224,15 +231,15 @@ def simulate(folder):
 
 
 def collect(folder, runs, strict=True):
-    # figures of every run, or the reason one has none
+    # Figures of every run; unless strict, a figure that cannot be measured holds its error.
     results = []
     for index, run in enumerate(runs):
         try:
-            results.append(figures(folder, index, run))
+            results.append(figures(folder, index, run, strict))
         except MeasureError as error:
             if strict:
                 raise SizingError(f"{folder}: run {index}: {error}") from None
-            results.append(error)
+            results.append(Figures(error if run.read else None, error if run.write else None))
     return results
 
 

@@ -1,0 +1,99 @@
+# ----------------------------------------------------------------------------
+# test_kits.py : kit registry, rule values and the Magic writer
+# ----------------------------------------------------------------------------
+
+import re
+import subprocess
+import sys
+
+import pytest
+
+from yertime import kits, layout
+from yertime.kits import sizes, sky130
+
+
+def magic_rules():
+    text = (sky130.magicrc().parent / "sky130A.tech").read_text().replace("\\\n", " ")
+    found = {}
+    for line in text.split("\n"):
+        match = re.search(r'\s(\d+)\s+(?:\w+\s+)*"[^"]*\(([^)]+)\)"', line)
+        if match and not line.strip().startswith("#"):
+            found.setdefault(match[2], set()).add(int(match[1]))
+    return found
+
+
+def klayout_rules():
+    deck = sky130.pdk_root() / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
+    found = {}
+    for name, value, square in re.findall(r'output\("([^"]+)", "[^"]*: ([\d.]+)um(²?)', deck.read_text()):
+        scale = 1e6 if square else 1e3
+        found.setdefault(name, set()).add(round(float(value) * scale))
+    return found
+
+
+def test_unknown_kit_names_the_known_ones():
+    with pytest.raises(kits.UnknownKit) as error:
+        kits.load("nokit")
+    assert "nokit" in str(error.value)
+    for name in kits.KNOWN:
+        assert name in str(error.value)
+
+
+def test_unknown_kit_stops_the_command():
+    done = subprocess.run([sys.executable, "-m", "yertime", "layout", "--kit", "nokit"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "sky130" in done.stderr
+
+
+def test_rule_values_match_the_kit():
+    magic, deck = magic_rules(), klayout_rules()
+    unread = []
+    for name, value in sky130.RULES.items():
+        values = magic.get(name) or deck.get(name)
+        if not values:
+            unread.append(name)
+        else:
+            assert value in values, f"{name}: {value} nm here, {sorted(values)} nm in the kit"
+    assert not unread, f"rules not found in the kit's decks: {unread}"
+
+
+def test_magicrc_exists():
+    assert sky130.magicrc().is_file()
+
+
+def test_sizes_refuse_fractions(tmp_path):
+    table = tmp_path / "sizes.toml"
+    table.write_text("[bitcell]\naccess_width = 0.42\n")
+    with pytest.raises(sizes.SizesError):
+        sizes.load("sky130", table)
+
+
+def test_sizes_refuse_a_missing_file(tmp_path):
+    with pytest.raises(sizes.SizesError):
+        sizes.load("sky130", tmp_path / "none.toml")
+
+
+def test_kit_tcl_holds_models_and_sizes():
+    text = sizes.kit_tcl("sky130", {"bitcell": {"access_width": 420}})
+    assert "set kit_model(nfet) sky130_fd_pr__nfet_01v8" in text
+    assert "dict set kit_sizes bitcell access_width 0.42" in text
+
+
+def test_off_grid_shape_is_refused():
+    cell = layout.Cell("probe")
+    with pytest.raises(layout.LayoutError):
+        cell.paint("metal1", layout.Box(0, 0, 142, 140))
+    with pytest.raises(layout.LayoutError):
+        layout.Box(0, 0, 0.5, 1)
+
+
+def test_magic_loads_a_written_script(tmp_path):
+    cell = layout.Cell("probe")
+    cell.paint("metal1", layout.Box(0, 0, 1000, 300))
+    cell.port("A", "metal1", layout.Box(0, 0, 300, 300))
+    gds = layout.build(cell, sky130, tmp_path)
+    assert gds.stat().st_size > 0
+    mag = (tmp_path / "mag" / "probe.mag").read_text()
+    assert "rect 0 0 100 30" in mag
+    assert re.search(r"rlabel metal1 0 0 30 30 \d+ A\nport 1 ", mag)
