@@ -173,7 +173,7 @@ def _left_half(kit, sizes, p):
     add("locali", Box(-li_long, p.wordline_contact - half, li_long, p.wordline_contact + half))
 
     # metal1 and vias
-    metal_half = half + rule["m1.4"]
+    metal_half = half + rule["met1.4"]
     metal_end = half + rule["m1.5"]
     via_half = rule["via.1a + 2 * via.4a"] // 2
     via_surround = rule["via.5a"] - rule["via.4a"]
@@ -205,7 +205,7 @@ def layout(kit, sizes):
     cell = Cell("bitcell", grid=kit.GRID)
     rule = kit.RULES
     half = CONTACT // 2
-    metal_half = half + rule["m1.4"]
+    metal_half = half + rule["met1.4"]
     metal_end = half + rule["m1.5"]
 
     shapes = _left_half(kit, sizes, p)

@@ -79,14 +79,14 @@ RULES = {
     "li.3":        170,   # local interconnect spacing
     "li.5":         80,   # local interconnect enclosure of contact, one direction
     "li.6":      56100,   # local interconnect area, nm^2
-    "ct.1":        170,   # mcon size
+    "mcon.1":      170,   # mcon size
     "ct.2":        190,   # mcon spacing
     "m1.1":        140,   # metal1 width
     "m1.2":        140,   # metal1 spacing
-    "m1.4":         30,   # metal1 enclosure of mcon
+    "met1.4":       30,   # metal1 enclosure of mcon
     "m1.5":         60,   # metal1 enclosure of mcon, one direction
     "m1.6":      83000,   # metal1 area, nm^2
-    "via.1a":      150,   # via size
+    "via.1a_a":    150,   # via size
     "via.2":       170,   # via spacing
     "via.4a":       55,   # metal1 enclosure of via
     "via.5a":       85,   # metal1 enclosure of via, one direction
