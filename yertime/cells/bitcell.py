@@ -73,7 +73,13 @@ def plan(kit, sizes):
     pull_up_top = pull_down_bottom + pull_up_length
     if pull_up_top + rule["poly.2"] > height - gate_contact_y - pad_half_y:
         q_riser = max(q_riser, pdiff_right + rule["poly.8"] + rule["poly.2"] + pad_half_x)
-    gate_contact = q_riser + 2 * pad_half_x + rule["poly.2"]
+    # risers: local interconnect spacing, and poly spacing of the two gate
+    # contact pads where they overlap in y
+    riser_spacing = 2 * half + rule["li.5"] + rule["li.3"]
+    pad_gap_y = height - 2 * gate_contact_y - 2 * pad_half_y
+    if pad_gap_y < rule["poly.2"]:
+        riser_spacing = max(riser_spacing, 2 * pad_half_x + rule["poly.2"])
+    gate_contact = q_riser + riser_spacing
     width = q_riser + gate_contact
 
     return Plan(width, height, ndiff_left, pdiff_left, q_riser, gate_contact, q_node_ndiff,

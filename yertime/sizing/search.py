@@ -14,9 +14,9 @@ from yertime.sizing import specification
 from yertime.sizing.deck import Job, Run, SizingError, run_jobs
 
 # searched sizes, nm, on a 20 nm step
-ACCESS_WIDTHS    = range(420, 641, 20)
-PULL_DOWN_WIDTHS = range(420, 901, 20)
-PULL_UP_LENGTHS  = range(150, 331, 20)
+ACCESS_WIDTHS    = range(420, 601, 20)
+PULL_DOWN_WIDTHS = range(420, 1401, 20)
+PULL_UP_LENGTHS  = range(150, 311, 20)
 
 SCREEN_INTERVALS  = 180    # sweep steps per supply, pilot and screen
 CONFIRM_INTERVALS = 1800   # sweep steps per supply, confirmation

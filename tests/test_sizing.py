@@ -1,0 +1,214 @@
+# ----------------------------------------------------------------------------
+# test_sizing.py : decks, parsing and choice of the sizing search
+# ----------------------------------------------------------------------------
+
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from yertime import kits
+from yertime.measure import MeasureError
+from yertime.sizing import deck, record, search, specification
+from yertime.sizing.deck import Figures, Run, SizingError
+from yertime.sizing.search import Candidate, Outcome
+
+CASES   = Path(__file__).parent / "cases" / "sizing"
+KIT     = kits.load("sky130")
+SPEC    = specification.load("sky130")
+LIBRARY = "/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+
+# the two runs behind the cases in good, garbled and missing
+CELL = {"access_width": 420, "access_length": 150, "pull_down_width": 1000,
+        "pull_down_length": 150, "pull_up_width": 420, "pull_up_length": 150}
+RUNS = (Run(CELL, 1.8), Run(dict(CELL, access_width=560), 1.62, read=True, write=False))
+
+
+def corner(name):
+    return next(known for known in SPEC.corners if known.name == name)
+
+
+# ----------------------------------------------------------------------------
+# Specification
+# ----------------------------------------------------------------------------
+
+def test_requirements_come_from_the_limits():
+    assert SPEC.read_limit_mv == 90 and SPEC.write_limit_mv == 250
+    assert SPEC.read_required_mv == pytest.approx(108)
+    assert SPEC.write_required_mv == pytest.approx(300)
+    assert len(SPEC.points) == 15
+    assert [(known.name, known.process, known.temp) for known in SPEC.corners] == [
+        ("tt", "tt", 27), ("ss_hot", "ss", 125), ("ff_cold", "ff", -40),
+        ("sf_cold", "sf", -40), ("fs_hot", "fs", 125)]
+    assert sorted({point.supply for point in SPEC.points}) == [1.62, 1.8, 1.98]
+
+
+def test_limits_without_a_row_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n')
+    with pytest.raises(specification.SpecificationError, match="no row read_snm"):
+        specification.load("sky130", path)
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+def test_deck_text_matches_the_case():
+    text = deck.deck_text(KIT, corner("sf_cold"), RUNS, 180, model_library=LIBRARY)
+    assert text == (CASES / "deck.sp").read_text()
+
+
+def test_deck_devices_and_runs():
+    text = deck.deck_text(KIT, corner("fs_hot"), RUNS, 180, model_library=LIBRARY)
+    lines = text.splitlines()
+    assert lines[0].startswith("* ") and lines[2] == "* sizing.sp : bitcell sizing sweeps at one corner"
+    assert f".lib {LIBRARY} fs" in lines and ".temp 125" in lines
+    assert "XM1 q  wl bl  vss sky130_fd_pr__nfet_01v8 W={access_width}    L={access_length}" in lines
+    assert "XM5 q  qb vdd vdd sky130_fd_pr__pfet_01v8 W={pull_up_width}   L={pull_up_length}" in lines
+    assert ".nodeset v(write_q)={supply} v(write_qb)=0" in lines
+    assert lines.count("reset") == 2 and lines.count("destroy all") == 2
+    assert "alterparam pull_down_width = 1" in lines and "alterparam access_width = 0.56" in lines
+    assert "dc vforce 0 1.8 0.01" in lines and "dc vforce 0 1.62 0.009" in lines
+    assert "wrdata run_0001.txt v(read_a_qb) v(read_b_q)" in lines
+
+
+def test_deck_needs_every_size():
+    sizes = dict(CELL)
+    del sizes["pull_up_width"]
+    with pytest.raises(SizingError, match="pull_up_width"):
+        deck.deck_text(KIT, corner("tt"), (Run(sizes, 1.8),), 180, model_library=LIBRARY)
+
+
+# ----------------------------------------------------------------------------
+# Results
+# ----------------------------------------------------------------------------
+
+def test_good_results():
+    deck.check_log((CASES / "good" / "sizing.log").read_text(), "good")
+    first, second = deck.collect(CASES / "good", RUNS)
+    assert first.read_mv == pytest.approx(344.67, abs=0.01)
+    assert first.write_mv == pytest.approx(611.15, abs=0.01)
+    assert second.read_mv == pytest.approx(361.23, abs=0.01)
+    assert second.write_mv is None
+
+
+@pytest.mark.parametrize("case", ["garbled", "missing"])
+def test_bad_results_raise(case):
+    with pytest.raises(SizingError, match="run 0"):
+        deck.collect(CASES / case, RUNS)
+
+
+@pytest.mark.parametrize("case", ["garbled", "missing"])
+def test_bad_results_never_pass(case):
+    result = Outcome(Candidate(420, 1000, 150), 7.0, CELL)
+    point = specification.Point(corner("tt"), 1.8)
+    figures = deck.collect(CASES / case, RUNS, strict=False)[0]
+    assert isinstance(figures.read_mv, MeasureError) and isinstance(figures.write_mv, MeasureError)
+    result.read[point], result.write[point] = figures.read_mv, figures.write_mv
+    assert not search.passes(result, SPEC)
+    assert search.choose([result], SPEC) is None
+
+
+@pytest.mark.parametrize("log, reason", [
+    ("failed/sizing.log", "ngspice failed"),
+    ("stopped/sizing.log", "stopped before the end"),
+])
+def test_bad_logs_raise(log, reason):
+    with pytest.raises(SizingError, match=reason):
+        deck.check_log((CASES / log).read_text(), log)
+
+
+# ----------------------------------------------------------------------------
+# Choice
+# ----------------------------------------------------------------------------
+
+def outcome(candidate, area, read_mv, write_mv):
+    result = Outcome(candidate, area, candidate.sizes(KIT)["bitcell"])
+    for index, point in enumerate(SPEC.points):
+        # the least figure at one point, more elsewhere
+        result.read[point] = read_mv + (index != 3) * 50
+        result.write[point] = write_mv + (index != 12) * 50
+    return result
+
+
+def test_smallest_area_meeting_both_margins():
+    small = outcome(Candidate(420, 980, 150), 7.02, 350, 400)
+    large = outcome(Candidate(420, 1000, 150), 7.13, 400, 500)
+    failing = outcome(Candidate(420, 420, 150), 5.51, 19, 600)
+    for order in ([small, large, failing], [failing, large, small]):
+        assert search.choose(order, SPEC) is small
+
+
+def test_margins_just_below_the_requirement():
+    read_short = outcome(Candidate(420, 980, 150), 7.02, 107.9, 400)
+    write_short = outcome(Candidate(420, 1000, 150), 7.13, 400, 299.9)
+    exact = outcome(Candidate(420, 1020, 150), 7.24, 108.0, 300.0)
+    for order in ([read_short, write_short, exact], [exact, write_short, read_short]):
+        assert search.choose(order, SPEC) is exact
+    assert search.choose([read_short, write_short], SPEC) is None
+
+
+def test_equal_area_keeps_the_larger_margin():
+    balanced = outcome(Candidate(500, 980, 150), 7.02, 300, 500)
+    lopsided = outcome(Candidate(420, 980, 150), 7.02, 400, 320)
+    for order in ([balanced, lopsided], [lopsided, balanced]):
+        assert search.choose(order, SPEC) is balanced
+
+
+def test_least_figure_and_its_point():
+    result = outcome(Candidate(420, 980, 150), 7.02, 200, 400)
+    value, point, error = result.least_read()
+    assert (value, point, error) == (200, SPEC.points[3], None)
+    assert result.least_write()[1] == SPEC.points[12]
+
+
+def test_ratios():
+    bitcell = Candidate(500, 1000, 250).sizes(KIT)["bitcell"]
+    assert search.cell_ratio(bitcell) == pytest.approx(2.0)
+    assert search.pull_up_ratio(bitcell) == pytest.approx((420 / 250) / (500 / 150))
+
+
+def test_grid_keeps_the_kit_rules():
+    grid = search.candidates(KIT)
+    assert len(grid) == len(search.ACCESS_WIDTHS) * len(search.PULL_DOWN_WIDTHS) * len(search.PULL_UP_LENGTHS)
+    assert min(candidate.access_width for candidate in grid) >= KIT.DEVICE_MIN_WIDTH
+    assert min(candidate.pull_down_width for candidate in grid) >= KIT.DEVICE_MIN_WIDTH
+    assert min(candidate.pull_up_length for candidate in grid) >= KIT.DEVICE_MIN_LENGTH
+    for values in (search.ACCESS_WIDTHS, search.PULL_DOWN_WIDTHS, search.PULL_UP_LENGTHS):
+        assert 10 <= values.step <= 20
+
+
+# ----------------------------------------------------------------------------
+# Sizes file and command line
+# ----------------------------------------------------------------------------
+
+def test_sizes_file_keeps_other_tables(tmp_path):
+    path = tmp_path / "sky130.toml"
+    shutil.copy(CASES / "sizes.toml", path)
+    chosen = Candidate(440, 1000, 170).sizes(KIT)["bitcell"]
+    record.write_sizes("sky130", chosen, ["Least read SNM 300.0 mV at sf_cold 1.62 V."],
+                       "python -m yertime.sizing --kit sky130", path)
+    text = path.read_text()
+    table = tomllib.loads(text)
+    assert table["bitcell"] == chosen
+    assert table["sense_amp"] == {"input_width": 840, "tail_length": 300}
+    assert "# the sense amplifier, kept as it is" in text
+    assert text.splitlines()[3] == "# Written by python -m yertime.sizing --kit sky130."
+    assert "# Least read SNM 300.0 mV at sf_cold 1.62 V." in text
+
+
+def test_sizes_file_refuses_fractions(tmp_path):
+    chosen = dict(Candidate(440, 1000, 170).sizes(KIT)["bitcell"], access_width=440.5)
+    with pytest.raises(SizingError, match="access_width"):
+        record.write_sizes("sky130", chosen, [], "command", tmp_path / "sky130.toml")
+
+
+def test_unknown_kit_names_the_known_ones():
+    done = subprocess.run([sys.executable, "-m", "yertime.sizing", "--kit", "gf180"],
+                          capture_output=True, text=True, check=False)
+    assert done.returncode == 2
+    assert "unknown kit 'gf180'" in done.stderr and "sky130" in done.stderr
