@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------------
+# test_sizing_bench.py : sizing figures against the sign-off benches
+# ----------------------------------------------------------------------------
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from yertime.kits import sizes
+from yertime.sizing.search import evaluate
+
+ROOT   = Path(__file__).resolve().parents[1]
+OUT    = "build/sizing/sky130/bench"
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+# absolute and relative tolerance, the larger applies
+TOLERANCE_MV    = 5.0
+TOLERANCE_SHARE = 0.02
+
+
+def run(command):
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=False)
+    assert done.returncode == 0, f"{' '.join(command)} failed:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}"
+    return done.stdout
+
+
+def bench_figure(text, name):
+    values = {float(value) for value in re.findall(rf"\b{name}\s*=\s*{NUMBER}", text)}
+    assert len(values) == 1, f"expected one value of {name} in the sign-off output, found {sorted(values)}"
+    return values.pop()
+
+
+@pytest.fixture(scope="module")
+def bench():
+    run([sys.executable, "-m", "yertime", "kit", "--kit", "sky130"])
+    run([sys.executable, "-m", "yertime.xschem", "--kit", "sky130"])
+    text = run(["signoff", "sim", "signoff/sram_sky130.toml", "snm", "write_margin",
+                "--corner", "tt", "--schematic", "-j", "1", "--out", OUT])
+    return bench_figure(text, "read_snm_mv"), bench_figure(text, "margin_mv")
+
+
+@pytest.fixture(scope="module")
+def own():
+    chosen = sizes.load("sky130")
+    return evaluate(chosen, "tt", 1.8, build=str(ROOT / "build"))
+
+
+def close(value, reference):
+    return abs(value - reference) <= max(TOLERANCE_MV, TOLERANCE_SHARE * abs(reference))
+
+
+def test_read_snm_matches_the_bench(bench, own):
+    assert close(own[0], bench[0]), f"sizing read SNM {own[0]:.1f} mV, bench {bench[0]:.1f} mV"
+
+
+def test_write_margin_matches_the_bench(bench, own):
+    assert close(own[1], bench[1]), f"sizing write margin {own[1]:.1f} mV, bench {bench[1]:.1f} mV"
