@@ -27,6 +27,7 @@ class Plan:
     access_bottom: int
     wordline_contact: int
     gate_contact_y: int
+    ndiff_right: int
 
 
 def plan(kit, sizes):
@@ -63,7 +64,8 @@ def plan(kit, sizes):
 
     # x: edge contacts, NMOS column, well gap, PMOS column, cross-couple risers
     ndiff_left = max(half + rule["licon.14"], half + rule["licon.5a"] + rule["diff/tap.3"])
-    pdiff_left = ndiff_left + pull_down_width + rule["diff/tap.9"] + rule["diff/tap.8"]
+    ndiff_right = ndiff_left + max(pull_down_width, access_width)
+    pdiff_left = ndiff_right + rule["diff/tap.9"] + rule["diff/tap.8"]
     pdiff_right = pdiff_left + pull_up_width
     q_riser = pdiff_right + half + rule["licon.9 + psdm.5a"]
 
@@ -83,7 +85,8 @@ def plan(kit, sizes):
     width = q_riser + gate_contact
 
     return Plan(width, height, ndiff_left, pdiff_left, q_riser, gate_contact, q_node_ndiff,
-                q_node_pdiff, pull_down_bottom, access_bottom, wordline_contact, gate_contact_y)
+                q_node_pdiff, pull_down_bottom, access_bottom, wordline_contact, gate_contact_y,
+                ndiff_right)
 
 
 def outline(sizes, kit=None):
@@ -115,10 +118,14 @@ def _left_half(kit, sizes, p):
     def add(layer, box):
         shapes.append((layer, box))
 
-    ndiff_x0 = p.ndiff_left
-    access_centre = ndiff_x0 + access_width // 2
-    pull_down_centre = ndiff_x0 + pull_down_width // 2
-    narrow_centre = ndiff_x0 + min(access_width, pull_down_width) // 2
+    # Align both NMOS parts on the well side, so that the implant around
+    # the NMOS column has no step facing the well tap.
+    ndiff_x1 = p.ndiff_right
+    access_x0 = ndiff_x1 - access_width
+    pull_down_x0 = ndiff_x1 - pull_down_width
+    access_centre = ndiff_x1 - access_width // 2
+    pull_down_centre = ndiff_x1 - pull_down_width // 2
+    narrow_centre = ndiff_x1 - min(access_width, pull_down_width) // 2
     pdiff_x0, pdiff_x1 = p.pdiff_left, p.pdiff_left + pull_up_width
     pdiff_centre = (pdiff_x0 + pdiff_x1) // 2
     pull_up_top = p.pull_down_bottom + pull_up_length
@@ -132,8 +139,8 @@ def _left_half(kit, sizes, p):
         lower_top = pull_down_top + rule["poly.7"]
     elif access_width > pull_down_width:
         upper_bottom = p.access_bottom - rule["poly.7"]
-    add("ndiff", Box(ndiff_x0, -enclosure, ndiff_x0 + pull_down_width, lower_top))
-    add("ndiff", Box(ndiff_x0, upper_bottom, ndiff_x0 + access_width, H + enclosure))
+    add("ndiff", Box(pull_down_x0, -enclosure, ndiff_x1, lower_top))
+    add("ndiff", Box(access_x0, upper_bottom, ndiff_x1, H + enclosure))
     add("ndc", centred(pull_down_centre, 0, CONTACT, CONTACT))
     add("ndc", centred(narrow_centre, p.q_node_ndiff, CONTACT, CONTACT))
     add("ndc", centred(access_centre, H, CONTACT, CONTACT))
@@ -150,7 +157,7 @@ def _left_half(kit, sizes, p):
     add("nsc", centred(pdiff_centre, H, CONTACT, CONTACT))
 
     # inverter gate, gate on QB
-    add("poly", Box(ndiff_x0 - rule["poly.8"], p.pull_down_bottom,
+    add("poly", Box(pull_down_x0 - rule["poly.8"], p.pull_down_bottom,
                     p.gate_contact + pad_half_x, pull_down_top))
     add("poly", Box(pdiff_x0 - rule["poly.8"], p.pull_down_bottom,
                     pdiff_x1 + rule["poly.8"], pull_up_top))
@@ -159,7 +166,7 @@ def _left_half(kit, sizes, p):
     add("pc", centred(p.gate_contact, p.gate_contact_y, CONTACT, CONTACT))
 
     # access gate, wordline
-    add("poly", Box(-pad_half_x, p.access_bottom, ndiff_x0 + access_width + rule["poly.8"], access_top))
+    add("poly", Box(-pad_half_x, p.access_bottom, ndiff_x1 + rule["poly.8"], access_top))
     add("poly", Box(-pad_half_x, p.wordline_contact - pad_half_y,
                     pad_half_x, p.wordline_contact + pad_half_y))
     add("pc", centred(0, p.wordline_contact, CONTACT, CONTACT))
@@ -172,6 +179,7 @@ def _left_half(kit, sizes, p):
     low, high = sorted((p.q_node_ndiff, p.q_node_pdiff))
     add("locali", Box(narrow_centre - li_long, p.q_node_ndiff - half, p.q_riser + half, p.q_node_ndiff + half))
     add("locali", Box(pdiff_centre - half, low - half, pdiff_centre + half, high + half))
+    add("locali", Box(pdiff_centre - li_long, p.q_node_pdiff - half, pdiff_centre + li_long, p.q_node_pdiff + half))
     facing_contact_y = H - p.gate_contact_y
     add("locali", Box(p.q_riser - half, p.q_node_ndiff - half, p.q_riser + half, facing_contact_y + half))
     add("locali", Box(p.q_riser - li_long, facing_contact_y - half, p.q_riser + li_long, facing_contact_y + half))
@@ -227,7 +235,7 @@ def layout(kit, sizes):
                             W - well_left, H + enclosure + rule["diff/tap.10"]))
 
     # vertical metal1: bitlines and supply
-    access_centre = p.ndiff_left + bitcell["access_width"] // 2
+    access_centre = p.ndiff_right - bitcell["access_width"] // 2
     pdiff_centre = p.pdiff_left + bitcell["pull_up_width"] // 2
     bitline = Box(access_centre - metal_half, -metal_end, access_centre + metal_half, H + metal_end)
     supply = Box(pdiff_centre - metal_half, -metal_end, pdiff_centre + metal_half, H + metal_end)
