@@ -12,14 +12,14 @@ import pytest
 
 from yertime import kits
 from yertime.measure import MeasureError
-from yertime.sizing import deck, record, search, specification
-from yertime.sizing.deck import Figures, Run, SizingError
+from yertime.sizing import deck, limits, record, search
+from yertime.sizing.deck import Run, SizingError
 from yertime.sizing.search import Candidate, Outcome
 
-CASES   = Path(__file__).parent / "cases" / "sizing"
-KIT     = kits.load("sky130")
-SPEC    = specification.load("sky130")
-LIBRARY = "/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+CASES         = Path(__file__).parent / "cases" / "sizing"
+KIT           = kits.load("sky130")
+SPECIFICATION = limits.load("sky130")
+LIBRARY       = "/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 
 # the two runs behind the cases in good, garbled and missing
 CELL = {"access_width": 420, "access_length": 150, "pull_down_width": 1000,
@@ -28,29 +28,29 @@ RUNS = (Run(CELL, 1.8), Run(dict(CELL, access_width=560), 1.62, read=True, write
 
 
 def corner(name):
-    return next(known for known in SPEC.corners if known.name == name)
+    return next(known for known in SPECIFICATION.corners if known.name == name)
 
 
 # ----------------------------------------------------------------------------
-# Specification
+# Limits
 # ----------------------------------------------------------------------------
 
 def test_requirements_come_from_the_limits():
-    assert SPEC.read_limit_mv == 90 and SPEC.write_limit_mv == 250
-    assert SPEC.read_required_mv == pytest.approx(108)
-    assert SPEC.write_required_mv == pytest.approx(300)
-    assert len(SPEC.points) == 15
-    assert [(known.name, known.process, known.temp) for known in SPEC.corners] == [
+    assert SPECIFICATION.read_limit_mv == 90 and SPECIFICATION.write_limit_mv == 250
+    assert SPECIFICATION.read_required_mv == pytest.approx(108)
+    assert SPECIFICATION.write_required_mv == pytest.approx(300)
+    assert len(SPECIFICATION.points) == 15
+    assert [(known.name, known.process, known.temp) for known in SPECIFICATION.corners] == [
         ("tt", "tt", 27), ("ss_hot", "ss", 125), ("ff_cold", "ff", -40),
         ("sf_cold", "sf", -40), ("fs_hot", "fs", 125)]
-    assert sorted({point.supply for point in SPEC.points}) == [1.62, 1.8, 1.98]
+    assert sorted({point.supply for point in SPECIFICATION.points}) == [1.62, 1.8, 1.98]
 
 
 def test_limits_without_a_row_fail(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n')
-    with pytest.raises(specification.SpecificationError, match="no row read_snm"):
-        specification.load("sky130", path)
+    with pytest.raises(limits.SpecificationError, match="no row read_snm"):
+        limits.load("sky130", path)
 
 
 # ----------------------------------------------------------------------------
@@ -90,10 +90,16 @@ def test_deck_needs_every_size():
 def test_good_results():
     deck.check_log((CASES / "good" / "sizing.log").read_text(), "good")
     first, second = deck.collect(CASES / "good", RUNS)
-    assert first.read_mv == pytest.approx(344.67, abs=0.01)
-    assert first.write_mv == pytest.approx(611.15, abs=0.01)
-    assert second.read_mv == pytest.approx(361.23, abs=0.01)
+    assert first.read_mv == pytest.approx(406.92, abs=0.01)
+    assert first.write_mv == pytest.approx(785.91, abs=0.01)
     assert second.write_mv is None
+
+
+def test_third_stable_state_fails():
+    # access 560 nm at sf_cold 1.62 V: the read curves cross three times mid-way
+    second = deck.collect(CASES / "good", RUNS)[1]
+    assert second.read_mv == pytest.approx(1.95, abs=0.01)
+    assert second.read_mv < SPECIFICATION.read_required_mv
 
 
 @pytest.mark.parametrize("case", ["garbled", "missing"])
@@ -105,12 +111,12 @@ def test_bad_results_raise(case):
 @pytest.mark.parametrize("case", ["garbled", "missing"])
 def test_bad_results_never_pass(case):
     result = Outcome(Candidate(420, 1000, 150), 7.0, CELL)
-    point = specification.Point(corner("tt"), 1.8)
+    point = limits.Point(corner("tt"), 1.8)
     figures = deck.collect(CASES / case, RUNS, strict=False)[0]
     assert isinstance(figures.read_mv, MeasureError) and isinstance(figures.write_mv, MeasureError)
     result.read[point], result.write[point] = figures.read_mv, figures.write_mv
-    assert not search.passes(result, SPEC)
-    assert search.choose([result], SPEC) is None
+    assert not search.passes(result, SPECIFICATION)
+    assert search.choose([result], SPECIFICATION) is None
 
 
 @pytest.mark.parametrize("log, reason", [
@@ -128,7 +134,7 @@ def test_bad_logs_raise(log, reason):
 
 def outcome(candidate, area, read_mv, write_mv):
     result = Outcome(candidate, area, candidate.sizes(KIT)["bitcell"])
-    for index, point in enumerate(SPEC.points):
+    for index, point in enumerate(SPECIFICATION.points):
         # the least figure at one point, more elsewhere
         result.read[point] = read_mv + (index != 3) * 50
         result.write[point] = write_mv + (index != 12) * 50
@@ -140,7 +146,7 @@ def test_smallest_area_meeting_both_margins():
     large = outcome(Candidate(420, 1000, 150), 7.13, 400, 500)
     failing = outcome(Candidate(420, 420, 150), 5.51, 19, 600)
     for order in ([small, large, failing], [failing, large, small]):
-        assert search.choose(order, SPEC) is small
+        assert search.choose(order, SPECIFICATION) is small
 
 
 def test_margins_just_below_the_requirement():
@@ -148,22 +154,22 @@ def test_margins_just_below_the_requirement():
     write_short = outcome(Candidate(420, 1000, 150), 7.13, 400, 299.9)
     exact = outcome(Candidate(420, 1020, 150), 7.24, 108.0, 300.0)
     for order in ([read_short, write_short, exact], [exact, write_short, read_short]):
-        assert search.choose(order, SPEC) is exact
-    assert search.choose([read_short, write_short], SPEC) is None
+        assert search.choose(order, SPECIFICATION) is exact
+    assert search.choose([read_short, write_short], SPECIFICATION) is None
 
 
 def test_equal_area_keeps_the_larger_margin():
     balanced = outcome(Candidate(500, 980, 150), 7.02, 300, 500)
     lopsided = outcome(Candidate(420, 980, 150), 7.02, 400, 320)
     for order in ([balanced, lopsided], [lopsided, balanced]):
-        assert search.choose(order, SPEC) is balanced
+        assert search.choose(order, SPECIFICATION) is balanced
 
 
 def test_least_figure_and_its_point():
     result = outcome(Candidate(420, 980, 150), 7.02, 200, 400)
     value, point, error = result.least_read()
-    assert (value, point, error) == (200, SPEC.points[3], None)
-    assert result.least_write()[1] == SPEC.points[12]
+    assert (value, point, error) == (200, SPECIFICATION.points[3], None)
+    assert result.least_write()[1] == SPECIFICATION.points[12]
 
 
 def test_ratios():

@@ -27,10 +27,12 @@ def run(command):
     return done.stdout
 
 
-def bench_figure(text, name):
-    values = {float(value) for value in re.findall(rf"\b{name}\s*=\s*{NUMBER}", text)}
-    assert len(values) == 1, f"expected one value of {name} in the sign-off output, found {sorted(values)}"
-    return values.pop()
+def bench_figure(text, bench, name):
+    # a line such as: snm tt vdd=1.8: read_snm_mv=441.15, hold_snm_mv=702.09
+    pattern = rf"^{bench} tt vdd=1\.8:.*\b{name}\s*=\s*{NUMBER}"
+    values = [float(value) for value in re.findall(pattern, text, re.M)]
+    assert len(values) == 1, f"expected one {name} of {bench} at tt 1.8 V in the sign-off output:\n{text}"
+    return values[0]
 
 
 @pytest.fixture(scope="module")
@@ -38,8 +40,8 @@ def bench():
     run([sys.executable, "-m", "yertime", "kit", "--kit", "sky130"])
     run([sys.executable, "-m", "yertime.xschem", "--kit", "sky130"])
     text = run(["signoff", "sim", "signoff/sram_sky130.toml", "snm", "write_margin",
-                "--corner", "tt", "--schematic", "-j", "1", "--out", OUT])
-    return bench_figure(text, "read_snm_mv"), bench_figure(text, "margin_mv")
+                "--corner", "tt", "--schematic", "--at", "vdd=1.8", "-j", "1", "--out", OUT])
+    return bench_figure(text, "snm", "read_snm_mv"), bench_figure(text, "write_margin", "margin_mv")
 
 
 @pytest.fixture(scope="module")

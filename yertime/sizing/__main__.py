@@ -8,7 +8,7 @@ import sys
 
 from yertime import kits
 from yertime.measure import MeasureError
-from yertime.sizing import record, search, specification
+from yertime.sizing import limits, record, search
 from yertime.sizing.deck import SizingError
 
 COMMAND = "python -m yertime.sizing --kit {kit}"
@@ -19,11 +19,11 @@ def notes(result, found):
     write, write_point, _ = result.least_write()
     times = found.times
     return [
-        f"Chosen from {found.total} candidates at {len(found.spec.points)} corner and supply points.",
+        f"Chosen from {found.total} candidates at {len(found.specification.points)} corner and supply points.",
         f"Least read SNM {read:.1f} mV at {read_point.label()}, "
-        f"required {found.spec.read_required_mv:g} mV.",
+        f"required {found.specification.read_required_mv:g} mV.",
         f"Least write margin {write:.1f} mV at {write_point.label()}, "
-        f"required {found.spec.write_required_mv:g} mV.",
+        f"required {found.specification.write_required_mv:g} mV.",
         f"Cell ratio {search.cell_ratio(result.bitcell):.2f}, "
         f"pull-up ratio {search.pull_up_ratio(result.bitcell):.2f}, area {result.area:.3f} um2.",
         f"Search time {times['total']:.0f} s on {len(os.sched_getaffinity(0))} cores.",
@@ -44,7 +44,7 @@ def main(argv=None):
 
     try:
         found = search.run_search(arguments.kit, arguments.build)
-    except (SizingError, MeasureError, specification.SpecificationError) as error:
+    except (SizingError, MeasureError, limits.SpecificationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

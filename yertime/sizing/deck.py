@@ -65,7 +65,7 @@ def banner(name, description, mark="*"):
     return [rule, f"{mark} {name} : {description}", rule]
 
 
-def um(nanometres):
+def micrometres(nanometres):
     return f"{nanometres / 1000:g}"
 
 
@@ -114,7 +114,7 @@ def deck_text(kit, corner, runs, intervals, model_library=None):
         f".lib {library} {corner.process}",
         f".temp {corner.temp:g}",
         f".param supply={first.supply:g}",
-        ".param " + " ".join(f"{key}={um(first.sizes[key])}" for key in SIZE_KEYS),
+        ".param " + " ".join(f"{key}={micrometres(first.sizes[key])}" for key in SIZE_KEYS),
         "",
     ]
     lines += subcircuit(kit)
@@ -147,11 +147,11 @@ def deck_text(kit, corner, runs, intervals, model_library=None):
     ]
     for index, run in enumerate(runs):
         sizes = run.sizes
-        # A failed sweep must leave no vectors behind, so each run destroys its plot.
+        # Each run destroys its plot, so that a failed sweep leaves no vectors behind.
         lines += [
             f"* run {index}",
             f"alterparam supply = {run.supply:g}",
-            *(f"alterparam {key} = {um(sizes[key])}" for key in SIZE_KEYS),
+            *(f"alterparam {key} = {micrometres(sizes[key])}" for key in SIZE_KEYS),
             "reset",
             f"dc vforce 0 {run.supply:g} {run.supply / intervals:.9g}",
             f"wrdata {output_name(index)} " + " ".join(vectors(run)),
@@ -231,7 +231,7 @@ def simulate(folder):
 
 
 def collect(folder, runs, strict=True):
-    # Figures of every run; unless strict, a figure that cannot be measured holds its error.
+    # figures of every run, errors kept unless strict
     results = []
     for index, run in enumerate(runs):
         try:

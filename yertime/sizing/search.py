@@ -4,13 +4,14 @@
 
 import itertools
 import math
+import re
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from yertime import kits
 from yertime.cells.bitcell import area_um2
-from yertime.sizing import specification
+from yertime.sizing import limits
 from yertime.sizing.deck import Job, Run, SizingError, run_jobs
 
 # searched sizes, nm, on a 20 nm step
@@ -22,6 +23,8 @@ SCREEN_INTERVALS  = 180    # sweep steps per supply, pilot and screen
 CONFIRM_INTERVALS = 1800   # sweep steps per supply, confirmation
 SCREEN_GUARD_MV   = 10     # screen passes this far below the requirement
 SHORT_LIST        = 8      # candidates confirmed at a time
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 @dataclass(frozen=True, order=True)
@@ -105,30 +108,30 @@ def outcome(kit, candidate):
 # Choice
 # ----------------------------------------------------------------------------
 
-def passes(result, spec, guard_mv=0.0):
+def passes(result, specification, guard_mv=0.0):
     read, _, _ = result.least_read()
     write, _, _ = result.least_write()
     return (read is not None and write is not None
-            and read >= spec.read_required_mv - guard_mv
-            and write >= spec.write_required_mv - guard_mv)
+            and read >= specification.read_required_mv - guard_mv
+            and write >= specification.write_required_mv - guard_mv)
 
 
-def normalised_margin(result, spec):
+def normalised_margin(result, specification):
     read, _, _ = result.least_read()
     write, _, _ = result.least_write()
     if read is None or write is None:
         return -math.inf
-    return min(read / spec.read_required_mv, write / spec.write_required_mv)
+    return min(read / specification.read_required_mv, write / specification.write_required_mv)
 
 
-def rank(result, spec):
+def rank(result, specification):
     # Area is rounded so that float noise cannot break a tie between equal cells.
-    return (round(result.area, 6), -normalised_margin(result, spec), result.candidate)
+    return (round(result.area, 6), -normalised_margin(result, specification), result.candidate)
 
 
-def choose(results, spec):
-    passing = [result for result in results if passes(result, spec)]
-    return min(passing, key=lambda result: rank(result, spec)) if passing else None
+def choose(results, specification):
+    passing = [result for result in results if passes(result, specification)]
+    return min(passing, key=lambda result: rank(result, specification)) if passing else None
 
 
 # ----------------------------------------------------------------------------
@@ -147,23 +150,23 @@ def simulate(kit, build, phase, plan, intervals):
         jobs.append(Job(folder_of(build, kit, phase, corner), corner, runs, intervals))
     for job, entries, figures in zip(jobs, plan.values(), run_jobs(kit, jobs, strict=False)):
         for (result, supply, read, write), value in zip(entries, figures):
-            point = specification.Point(job.corner, supply)
+            point = limits.Point(job.corner, supply)
             if read:
                 result.read[point] = value.read_mv
             if write:
                 result.write[point] = value.write_mv
 
 
-def full_plan(results, spec):
+def full_plan(results, specification):
     plan = {}
-    for point in spec.points:
-        read, write = point in spec.read_points, point in spec.write_points
+    for point in specification.points:
+        read, write = point in specification.read_points, point in specification.write_points
         for result in results:
             plan.setdefault(point.corner, []).append((result, point.supply, read, write))
     return plan
 
 
-def worst_point(results, spec, figures_of, required, points):
+def worst_point(results, specification, figures_of, required, points):
     # most pilot failures first, then the least figure
     def severity(point):
         values = [figures_of(result).get(point) for result in results]
@@ -177,17 +180,17 @@ def worst_point(results, spec, figures_of, required, points):
 
 @dataclass
 class Search:
-    kit:        object
-    spec:       object
-    pilot:      list = None
-    read_point:  object = None
-    write_point: object = None
-    reasons:    dict = field(default_factory=dict)
-    screened:   list = None
-    short_list: list = field(default_factory=list)
-    chosen:     Outcome = None
-    times:      dict = field(default_factory=dict)
-    total:      int = 0
+    kit:           object
+    specification: object
+    pilot:         list    = None
+    read_point:    tuple   = None    # point, pilot failures, least figure
+    write_point:   tuple   = None
+    reasons:       dict    = field(default_factory=dict)
+    screened:      list    = None
+    short_list:    list    = field(default_factory=list)
+    chosen:        Outcome = None
+    times:         dict    = field(default_factory=dict)
+    total:         int     = 0
 
 
 def screen_plan(results, read_point, write_point):
@@ -203,18 +206,18 @@ def screen_plan(results, read_point, write_point):
 
 def run_search(kit_name, build="build", log=print):
     kit = kits.load(kit_name)
-    spec = specification.load(kit_name)
-    search = Search(kit, spec)
+    specification = limits.load(kit_name)
+    search = Search(kit, specification)
     started = time.monotonic()
 
     # pilot at every point
     clock = time.monotonic()
     search.pilot = [outcome(kit, candidate) for candidate in pilot_candidates()]
-    simulate(kit, build, "pilot", full_plan(search.pilot, spec), SCREEN_INTERVALS)
-    search.read_point = worst_point(search.pilot, spec, lambda result: result.read,
-                                    spec.read_required_mv, spec.read_points)
-    search.write_point = worst_point(search.pilot, spec, lambda result: result.write,
-                                     spec.write_required_mv, spec.write_points)
+    simulate(kit, build, "pilot", full_plan(search.pilot, specification), SCREEN_INTERVALS)
+    search.read_point = worst_point(search.pilot, specification, lambda result: result.read,
+                                    specification.read_required_mv, specification.read_points)
+    search.write_point = worst_point(search.pilot, specification, lambda result: result.write,
+                                     specification.write_required_mv, specification.write_points)
     search.times["pilot"] = time.monotonic() - clock
     for name, (point, failures, least) in (("read SNM", search.read_point), ("write margin", search.write_point)):
         log(f"screening point for {name}: {point.label()}, {failures} of {len(search.pilot)} pilot "
@@ -227,13 +230,15 @@ def run_search(kit_name, build="build", log=print):
     simulate(kit, build, "screen", screen_plan(grid, search.read_point[0], search.write_point[0]),
              SCREEN_INTERVALS)
     search.times["screen"] = time.monotonic() - clock
-    search.screened = sorted((result for result in grid if passes(result, spec, SCREEN_GUARD_MV)),
-                             key=lambda result: rank(result, spec))
+    search.screened = sorted((result for result in grid if passes(result, specification, SCREEN_GUARD_MV)),
+                             key=lambda result: rank(result, specification))
     for result in grid:
-        if not passes(result, spec, SCREEN_GUARD_MV):
-            search.reasons[screen_reason(result, spec)] = search.reasons.get(screen_reason(result, spec), 0) + 1
-    log(f"screen: {len(search.screened)} of {len(grid)} candidates pass, rejected: "
-        + (", ".join(f"{count} {reason}" for reason, count in sorted(search.reasons.items())) or "none"))
+        if not passes(result, specification, SCREEN_GUARD_MV):
+            reason = screen_reason(result, specification)
+            search.reasons[reason] = search.reasons.get(reason, 0) + 1
+    log(f"screen: {len(search.screened)} of {len(grid)} candidates pass")
+    for reason, count in sorted(search.reasons.items()):
+        log(f"screen: {count} rejected, {reason}")
     if not search.screened:
         raise SizingError("no candidate passes the screen")
 
@@ -241,9 +246,9 @@ def run_search(kit_name, build="build", log=print):
     clock = time.monotonic()
     for batch, first in enumerate(range(0, len(search.screened), SHORT_LIST)):
         short = [outcome(kit, result.candidate) for result in search.screened[first:first + SHORT_LIST]]
-        simulate(kit, build, f"confirm_{batch}", full_plan(short, spec), CONFIRM_INTERVALS)
+        simulate(kit, build, f"confirm_{batch}", full_plan(short, specification), CONFIRM_INTERVALS)
         search.short_list += short
-        search.chosen = choose(search.short_list, spec)
+        search.chosen = choose(search.short_list, specification)
         if search.chosen:
             break
     search.times["confirm"] = time.monotonic() - clock
@@ -253,14 +258,16 @@ def run_search(kit_name, build="build", log=print):
     return search
 
 
-def screen_reason(result, spec):
+def screen_reason(result, specification):
     read, _, read_error = result.least_read()
     write, _, write_error = result.least_write()
     if read_error or write_error:
-        return "measure error: " + (read_error or write_error).split(":")[0]
-    if read < spec.read_required_mv - SCREEN_GUARD_MV:
-        return "read SNM low"
-    return "write margin low"
+        # numbers dropped, so that like errors count together
+        text = re.sub(NUMBER, "x", (read_error or write_error).split(":")[0])
+        return f"{'read' if read_error else 'write'} not measured ({text})"
+    if read < specification.read_required_mv - SCREEN_GUARD_MV:
+        return "read SNM below the requirement"
+    return "write margin below the requirement"
 
 
 # ----------------------------------------------------------------------------
@@ -270,12 +277,12 @@ def screen_reason(result, spec):
 def evaluate(sizes, corner, supply, kit_name="sky130", build="build"):
     """Read SNM and write margin, mV, of one cell at one corner and supply."""
     kit = kits.load(kit_name)
-    spec = specification.load(kit_name)
+    specification = limits.load(kit_name)
     if isinstance(corner, str):
-        named = [known for known in spec.corners if known.name == corner]
+        named = [known for known in specification.corners if known.name == corner]
         if not named:
             raise SizingError(f"unknown corner {corner!r}: the corners are "
-                              f"{', '.join(known.name for known in spec.corners)}")
+                              f"{', '.join(known.name for known in specification.corners)}")
         corner = named[0]
     bitcell = sizes.get("bitcell", sizes)
     job = Job(Path(build) / "sizing" / kit.NAME / "evaluate" / f"{corner.name}_{supply:g}",
@@ -295,17 +302,17 @@ def figure_text(value, point, error):
 
 
 def short_list_lines(search):
-    spec = search.spec
+    specification = search.specification
     lines = [
-        f"short list, smallest area first (required: read SNM {spec.read_required_mv:g} mV, "
-        f"write margin {spec.write_required_mv:g} mV)",
+        f"short list, smallest area first (required: read SNM {specification.read_required_mv:g} mV, "
+        f"write margin {specification.write_required_mv:g} mV)",
         f"{'access':>6} {'pull-down':>9} {'pull-up L':>9} {'cell':>5} {'pull-up':>7} "
         f"{'read SNM mV':>11}  {'at':<15} {'write mV':>8}  {'at':<15} {'area um2':>8}  result",
     ]
-    for result in sorted(search.short_list, key=lambda result: rank(result, spec)):
+    for result in sorted(search.short_list, key=lambda result: rank(result, specification)):
         read, read_point, read_error = result.least_read()
         write, write_point, write_error = result.least_write()
-        verdict = "chosen" if result is search.chosen else ("meets" if passes(result, spec) else "fails")
+        verdict = "chosen" if result is search.chosen else ("meets" if passes(result, specification) else "fails")
         lines.append(
             f"{result.candidate.access_width:6d} {result.candidate.pull_down_width:9d} "
             f"{result.candidate.pull_up_length:9d} {cell_ratio(result.bitcell):5.2f} "

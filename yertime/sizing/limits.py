@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# specification.py : corners, supplies and margins from the limits
+# limits.py : corners, supplies and margins from the limits file
 # ----------------------------------------------------------------------------
 
 import tomllib
