@@ -67,7 +67,9 @@ A transient of the read-biased cell at sf_cold and 1.62 V, started at Q = 0.752 
 | 0.94 µm | 0.746 V | 0.746 V | third state held |
 | 0.98 µm | 1.620 V | 0.121 V | resolved to Q high |
 
-Note that the chosen pull-down lies one 20 nm step above the width at which the third state appears at this corner. The read SNM rows of the specification carry no mismatch, so this edge is not judged by sign-off. The split rows with mismatch will exercise the cell in read.
+Counting the middle lobes is the stricter of two readings of the butterfly. A cell with the third state still needs about 270 mV of noise to leave its stored state (the outer lobes at 0.6 µm of pull-down width), so the third state is reached only from a cell that already sits near Q = QB. The stricter reading is kept to avoid any state in read from which the cell resolves at random when the wordline falls. It costs pull-down width (0.98 µm instead of about 0.6 µm) and area.
+
+Note that the chosen pull-down lies one 20 nm step above the width at which the third state appears at this corner, so the 20% spare of the search gives no distance from that edge. A cell pushed past it by mismatch keeps the outer lobes above. The read SNM rows of the specification carry no mismatch, and the split rows with mismatch will exercise the cell in read.
 
 ## 6 Benches
 
