@@ -88,7 +88,7 @@ def test_deck_needs_every_size():
 # ----------------------------------------------------------------------------
 
 def test_good_results():
-    deck.check_log((CASES / "good" / "sizing.log").read_text(), "good")
+    deck.check_log((CASES / "good" / "ngspice_output.txt").read_text(), "good")
     first, second = deck.collect(CASES / "good", RUNS)
     assert first.read_mv == pytest.approx(406.92, abs=0.01)
     assert first.write_mv == pytest.approx(785.91, abs=0.01)
@@ -120,8 +120,8 @@ def test_bad_results_never_pass(case):
 
 
 @pytest.mark.parametrize("log, reason", [
-    ("failed/sizing.log", "ngspice failed"),
-    ("stopped/sizing.log", "stopped before the end"),
+    ("failed/ngspice_output.txt", "ngspice failed"),
+    ("stopped/ngspice_output.txt", "stopped before the end"),
 ])
 def test_bad_logs_raise(log, reason):
     with pytest.raises(SizingError, match=reason):
@@ -214,7 +214,7 @@ def test_sizes_file_refuses_fractions(tmp_path):
 
 
 def test_unknown_kit_names_the_known_ones():
-    done = subprocess.run([sys.executable, "-m", "yertime.sizing", "--kit", "gf180"],
+    done = subprocess.run([sys.executable, "-m", "yertime.sizing", "--kit", "nokit"],
                           capture_output=True, text=True, check=False)
     assert done.returncode == 2
-    assert "unknown kit 'gf180'" in done.stderr and "sky130" in done.stderr
+    assert "unknown kit 'nokit'" in done.stderr and "sky130" in done.stderr
