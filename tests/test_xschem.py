@@ -99,7 +99,7 @@ def test_bitcell_devices(built):
 
 def test_no_multiplier(built):
     netlists = sorted(built.glob("netlist/*.spice")) + sorted(built.glob("benches/*.spice"))
-    assert len(netlists) == 3
+    assert len(netlists) == 4
     for path in netlists:
         for line in path.read_text().split("\n"):
             if line[:1] in "xX":

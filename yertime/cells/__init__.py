@@ -5,7 +5,7 @@
 import importlib
 
 CELLS = {
-    "sky130": ("bitcell",),
+    "sky130": ("bitcell", "bitcell_tile"),
 }
 
 

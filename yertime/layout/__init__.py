@@ -90,6 +90,25 @@ class Cell:
     def shapes(self, layer):
         return [box for name, box in self.paints if name == layer]
 
+    def place(self, other, x, y, flip_x=False, flip_y=False):
+        """Copy the shapes of other, flipped within its outline, with its outline's corner at (x, y)."""
+        if other.outline is None:
+            raise LayoutError(f"{other.name} has no outline to place by")
+        frame = other.outline
+        span_x, span_y = frame.left + frame.right, frame.bottom + frame.top
+
+        def moved(box):
+            if flip_x:
+                box = Box(span_x - box.right, box.bottom, span_x - box.left, box.top)
+            if flip_y:
+                box = Box(box.left, span_y - box.top, box.right, span_y - box.bottom)
+            return Box(box.left - frame.left + x, box.bottom - frame.bottom + y,
+                       box.right - frame.left + x, box.top - frame.bottom + y)
+
+        for layer, box in other.paints:
+            self.paint(layer, moved(box))
+        return moved
+
 
 def um(value):
     return f"{value / 1000:.3f}um"

@@ -36,11 +36,22 @@ Each cell ties its own wells. A substrate tap sits at the outer corner of each N
 
 ## 3 Area
 
-The cell pitch is 5.690 µm by 0.960 µm, or 5.462 µm² (the plan of yertime/cells/bitcell.py for the sizes above). The sign-off command reports bitcell.area_um2 = 10.352 µm², which is the bounding box of the drawn shapes and includes the edge contacts shared with neighbours.
+The cell pitch is 5.690 µm by 0.960 µm, or 5.462 µm² (the plan of yertime/cells/bitcell.py for the sizes above). The sign-off command reports bitcell.area_um2 = 10.352 µm² for a lone cell. That figure is the bounding box of the GDS that Magic writes, which holds the edge contacts shared with neighbours and the select implants that Magic adds around the diffusions. In an array, each added cell costs one pitch. The 3 by 3 tile of section 3.1 reports bitcell_tile.area_um2 = 62.906 µm², or 6.99 µm² a cell, and the share of the edge overhang falls further in a larger array.
 
 The aim of less than 3 µm² is not met. Most of the width is taken by rules that do not shrink with the devices: the spacing of each NMOS column to the n-well and the well enclosure of the PMOS column (520 nm on each side), the spacing of the poly contacts to P-diffusion (235 nm, four times across the cell), and the 270 nm between each substrate tap and the nearest NMOS gate. The pull-down width of 0.98 µm, set by the read margin at sf_cold, adds the rest.
 
-During design, a 3 by 3 array of the cell mirrored in x and in y was checked with Magic's full rules for the chosen sizes and for six other sets of sizes (equal access and pull-down widths, an access wider than the pull-down, pull-up lengths of 0.25 µm and 0.30 µm, a longer access device, wider pull-down and pull-up devices). All were clean. This array is not a committed check; the tiled_array cell carries it into sign-off.
+### 3.1 Mirrored tile
+
+The cell bitcell_tile (yertime/cells/bitcell_tile.py) places 3 by 3 bitcells, with the odd columns mirrored in x and the odd rows mirrored in y, so that every kind of shared edge and corner occurs in its middle. Its schematic xschem/cells/bitcell_tile.sch is written by xschem/cells/bitcell_tile.py. The tile is a cell of the sign-off configuration, so each `signoff run` checks it with Magic's full rules and the kit's KLayout deck and matches its 54 devices and 11 ports in LVS. The following table gives its ports.
+
+| Port | Function |
+|------|----------|
+| BL0, BLB0 to BL2, BLB2 | bitline pair of columns 0 to 2 |
+| WL0 to WL2 | wordline of rows 0 to 2 |
+| VDD | supply, one pair of vertical lines a column, joined in the level above |
+| VSS | ground, horizontal lines shared by adjacent rows, joined in the level above |
+
+During design, the same 3 by 3 array was also checked with Magic's full rules for six other sets of sizes (equal access and pull-down widths, an access wider than the pull-down, pull-up lengths of 0.25 µm and 0.30 µm, a longer access device, wider pull-down and pull-up devices). All were clean. Those six runs are not committed. The tile has no edge dummies, so it does not stand for the tiled_array cell, which remains open.
 
 ## 4 Results after extraction
 
