@@ -6,21 +6,13 @@
 import sys
 from pathlib import Path
 
-ROWS    = 3
-COLUMNS = 3
+from yertime.cells.bitcell_tile import COLUMNS, ROWS, port_name
+
 PITCH_X = 300
 PITCH_Y = 240
 
 # pin offsets of cells/bitcell.sym, and the flip of the label at each
 PINS = {"BL": (-80, -20, 0), "BLB": (80, -20, 1), "WL": (-80, 20, 0), "VDD": (0, -80, 1), "VSS": (0, 80, 1)}
-
-
-def net(pin, row, column):
-    if pin in ("BL", "BLB"):
-        return f"{pin}{column}"
-    if pin == "WL":
-        return f"WL{row}"
-    return pin
 
 
 def schematic():
@@ -45,7 +37,7 @@ def schematic():
             for pin, (dx, dy, flip) in PINS.items():
                 label += 1
                 lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} "
-                             f"{{name=l{label} lab={net(pin, row, column)}}}")
+                             f"{{name=l{label} lab={port_name(pin, row, column)}}}")
     return "\n".join(lines) + "\n"
 
 

@@ -22,8 +22,8 @@ The following table gives the run times that the review asks for. Each was measu
 
 | Run | Command | Time |
 |-----|---------|------|
-| bitcell sizing search | `taskset -c 0,1 python -m yertime.sizing --kit sky130` | see docs/sizing.md |
-| CI on a clean clone | `taskset -c 0,1 bash .ci/run` | see section 4 |
+| bitcell sizing search | `taskset -c 0,1 python -m yertime.sizing --kit sky130` | 377 s (Bitcell sizing search, section 8) |
+| CI on a clean clone | `taskset -c 0,1 bash .ci/run` | 69 s (section 4) |
 
 ## 3 Finding 6
 
@@ -39,3 +39,9 @@ The butterfly and write-trip measures refuse a sweep whose first point does not 
 | tests/test_measure_cli.py::test_failure | the post script prints no figure and exits with status 1 |
 
 Both benches set the state with .nodeset (write_margin: Q at VDD, QB at 0; snm: the unforced node of each cell at VDD).
+
+## 4 CI time
+
+The CI time was measured on a clean clone of main (commit "Mirrored 3 by 3 bitcell tile signed off in DRC and LVS"), with the command `taskset -c 0,1 bash .ci/run` and an empty HOME. All Debian packages were present, so nothing was installed from Debian. The run took 69 s, as printed by .ci/run and by the shell's time. Of these, pytest took 14 s for 134 tests, as pytest printed. The rest went to the virtual environment with its Python packages, the layouts and netlists, and `signoff run signoff/sram_sky130.toml`, which were not timed apart.
+
+A clean clone of the commit before the tile took 52 s on the same machine. The CI limit is 60 minutes. The benches of the sense amp, read path and demo array will take most of it, so finding 3 stays open for them.
