@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # third_state.sh : read-biased bitcell started near Q = QB
 # ----------------------------------------------------------------------------
-# usage: bash docs/studies/third_state.sh PULL_DOWN_WIDTH_UM [Q QB]
+# usage: bash doc/studies/third_state.sh PULL_DOWN_WIDTH_UM [Q QB]
 set -euo pipefail
 width=${1:?pull-down width in um}
 q=${2:-0.752}

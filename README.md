@@ -47,4 +47,4 @@ The following table lists the main folders.
 | xschem | device symbols, cell schematics and testbenches |
 | signoff | configurations, the locked specification and the open items |
 | tests | pytest tests and their inputs |
-| docs | datasheet, design notes and the review table |
+| doc | datasheets, design notes, studies and the review table (design_review.rst) |

@@ -71,7 +71,7 @@ The limits are 90 mV and 250 mV. The least read SNM is 360.3 mV at sf_cold and 1
 
 With the wordline and both bitlines at VDD, a cell with too weak a pull-down has a third stable state near Q = QB. The read curve then has a gain of about 0.9 in the middle, crosses its mirror three times, and leaves two lobes of about 10 mV around the middle crossing. The measure counts every lobe closed by two crossings, so such a cell reports a read SNM of a few millivolts and fails.
 
-A transient of the read-biased cell at sf_cold and 1.62 V, started at Q = 0.752 V and QB = 0.748 V (docs/studies/third_state.sh), confirms this independently of the butterfly. The following table gives the node voltages after 20 ns.
+A transient of the read-biased cell at sf_cold and 1.62 V, started at Q = 0.752 V and QB = 0.748 V (doc/studies/third_state.sh), confirms this independently of the butterfly. The following table gives the node voltages after 20 ns.
 
 | Pull-down width | Q after 20 ns | QB after 20 ns | State |
 |-----------------|---------------|----------------|-------|
