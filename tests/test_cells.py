@@ -28,31 +28,30 @@ def table():
 
 def small_cell():
     cell = Cell("small")
-    cell.paint("metal1", Box(10, 20, 30, 60))
+    cell.paint("first_metal", Box(10, 10, 30, 30))
     cell.outline = Box(0, 0, 100, 80)
     return cell
 
 
 @pytest.mark.parametrize("flip_x, flip_y, expected", [
-    (False, False, Box(1010, 2020, 1030, 2060)),
-    (True,  False, Box(1070, 2020, 1090, 2060)),
-    (False, True,  Box(1010, 2020, 1030, 2060)),
-    (True,  True,  Box(1070, 2020, 1090, 2060)),
+    (False, False, Box(1010, 2010, 1030, 2030)),
+    (True,  False, Box(1070, 2010, 1090, 2030)),
+    (False, True,  Box(1010, 2050, 1030, 2070)),
+    (True,  True,  Box(1070, 2050, 1090, 2070)),
 ])
 def test_place_flips_within_outline(flip_x, flip_y, expected):
-    # the box spans y 20 to 60 in an outline 80 high, so flipping in y keeps it
     top = Cell("top")
     top.place(small_cell(), 1000, 2000, flip_x=flip_x, flip_y=flip_y)
-    assert top.paints == [("metal1", expected)]
+    assert top.paints == [("first_metal", expected)]
 
 
 def test_place_flips_in_y():
     cell = Cell("low")
-    cell.paint("metal1", Box(10, 0, 30, 10))
+    cell.paint("first_metal", Box(10, 0, 30, 10))
     cell.outline = Box(0, 0, 100, 80)
     top = Cell("top")
     top.place(cell, 0, 80, flip_y=True)
-    assert top.paints == [("metal1", Box(10, 150, 30, 160))]
+    assert top.paints == [("first_metal", Box(10, 150, 30, 160))]
 
 
 def test_place_needs_outline():
@@ -96,6 +95,41 @@ def test_tile_mirrors_odd_column(table):
     blb_0 = next(port.box for port in tile.ports if port.name == "BLB0")
     blb_1 = next(port.box for port in tile.ports if port.name == "BLB1")
     assert W - blb_0.right == blb_1.left - W
+
+
+def window(cell, box):
+    # shapes of cell inside box, moved to the box's corner
+    return sorted(((layer, Box(shape.left - box.left, shape.bottom - box.bottom,
+                              shape.right - box.left, shape.top - box.bottom))
+                   for layer, shape in cell.paints
+                   if shape.left >= box.left and shape.right <= box.right
+                   and shape.bottom >= box.bottom and shape.top <= box.top),
+                  key=lambda item: (item[0], item[1].left, item[1].bottom, item[1].right, item[1].top))
+
+
+@pytest.mark.parametrize("row, column, flip_x, flip_y", [
+    (0, 0, False, False), (0, 1, True, False), (1, 0, False, True), (1, 1, True, True),
+])
+def test_tile_mirrors_each_copy(table, row, column, flip_x, flip_y):
+    # shapes wholly inside one pitch, against the lone cell flipped alike
+    core = bitcell.layout(sky130, table)
+    tile = bitcell_tile.layout(sky130, table)
+    W, H = core.outline.width, core.outline.height
+    lone = Cell("lone")
+    lone.place(core, 0, 0, flip_x=flip_x, flip_y=flip_y)
+    expected = window(lone, Box(0, 0, W, H))
+    assert expected
+    assert window(tile, Box(column * W, row * H, (column + 1) * W, (row + 1) * H)) == expected
+
+
+def test_tile_rows_differ_in_y(table):
+    # the cell is symmetric under a half turn, so an unflipped row would match flip_x alone
+    core = bitcell.layout(sky130, table)
+    W, H = core.outline.width, core.outline.height
+    plain, flipped = Cell("plain"), Cell("flipped")
+    plain.place(core, 0, 0)
+    flipped.place(core, 0, 0, flip_y=True)
+    assert window(plain, Box(0, 0, W, H)) != window(flipped, Box(0, 0, W, H))
 
 
 def test_tile_schematic_generated():

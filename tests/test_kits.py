@@ -83,15 +83,15 @@ def test_kit_tcl_holds_models_and_sizes():
 def test_off_grid_shape_is_refused():
     cell = layout.Cell("probe")
     with pytest.raises(layout.LayoutError):
-        cell.paint("metal1", layout.Box(0, 0, 142, 140))
+        cell.paint("first_metal", layout.Box(0, 0, 142, 140))
     with pytest.raises(layout.LayoutError):
         layout.Box(0, 0, 0.5, 1)
 
 
 def test_magic_loads_a_written_script(tmp_path):
     cell = layout.Cell("probe")
-    cell.paint("metal1", layout.Box(0, 0, 1000, 300))
-    cell.port("A", "metal1", layout.Box(0, 0, 300, 300))
+    cell.paint("first_metal", layout.Box(0, 0, 1000, 300))
+    cell.port("A", "first_metal", layout.Box(0, 0, 300, 300))
     gds = layout.build(cell, sky130, tmp_path)
     assert gds.stat().st_size > 0
     mag = (tmp_path / "mag" / "probe.mag").read_text()

@@ -6,7 +6,7 @@
 import sys
 from pathlib import Path
 
-from yertime.cells.bitcell_tile import COLUMNS, ROWS, port_name
+from yertime.cells.bitcell_tile import COLUMNS, PORTS, ROWS, port_name
 
 PITCH_X = 300
 PITCH_Y = 240
@@ -24,9 +24,7 @@ def schematic():
         "}",
         "G {}", "K {}", "V {}", "S {}", "E {}",
     ]
-    ports = [f"{name}{column}" for column in range(COLUMNS) for name in ("BL", "BLB")]
-    ports += [f"WL{row}" for row in range(ROWS)] + ["VDD", "VSS"]
-    for number, name in enumerate(ports, start=1):
+    for number, name in enumerate(PORTS, start=1):
         symbol = "ipin.sym" if name.startswith("WL") else "iopin.sym"
         lines.append(f"C {{{symbol}}} -200 {-400 + 30 * number} 0 0 {{name=p{number} lab={name}}}")
     label = 0

@@ -8,6 +8,9 @@ from yertime.layout import Box, Cell
 ROWS    = 3
 COLUMNS = 3
 
+PORTS = (tuple(f"{name}{column}" for column in range(COLUMNS) for name in ("BL", "BLB"))
+         + tuple(f"WL{row}" for row in range(ROWS)) + ("VDD", "VSS"))
+
 
 def port_name(name, row, column):
     if name in ("BL", "BLB"):
@@ -20,7 +23,7 @@ def port_name(name, row, column):
 def layout(kit, sizes):
     core = bitcell.layout(kit, sizes)
     W, H = core.outline.width, core.outline.height
-    cell = Cell("bitcell_tile", grid=kit.GRID)
+    cell = Cell("bitcell_tile", grid=kit.GRID, order=PORTS)
 
     # odd columns mirrored in x, odd rows mirrored in y
     for row in range(ROWS):

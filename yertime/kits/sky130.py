@@ -22,31 +22,29 @@ DEVICE_MIN_WIDTH  = 420
 DEVICE_MIN_LENGTH = 150
 
 # ----------------------------------------------------------------------------
-# Magic layers
+# Magic layers of each role
 # ----------------------------------------------------------------------------
 LAYERS = {
-    "nwell":    "nwell",
-    "ndiff":    "ndiff",
-    "pdiff":    "pdiff",
-    "nfet":     "nfet",
-    "pfet":     "pfet",
-    "ptap":     "psubdiff",
-    "ntap":     "nsubdiff",
-    "poly":     "poly",
-    "ndiff_contact": "ndc",
-    "pdiff_contact": "pdc",
-    "ptap_contact":  "psc",
-    "ntap_contact":  "nsc",
-    "poly_contact":  "pc",
-    "li":       "locali",
-    "mcon":     "mcon",
-    "m1":       "metal1",
-    "via1":     "via",
-    "m2":       "metal2",
+    "nwell":              "nwell",
+    "ndiff":              "ndiff",
+    "pdiff":              "pdiff",
+    "ptap":               "psubdiff",
+    "ntap":               "nsubdiff",
+    "poly":               "poly",
+    "ndiff_contact":      "ndc",
+    "pdiff_contact":      "pdc",
+    "ptap_contact":       "psc",
+    "ntap_contact":       "nsc",
+    "poly_contact":       "pc",
+    "local_interconnect": "locali",
+    "local_contact":      "mcon",
+    "first_metal":        "metal1",
+    "first_via":          "via",
+    "second_metal":       "metal2",
 }
 
-# label layers for ports, one per routing layer
-PORT_LAYERS = {"li": "locali", "m1": "metal1", "m2": "metal2"}
+# roles that carry labels
+PORT_ROLES = ("local_interconnect", "first_metal", "second_metal")
 
 # ----------------------------------------------------------------------------
 # Design rules, nm, named as the kit names them

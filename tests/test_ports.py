@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------------
+# test_ports.py : one port order for every cell and view
+# ----------------------------------------------------------------------------
+
+import importlib
+import os
+import re
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from yertime import cells, layout, xschem
+from yertime.kits import sizes, sky130
+
+ROOT   = Path(__file__).resolve().parents[1]
+CONFIG = ROOT / "signoff" / "sram_sky130.toml"
+NAMES  = cells.cell_names("sky130")
+
+
+@pytest.fixture(scope="module")
+def table():
+    return sizes.load("sky130")
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    build = tmp_path_factory.mktemp("build")
+    kit_tcl = build / "sky130" / "kit.tcl"
+    kit_tcl.parent.mkdir(parents=True)
+    kit_tcl.write_text(sizes.kit_tcl("sky130", sizes.load("sky130")))
+    os.environ.setdefault("HOME", str(build))
+    found = {}
+    for name in NAMES:
+        out = build / "sky130" / "netlist" / f"{name}.spice"
+        xschem.netlist(ROOT / "xschem" / "cells" / f"{name}.sch", "cell", out,
+                       build / "sky130" / "xschem" / name, kit_tcl)
+        found[name] = out.read_text()
+    return found
+
+
+def declared(name):
+    return tuple(importlib.import_module(f"yertime.cells.{name}").PORTS)
+
+
+def configured():
+    table = tomllib.loads(CONFIG.read_text())
+    return {entry["name"]: tuple(entry["ports"].split()) for entry in table.get("cell", [])}
+
+
+def test_every_built_cell_is_configured():
+    listed = tomllib.loads(CONFIG.read_text())["library"]["cells"]
+    assert sorted(listed) == sorted(NAMES)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_layout_follows_the_declared_order(name, table):
+    cell = cells.draw(sky130, name, table)
+    assert tuple(cell.port_names()) == declared(name)
+    text = layout.magic_tcl(cell, sky130, "mag", "gds")
+    numbered = dict(re.findall(r"label \{([^}]+)\} c \w+\nselect area label\nport make (\d+)", text))
+    assert [numbered[port] for port in declared(name)] == [str(number) for number in range(1, len(declared(name)) + 1)]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_configuration_follows_the_declared_order(name):
+    assert configured()[name] == declared(name)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_schematic_follows_the_declared_order(name, netlists):
+    line = next(line for line in netlists[name].splitlines() if line.lower().startswith(".subckt"))
+    assert tuple(line.split()[2:]) == declared(name)
