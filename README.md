@@ -11,7 +11,7 @@ bash .ci/run        # installs what is missing, then runs make test
 make test           # pytest, then every kit with a configuration, signed off whole
 ```
 
-`make KIT=sky130` builds every cell of one kit (layouts, cell netlists and bench decks) and runs `signoff run signoff/sram_sky130.toml`. `make test` runs pytest first and prints the open items of signoff/pending at the end.
+The test command is `make test`. `make KIT=sky130` builds every cell of one kit (layouts, cell netlists and bench decks) and runs `signoff run signoff/sram_sky130.toml`. `make test` runs pytest first, then does the same for each kit with a configuration, and prints the open items of signoff/pending at the end. Both need the tools of section 2, the project's sign-off command `signoff` among them. Only the verdict SIGNOFF PASS means that a configuration is signed off (section 3).
 
 ## 2 Tools
 
@@ -26,11 +26,21 @@ The following tools must be on the PATH.
 | xschem | schematics, symbols and testbenches, netlisted to SPICE |
 | signoff | the project's sign-off command (DRC, LVS, extraction, the specification table) |
 
-The Python packages (numpy, scipy, spicelib, jinja2, pytest) are installed by `.ci/run` into a virtual environment under build/.
+### 2.1 Python packages
+
+The Python packages of pyproject.toml are installed by `.ci/run` into a virtual environment under build/. The following table gives the part of the project that uses each of them. numpy and pytest are imported now. scipy, spicelib and jinja2 are not imported yet, and each comes into use with the part named in the table.
+
+| Package | Use | Imported now |
+|---------|-----|--------------|
+| numpy | every measure of yertime.measure, and the sizing search through those measures | yes |
+| pytest | the tests | yes |
+| spicelib | reading the binary raw output of the transient benches read_path and demo_rw by trace name, from the replica timing block on | no |
+| scipy | hand calculations and statistics of the primitives: root finding of the current mirror's ratio with channel-length modulation, and the Pelgrom estimates of the matched pair and the sense amp | no |
+| jinja2 | templates of the regular generated decks and schematics, from the column cells on | no |
 
 ## 3 Sign-off verdict
 
-The last line of `signoff run` is the verdict. Only SIGNOFF PASS means that a configuration is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which names each row, cell, check and study not yet met or built.
+The last line of `signoff run` is the verdict. SIGNOFF PASS means that the configuration is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which names each row, cell, check and study not yet met or built, and the configuration is not signed off.
 
 ## 4 Layout of the repository
 
