@@ -14,7 +14,7 @@ The following table lists the ports. Their order is the order of the netlist.
 | VDD  | metal1, vertical, two lines | supply | sources of the pull-up devices and the n-well tap |
 | VSS  | metal2, horizontal, two lines | ground | sources of the pull-down devices and the substrate taps |
 
-The storage nodes are Q (left) and QB (right). Benches force and probe them as inner nets of the instance. The two VDD lines and the two VSS lines of one cell meet only in the level above, so the sign-off configuration declares them joined.
+The storage nodes are Q (left) and QB (right). Each carries a label on its local-interconnect strap in the layout, so that the extracted netlist names them and benches can force and probe them as inner nets of the instance, under a layout fault too. The two VDD lines and the two VSS lines of one cell meet only in the level above, so the sign-off configuration declares them joined.
 
 The following table gives the device sizes written by the sizing search (`python -m yertime.sizing --kit sky130`).
 
