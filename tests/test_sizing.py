@@ -189,6 +189,88 @@ def test_grid_keeps_the_kit_rules():
 
 
 # ----------------------------------------------------------------------------
+# Search steps
+# ----------------------------------------------------------------------------
+
+READ_POINT  = limits.Point(corner("sf_cold"), 1.62)
+WRITE_POINT = limits.Point(corner("fs_hot"), 1.62)
+
+
+def pilot(values):
+    # one pilot candidate per value, read figures at the points given
+    results = []
+    for index, figures in enumerate(zip(*values.values())):
+        result = Outcome(Candidate(420, 420 + 20 * index, 150), 5.0, CELL)
+        result.read = dict(zip(values, figures))
+        results.append(result)
+    return results
+
+
+@pytest.mark.parametrize("first, second, worst, failures, least", [
+    # more failures outweigh a lower figure
+    ([100, 105, 400], [20, 300, 400], 0, 2, 100),
+    # equal failures, the lower figure decides
+    ([100, 300, 400], [60, 300, 400], 1, 1, 60),
+    # an unmeasured figure counts as a failure
+    ([MeasureError("low node above 0.2 VDD"), 300, 400], [200, 300, 400], 0, 1, 300),
+])
+def test_worst_point(first, second, worst, failures, least):
+    points = (READ_POINT, limits.Point(corner("tt"), 1.62))
+    results = pilot(dict(zip(points, (first, second))))
+    for order in (points, points[::-1]):
+        found = search.worst_point(results, SPECIFICATION, lambda result: result.read,
+                                   SPECIFICATION.read_required_mv, order)
+        assert found == (points[worst], failures, least)
+
+
+def screened_outcome(pull_down_width, area, read_mv, write_mv):
+    result = Outcome(Candidate(420, pull_down_width, 150), area, CELL)
+    result.read[READ_POINT], result.write[WRITE_POINT] = read_mv, write_mv
+    return result
+
+
+def test_screen_guard():
+    # requirements 108 mV and 300 mV; the screen passes up to 10 mV below them
+    read_close  = screened_outcome(980,  5.46, 99.0,  400.0)
+    read_short  = screened_outcome(1000, 5.50, 97.0,  400.0)
+    write_close = screened_outcome(1020, 5.54, 400.0, 291.0)
+    write_short = screened_outcome(1040, 5.58, 400.0, 289.0)
+    grid = [write_short, read_close, write_close, read_short]
+    for order in (grid, grid[::-1]):
+        found = search.Search(KIT, SPECIFICATION)
+        search.screen(found, order)
+        assert found.screened == [read_close, write_close]
+        assert found.reasons == {"read SNM below the requirement": 1,
+                                 "write margin below the requirement": 1}
+
+
+def test_confirmation_goes_on_past_a_failing_batch(monkeypatch, tmp_path):
+    phases = []
+
+    def simulate(kit, build, phase, plan, intervals):
+        # the first batch fails the read SNM everywhere, the others meet
+        phases.append(phase)
+        read_mv = 50.0 if phase == "confirm_0" else 400.0
+        for known, entries in plan.items():
+            for result, supply, read, write in entries:
+                point = limits.Point(known, supply)
+                if read:
+                    result.read[point] = read_mv
+                if write:
+                    result.write[point] = 400.0
+
+    monkeypatch.setattr(search, "simulate", simulate)
+    found = search.Search(KIT, SPECIFICATION)
+    found.screened = [search.outcome(KIT, Candidate(420, 420 + 20 * index, 150))
+                      for index in range(3 * search.SHORT_LIST)]
+    search.confirm(found, tmp_path)
+    assert phases == ["confirm_0", "confirm_1"]
+    assert len(found.short_list) == 2 * search.SHORT_LIST
+    assert found.chosen is found.short_list[search.SHORT_LIST]
+    assert found.chosen.candidate == found.screened[search.SHORT_LIST].candidate
+
+
+# ----------------------------------------------------------------------------
 # Sizes file and command line
 # ----------------------------------------------------------------------------
 

@@ -204,6 +204,29 @@ def screen_plan(results, read_point, write_point):
     return plan
 
 
+def screen(search, grid):
+    # passing candidates by rank, and a count of each rejection
+    specification = search.specification
+    search.screened = sorted((result for result in grid if passes(result, specification, SCREEN_GUARD_MV)),
+                             key=lambda result: rank(result, specification))
+    for result in grid:
+        if not passes(result, specification, SCREEN_GUARD_MV):
+            reason = screen_reason(result, specification)
+            search.reasons[reason] = search.reasons.get(reason, 0) + 1
+
+
+def confirm(search, build):
+    # short lists in rank order until one holds a cell that meets
+    kit, specification = search.kit, search.specification
+    for batch, first in enumerate(range(0, len(search.screened), SHORT_LIST)):
+        short = [outcome(kit, result.candidate) for result in search.screened[first:first + SHORT_LIST]]
+        simulate(kit, build, f"confirm_{batch}", full_plan(short, specification), CONFIRM_INTERVALS)
+        search.short_list += short
+        search.chosen = choose(search.short_list, specification)
+        if search.chosen:
+            break
+
+
 def run_search(kit_name, build="build", log=print):
     kit = kits.load(kit_name)
     specification = limits.load(kit_name)
@@ -230,12 +253,7 @@ def run_search(kit_name, build="build", log=print):
     simulate(kit, build, "screen", screen_plan(grid, search.read_point[0], search.write_point[0]),
              SCREEN_INTERVALS)
     search.times["screen"] = time.monotonic() - clock
-    search.screened = sorted((result for result in grid if passes(result, specification, SCREEN_GUARD_MV)),
-                             key=lambda result: rank(result, specification))
-    for result in grid:
-        if not passes(result, specification, SCREEN_GUARD_MV):
-            reason = screen_reason(result, specification)
-            search.reasons[reason] = search.reasons.get(reason, 0) + 1
+    screen(search, grid)
     log(f"screen: {len(search.screened)} of {len(grid)} candidates pass")
     for reason, count in sorted(search.reasons.items()):
         log(f"screen: {count} rejected, {reason}")
@@ -244,13 +262,7 @@ def run_search(kit_name, build="build", log=print):
 
     # confirm the short list at every point
     clock = time.monotonic()
-    for batch, first in enumerate(range(0, len(search.screened), SHORT_LIST)):
-        short = [outcome(kit, result.candidate) for result in search.screened[first:first + SHORT_LIST]]
-        simulate(kit, build, f"confirm_{batch}", full_plan(short, specification), CONFIRM_INTERVALS)
-        search.short_list += short
-        search.chosen = choose(search.short_list, specification)
-        if search.chosen:
-            break
+    confirm(search, build)
     search.times["confirm"] = time.monotonic() - clock
     search.times["total"] = time.monotonic() - started
     if search.chosen is None:
