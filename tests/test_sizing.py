@@ -19,7 +19,9 @@ from yertime.sizing.search import Candidate, Outcome
 CASES         = Path(__file__).parent / "cases" / "sizing"
 KIT           = kits.load("sky130")
 SPECIFICATION = limits.load("sky130")
-LIBRARY       = "/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+
+# names relative to the case folder, compared as text only
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 
 # the two runs behind the cases in good, garbled and missing
 CELL = {"access_width": 420, "access_length": 150, "pull_down_width": 1000,
@@ -60,6 +62,14 @@ def test_limits_without_a_row_fail(tmp_path):
 def test_deck_text_matches_the_case():
     text = deck.deck_text(KIT, corner("sf_cold"), RUNS, 180, model_library=LIBRARY)
     assert text == (CASES / "deck.sp").read_text()
+
+
+def test_deck_case_names_relative_paths():
+    files = [line.split()[1] for line in (CASES / "deck.sp").read_text().splitlines()
+             if line.lower().startswith((".lib", ".include"))]
+    assert files
+    for name in files:
+        assert not Path(name).is_absolute(), name
 
 
 def test_deck_devices_and_runs():

@@ -2,7 +2,7 @@
 * ----------------------------------------------------------------------------
 * sizing.sp : bitcell sizing sweeps at one corner
 * ----------------------------------------------------------------------------
-.lib /pdk/sky130A/libs.tech/combined/sky130.lib.spice sf
+.lib sky130A/libs.tech/combined/sky130.lib.spice sf
 .temp -40
 .param supply=1.8
 .param access_width=0.42 access_length=0.15 pull_down_width=1 pull_down_length=0.15 pull_up_width=0.42 pull_up_length=0.15
