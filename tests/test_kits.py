@@ -80,6 +80,25 @@ def test_kit_tcl_holds_models_and_sizes():
     assert "dict set kit_sizes bitcell access_width 0.42" in text
 
 
+def kit_size(folder, text, keys):
+    # each key's kit_size as Tcl returns it, after its catch code
+    (folder / "kit.tcl").write_text(text)
+    probe = "source kit.tcl\n" + "".join(
+        f'set code [catch {{kit_size bitcell {key}}} value]; puts "$code $value"\n' for key in keys)
+    (folder / "probe.tcl").write_text(probe)
+    done = subprocess.run(["tclsh", "probe.tcl"], cwd=folder, capture_output=True, text=True, check=True)
+    return done.stdout.splitlines()
+
+
+def test_parametric_kit_tcl_gives_size_names(tmp_path):
+    table = {"bitcell": {"access_width": 420, "pull_up_length": 150}}
+    found = kit_size(tmp_path, sizes.kit_tcl("sky130", table, parametric=True),
+                     ["access_width", "pull_up_length", "pull_up_width"])
+    assert found[:2] == ["0 {access_width}", "0 {pull_up_length}"]
+    assert found[2].startswith("1 ") and "pull_up_width" in found[2]
+    assert kit_size(tmp_path, sizes.kit_tcl("sky130", table), ["access_width"]) == ["0 0.42"]
+
+
 def test_off_grid_shape_is_refused():
     cell = layout.Cell("probe")
     with pytest.raises(layout.LayoutError):

@@ -10,10 +10,10 @@ from pathlib import Path
 
 import pytest
 
-from yertime import kits
+from yertime import kits, xschem
 from yertime.measure import MeasureError
 from yertime.sizing import deck, limits, record, search
-from yertime.sizing.deck import Run, SizingError
+from yertime.sizing.deck import Job, Run, SizingError
 from yertime.sizing.search import Candidate, Outcome
 
 CASES         = Path(__file__).parent / "cases" / "sizing"
@@ -22,6 +22,7 @@ SPECIFICATION = limits.load("sky130")
 
 # names relative to the case folder, compared as text only
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+NETLIST = "bitcell.spice"
 
 # the two runs behind the cases in good, garbled and missing
 CELL = {"access_width": 420, "access_length": 150, "pull_down_width": 1000,
@@ -60,7 +61,7 @@ def test_limits_without_a_row_fail(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_deck_text_matches_the_case():
-    text = deck.deck_text(KIT, corner("sf_cold"), RUNS, 180, model_library=LIBRARY)
+    text = deck.deck_text(KIT, corner("sf_cold"), RUNS, 180, NETLIST, model_library=LIBRARY)
     assert text == (CASES / "deck.sp").read_text()
 
 
@@ -73,24 +74,47 @@ def test_deck_case_names_relative_paths():
 
 
 def test_deck_devices_and_runs():
-    text = deck.deck_text(KIT, corner("fs_hot"), RUNS, 180, model_library=LIBRARY)
+    text = deck.deck_text(KIT, corner("fs_hot"), RUNS, 180, NETLIST, model_library=LIBRARY)
     lines = text.splitlines()
     assert lines[0].startswith("* ") and lines[2] == "* sizing.sp : bitcell sizing sweeps at one corner"
     assert f".lib {LIBRARY} fs" in lines and ".temp 125" in lines
-    assert "XM1 q  wl bl  vss sky130_fd_pr__nfet_01v8 W={access_width}    L={access_length}" in lines
-    assert "XM5 q  qb vdd vdd sky130_fd_pr__pfet_01v8 W={pull_up_width}   L={pull_up_length}" in lines
-    assert ".nodeset v(write_q)={supply} v(write_qb)=0" in lines
+    assert f".include {NETLIST}" in lines
+    assert not [line for line in lines if line.lower().startswith((".subckt", "xm"))]
+    assert "vread_a_q  xread_a.q  forced 0" in lines and "vread_b_qb xread_b.qb forced 0" in lines
+    assert "xwrite write_bl vdd vdd vdd 0 bitcell" in lines
+    assert ".nodeset v(xwrite.q)={supply} v(xwrite.qb)=0" in lines
     assert lines.count("reset") == 2 and lines.count("destroy all") == 2
     assert "alterparam pull_down_width = 1" in lines and "alterparam access_width = 0.56" in lines
     assert "dc vforce 0 1.8 0.01" in lines and "dc vforce 0 1.62 0.009" in lines
-    assert "wrdata run_0001.txt v(read_a_qb) v(read_b_q)" in lines
+    assert "wrdata run_0001.txt v(xread_a.qb) v(xread_b.q)" in lines
 
 
 def test_deck_needs_every_size():
     sizes = dict(CELL)
     del sizes["pull_up_width"]
     with pytest.raises(SizingError, match="pull_up_width"):
-        deck.deck_text(KIT, corner("tt"), (Run(sizes, 1.8),), 180, model_library=LIBRARY)
+        deck.deck_text(KIT, corner("tt"), (Run(sizes, 1.8),), 180, NETLIST, model_library=LIBRARY)
+
+
+@pytest.mark.parametrize("netlist, reason", [
+    ("absent.spice",  "netlist is missing"),
+    ("numbers.spice", "lacks the parameters access_width, access_length"),
+    ("ports.spice",   "no .subckt bitcell BL BLB WL VDD VSS"),
+])
+def test_deck_refuses_a_bad_netlist(tmp_path, netlist, reason):
+    job = Job(tmp_path / "run", corner("tt"), RUNS, 180, CASES / "netlist" / netlist)
+    with pytest.raises(SizingError, match=reason):
+        deck.run_job(KIT, job, strict=True)
+    assert not (tmp_path / "run").exists()
+
+
+def test_failed_netlisting_stops_the_search(monkeypatch):
+    def build_parametric(kit_name, build):
+        raise xschem.XschemError("bitcell: xschem failed: Symbol not found")
+
+    monkeypatch.setattr(xschem, "build_parametric", build_parametric)
+    with pytest.raises(SizingError, match="no bitcell netlist: bitcell: xschem failed"):
+        search.bitcell_netlist("sky130", "build")
 
 
 # ----------------------------------------------------------------------------
@@ -257,7 +281,7 @@ def test_screen_guard():
 def test_confirmation_goes_on_past_a_failing_batch(monkeypatch, tmp_path):
     phases = []
 
-    def simulate(kit, build, phase, plan, intervals):
+    def simulate(kit, build, phase, plan, intervals, netlist):
         # the first batch fails the read SNM everywhere, the others meet
         phases.append(phase)
         read_mv = 50.0 if phase == "confirm_0" else 400.0

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_sizing_bench.py : sizing figures against the sign-off benches
+# test_sizing_bench.py : sizing figures against the benches and the sizes file
 # ----------------------------------------------------------------------------
 
 import re
@@ -19,6 +19,10 @@ NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 # absolute and relative tolerance, the larger applies
 TOLERANCE_MV    = 5.0
 TOLERANCE_SHARE = 0.02
+
+# least figures in the notes of the sizes file, rounded to 0.1 mV
+RECORDED     = re.compile(rf"^# Least (read SNM|write margin) {NUMBER} mV at (\S+) {NUMBER} V", re.M)
+REPRODUCE_MV = 0.5
 
 
 def run(command):
@@ -60,3 +64,15 @@ def test_read_snm_matches_the_bench(bench, own):
 
 def test_write_margin_matches_the_bench(bench, own):
     assert close(own[1], bench[1]), f"sizing write margin {own[1]:.1f} mV, bench {bench[1]:.1f} mV"
+
+
+@pytest.mark.parametrize("figure", ["read SNM", "write margin"])
+def test_recorded_least_figure_holds(figure):
+    found = {name: (float(value), corner, float(supply))
+             for name, value, corner, supply in RECORDED.findall(sizes.sizes_path("sky130").read_text())}
+    assert set(found) == {"read SNM", "write margin"}, "the sizes file records no least figures"
+    value, corner, supply = found[figure]
+    read, write = evaluate(sizes.load("sky130"), corner, supply, build=str(ROOT / "build"))
+    own = read if figure == "read SNM" else write
+    assert abs(own - value) <= REPRODUCE_MV, \
+        f"{figure} {own:.1f} mV at {corner} {supply:g} V, recorded {value:.1f} mV"

@@ -14,6 +14,7 @@ import pytest
 
 from yertime import xschem
 from yertime.kits import sizes, sky130
+from yertime.sizing import deck
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "xschem"
@@ -72,6 +73,16 @@ def built(tmp_path_factory):
     return build / KIT
 
 
+@pytest.fixture(scope="module")
+def parametric(tmp_path_factory):
+    build = tmp_path_factory.mktemp("parametric")
+    done = run(build, "--parametric")
+    assert done.returncode == 0, done.stderr
+    path = build / KIT / "netlist" / "param" / "bitcell.spice"
+    assert done.stdout.split() == [str(path)]
+    return path
+
+
 def test_xschem_on_path():
     assert shutil.which("xschem"), "xschem is not on PATH"
 
@@ -104,6 +115,34 @@ def test_no_multiplier(built):
         for line in path.read_text().split("\n"):
             if line[:1] in "xX":
                 assert not re.search(r"(?i)(^|\s)m\s*=", line), f"{path.name}: {line}"
+
+
+def test_parametric_bitcell(built, parametric):
+    text = parametric.read_text()
+    plain = (built / "netlist" / "bitcell.spice").read_text()
+    assert re.findall(r"(?m)^\.subckt .*$", text) == re.findall(r"(?m)^\.subckt .*$", plain)
+    found = devices(text)
+    assert set(found) == set(BITCELL)
+    for name, (nodes, kind, size) in BITCELL.items():
+        pins, model, parameters = found[name]
+        assert pins == nodes.split(), name
+        assert model == sky130.DEVICES[kind], name
+        assert (parameters["W"], parameters["L"]) == (f"{{{size}_width}}", f"{{{size}_length}}"), name
+        assert parameters["nf"] == "1", name
+
+
+def test_parametric_bitcell_suits_the_sizing_deck(parametric):
+    deck.check_netlist(sky130, parametric)
+
+
+@pytest.mark.parametrize("line", [
+    "Xaccess_left BL WL Q VSS sky130_fd_pr__nfet_01v8 L={access_length} W=0.42 nf=1",
+    "Xaccess_left BL WL Q VSS sky130_fd_pr__nfet_01v8 L=0.15 W={access_width} nf=1",
+    "Xaccess_left BL WL Q VSS sky130_fd_pr__nfet_01v8 W={access_width} nf=1",
+])
+def test_check_parametric_refuses(line):
+    with pytest.raises(xschem.XschemError, match="no parameter name"):
+        xschem.check_parametric(f"** title\n.subckt bitcell A\n{line}\n.ends\n", "bitcell")
 
 
 @pytest.mark.parametrize("bench", sorted(BENCHES))

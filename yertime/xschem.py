@@ -11,11 +11,16 @@ import sys
 from pathlib import Path
 
 from yertime import kits
+from yertime.kits import sizes
 
 ROOT    = Path(__file__).resolve().parents[1]
 SOURCE  = ROOT / "xschem"
 RCFILE  = SOURCE / "xschemrc"
 TIMEOUT = 120
+
+# the cell netlisted with its sizes as parameter names, for decks that alter them
+PARAMETRIC = "bitcell"
+SIZE_NAME  = re.compile(r"\{\w+\}")
 
 # a tcleval() that fails leaves a lone '?' in the netlist
 UNEVALUATED = re.compile(r"(?m)(^|\s)\?(\s|$)")
@@ -54,6 +59,15 @@ def settings(kit_tcl, kind, source):
     return "; ".join(lines)
 
 
+def check_parametric(text, name):
+    # every width and length a parameter name
+    for line in text.split("\n"):
+        if line.startswith(("x", "X")):
+            values = dict(word.split("=", 1) for word in line.split() if "=" in word)
+            if not all(SIZE_NAME.fullmatch(values.get(key, "")) for key in ("W", "L")):
+                raise XschemError(f"{name}: a size is no parameter name in '{line.strip()}'")
+
+
 def check(text, kind, name):
     if missing := re.search(r"(?m)^\*.*IS MISSING.*$", text):
         raise XschemError(f"{name}: a symbol is missing: '{missing[0]}'")
@@ -74,7 +88,7 @@ def check(text, kind, name):
             raise XschemError(f"{name}: the deck holds no .end")
 
 
-def netlist(schematic, kind, out, folder, kit_tcl, source=SOURCE):
+def netlist(schematic, kind, out, folder, kit_tcl, source=SOURCE, parametric=False):
     name = schematic.stem
     if shutil.which("xschem") is None:
         raise XschemError("xschem is not on PATH")
@@ -107,6 +121,8 @@ def netlist(schematic, kind, out, folder, kit_tcl, source=SOURCE):
         raise XschemError(f"{name}: xschem wrote no netlist; see {log}")
     text = written.read_text(errors="replace")
     check(text, kind, name)
+    if parametric:
+        check_parametric(text, name)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out
@@ -138,17 +154,36 @@ def build(kit_name, build_root, source=SOURCE):
     return written
 
 
+def parametric_path(kit_name, build_root):
+    return Path(build_root).resolve() / kit_name / "netlist" / "param" / f"{PARAMETRIC}.spice"
+
+
+def build_parametric(kit_name, build_root, source=SOURCE):
+    kit = kits.load(kit_name)
+    root = Path(build_root).resolve() / kit.NAME
+    kit_tcl = sizes.write_kit_tcl(kit.NAME, root / "param" / "kit.tcl", parametric=True)
+    out = parametric_path(kit.NAME, build_root)
+    out.unlink(missing_ok=True)
+    return netlist(Path(source) / "cells" / f"{PARAMETRIC}.sch", "cell", out,
+                   root / "xschem" / "param" / PARAMETRIC, kit_tcl.resolve(), Path(source), parametric=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m yertime.xschem",
                                      description="netlist the xschem cells and benches")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--build", default="build")
     parser.add_argument("--source", default=str(SOURCE), help="folder of cells/ and benches/")
+    parser.add_argument("--parametric", action="store_true",
+                        help=f"netlist only the {PARAMETRIC}, its sizes as parameter names")
     arguments = parser.parse_args(argv)
     try:
+        if arguments.parametric:
+            print(build_parametric(arguments.kit, arguments.build, Path(arguments.source)))
+            return 0
         for path in build(arguments.kit, arguments.build, Path(arguments.source)):
             print(path)
-    except (kits.UnknownKit, XschemError) as error:
+    except (kits.UnknownKit, sizes.SizesError, XschemError) as error:
         for line in str(error).split("\n"):
             print(f"error: {line}", file=sys.stderr)
         return 1

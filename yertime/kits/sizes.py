@@ -32,13 +32,20 @@ def load(kit_name, path=None):
     return table
 
 
-def kit_tcl(kit_name, table):
+def kit_tcl(kit_name, table, parametric=False):
     kit = kits.load(kit_name)
+    if parametric:
+        # The size is looked up only so that an unknown key still fails the netlist.
+        held, writer = "size names", "python -m yertime.xschem --parametric; sizes by parameter name"
+        size = ["    dict get $kit_sizes $cell $key", '    return "{$key}"']
+    else:
+        held, writer = "sizes", "python -m yertime kit; sizes in um"
+        size = ["    return [dict get $kit_sizes $cell $key]"]
     lines = [
         "# " + "-" * 76,
-        f"# kit.tcl : {kit_name} models and sizes for xschem, generated",
+        f"# kit.tcl : {kit_name} models and {held} for xschem, generated",
         "# " + "-" * 76,
-        "# Written by python -m yertime kit; sizes in um.",
+        f"# Written by {writer}.",
         "",
         f"set kit_name {kit_name}",
     ]
@@ -56,15 +63,15 @@ def kit_tcl(kit_name, table):
         "",
         "proc kit_size {cell key} {",
         "    global kit_sizes",
-        "    return [dict get $kit_sizes $cell $key]",
+        *size,
         "}",
         "",
     ]
     return "\n".join(lines)
 
 
-def write_kit_tcl(kit_name, out):
+def write_kit_tcl(kit_name, out, parametric=False):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(kit_tcl(kit_name, load(kit_name)))
+    out.write_text(kit_tcl(kit_name, load(kit_name), parametric))
     return out

@@ -21,9 +21,13 @@ DONE        = "sizing runs done"
 WORKERS     = 2        # ngspice processes at a time
 TIME_LIMIT  = 1200     # seconds for one deck
 
+# the included cell and the command that netlists it
+SUBCIRCUIT = "bitcell"
+NETLISTER  = "python -m yertime.xschem --kit {kit} --parametric"
+
 # vectors of each sweep, after the scale (the forced node)
-READ_VECTORS  = ("v(read_a_qb)", "v(read_b_q)")
-WRITE_VECTORS = ("v(write_bl)", "v(write_q)", "v(write_qb)")
+READ_VECTORS  = ("v(xread_a.qb)", "v(xread_b.q)")
+WRITE_VECTORS = ("v(write_bl)", "v(xwrite.q)", "v(xwrite.qb)")
 
 SIZE_KEYS = ("access_width", "access_length", "pull_down_width",
              "pull_down_length", "pull_up_width", "pull_up_length")
@@ -75,19 +79,20 @@ def check_sizes(sizes):
         raise SizingError(f"bitcell sizes lack {', '.join(missing)}")
 
 
-def subcircuit(kit):
-    nfet, pfet = kit.DEVICES["nfet"], kit.DEVICES["pfet"]
-    return [
-        "* bitcell, sizes in um",
-        ".subckt bitcell_6t bl blb wl vdd vss q qb",
-        f"XM1 q  wl bl  vss {nfet} W={{access_width}}    L={{access_length}}",
-        f"XM2 qb wl blb vss {nfet} W={{access_width}}    L={{access_length}}",
-        f"XM3 q  qb vss vss {nfet} W={{pull_down_width}} L={{pull_down_length}}",
-        f"XM4 qb q  vss vss {nfet} W={{pull_down_width}} L={{pull_down_length}}",
-        f"XM5 q  qb vdd vdd {pfet} W={{pull_up_width}}   L={{pull_up_length}}",
-        f"XM6 qb q  vdd vdd {pfet} W={{pull_up_width}}   L={{pull_up_length}}",
-        ".ends",
-    ]
+def check_netlist(kit, path):
+    # the included cell, its sizes by parameter name
+    path = Path(path)
+    make = NETLISTER.format(kit=kit.NAME)
+    try:
+        text = path.read_text()
+    except OSError:
+        raise SizingError(f"{path}: the {SUBCIRCUIT} netlist is missing; make it with: {make}") from None
+    if not re.search(rf"(?mi)^\.subckt {SUBCIRCUIT} BL BLB WL VDD VSS\s*$", text):
+        raise SizingError(f"{path}: no .subckt {SUBCIRCUIT} BL BLB WL VDD VSS; make it with: {make}")
+    missing = [key for key in SIZE_KEYS if f"{{{key}}}" not in text]
+    if missing:
+        raise SizingError(f"{path}: the {SUBCIRCUIT} netlist lacks the parameters {', '.join(missing)}; "
+                          f"make it with: {make}")
 
 
 def output_name(index):
@@ -98,7 +103,7 @@ def vectors(run):
     return (READ_VECTORS if run.read else ()) + (WRITE_VECTORS if run.write else ())
 
 
-def deck_text(kit, corner, runs, intervals, model_library=None):
+def deck_text(kit, corner, runs, intervals, netlist, model_library=None):
     if not runs:
         raise SizingError(f"no runs for the deck at {corner.name}")
     for run in runs:
@@ -116,9 +121,8 @@ def deck_text(kit, corner, runs, intervals, model_library=None):
         f".param supply={first.supply:g}",
         ".param " + " ".join(f"{key}={micrometres(first.sizes[key])}" for key in SIZE_KEYS),
         "",
-    ]
-    lines += subcircuit(kit)
-    lines += [
+        "* netlisted bitcell, sizes by parameter name",
+        f".include {netlist}",
         "",
         "vsupply vdd    0 {supply}",
         "vforce  forced 0 0",
@@ -127,17 +131,19 @@ def deck_text(kit, corner, runs, intervals, model_library=None):
         lines += [
             "",
             "* read butterfly, curve A forces Q, curve B forces QB",
-            "xread_a vdd vdd vdd vdd 0 forced    read_a_qb bitcell_6t",
-            "xread_b vdd vdd vdd vdd 0 read_b_q  forced    bitcell_6t",
-            ".nodeset v(read_a_qb)={supply} v(read_b_q)={supply}",
+            f"xread_a    vdd vdd vdd vdd 0 {SUBCIRCUIT}",
+            f"xread_b    vdd vdd vdd vdd 0 {SUBCIRCUIT}",
+            "vread_a_q  xread_a.q  forced 0",
+            "vread_b_qb xread_b.qb forced 0",
+            ".nodeset v(xread_a.qb)={supply} v(xread_b.q)={supply}",
         ]
     if write:
         lines += [
             "",
             "* write, BL falls as the forced node rises",
             "ewrite write_bl 0 vol='supply - v(forced)'",
-            "xwrite write_bl vdd vdd vdd 0 write_q write_qb bitcell_6t",
-            ".nodeset v(write_q)={supply} v(write_qb)=0",
+            f"xwrite write_bl vdd vdd vdd 0 {SUBCIRCUIT}",
+            ".nodeset v(xwrite.q)={supply} v(xwrite.qb)=0",
         ]
     lines += [
         "",
@@ -186,9 +192,9 @@ def figures(folder, index, run, strict=True):
     column = {name: table[:, position + 1] for position, name in enumerate(columns)}
     measured = {}
     for name, wanted, measure in (
-            ("read_mv", run.read, lambda: snm(forced, column["v(read_a_qb)"], column["v(read_b_q)"], run.supply)),
-            ("write_mv", run.write, lambda: write_trip(column["v(write_bl)"], column["v(write_q)"],
-                                                       column["v(write_qb)"], run.supply))):
+            ("read_mv", run.read, lambda: snm(forced, *(column[vector] for vector in READ_VECTORS), run.supply)),
+            ("write_mv", run.write, lambda: write_trip(*(column[vector] for vector in WRITE_VECTORS),
+                                                       run.supply))):
         if not wanted:
             continue
         try:
@@ -249,10 +255,12 @@ class Job:
     corner:    object
     runs:      tuple
     intervals: int
+    netlist:   Path
 
 
 def run_job(kit, job, strict):
-    prepare(job.folder, deck_text(kit, job.corner, job.runs, job.intervals))
+    check_netlist(kit, job.netlist)
+    prepare(job.folder, deck_text(kit, job.corner, job.runs, job.intervals, job.netlist))
     simulate(job.folder)
     return collect(job.folder, job.runs, strict)
 

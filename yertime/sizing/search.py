@@ -9,8 +9,9 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from yertime import kits
+from yertime import kits, xschem
 from yertime.cells.bitcell import area_um2
+from yertime.kits.sizes import SizesError
 from yertime.sizing import limits
 from yertime.sizing.deck import Job, Run, SizingError, run_jobs
 
@@ -142,12 +143,20 @@ def folder_of(build, kit, phase, corner):
     return Path(build) / "sizing" / kit.NAME / phase / corner.name
 
 
-def simulate(kit, build, phase, plan, intervals):
+def bitcell_netlist(kit_name, build):
+    # the netlisted bitcell, its sizes by parameter name
+    try:
+        return xschem.build_parametric(kit_name, build)
+    except (xschem.XschemError, SizesError) as error:
+        raise SizingError(f"no bitcell netlist: {error}") from None
+
+
+def simulate(kit, build, phase, plan, intervals, netlist):
     # plan: corner -> [(outcome, supply, read, write)]
     jobs = []
     for corner, entries in plan.items():
         runs = tuple(Run(result.bitcell, supply, read, write) for result, supply, read, write in entries)
-        jobs.append(Job(folder_of(build, kit, phase, corner), corner, runs, intervals))
+        jobs.append(Job(folder_of(build, kit, phase, corner), corner, runs, intervals, netlist))
     for job, entries, figures in zip(jobs, plan.values(), run_jobs(kit, jobs, strict=False)):
         for (result, supply, read, write), value in zip(entries, figures):
             point = limits.Point(job.corner, supply)
@@ -182,6 +191,7 @@ def worst_point(results, specification, figures_of, required, points):
 class Search:
     kit:           object
     specification: object
+    netlist:       Path    = None
     pilot:         list    = None
     read_point:    tuple   = None    # point, pilot failures, least figure
     write_point:   tuple   = None
@@ -220,7 +230,8 @@ def confirm(search, build):
     kit, specification = search.kit, search.specification
     for batch, first in enumerate(range(0, len(search.screened), SHORT_LIST)):
         short = [outcome(kit, result.candidate) for result in search.screened[first:first + SHORT_LIST]]
-        simulate(kit, build, f"confirm_{batch}", full_plan(short, specification), CONFIRM_INTERVALS)
+        simulate(kit, build, f"confirm_{batch}", full_plan(short, specification), CONFIRM_INTERVALS,
+                 search.netlist)
         search.short_list += short
         search.chosen = choose(search.short_list, specification)
         if search.chosen:
@@ -230,13 +241,13 @@ def confirm(search, build):
 def run_search(kit_name, build="build", log=print):
     kit = kits.load(kit_name)
     specification = limits.load(kit_name)
-    search = Search(kit, specification)
+    search = Search(kit, specification, bitcell_netlist(kit_name, build))
     started = time.monotonic()
 
     # pilot at every point
     clock = time.monotonic()
     search.pilot = [outcome(kit, candidate) for candidate in pilot_candidates()]
-    simulate(kit, build, "pilot", full_plan(search.pilot, specification), SCREEN_INTERVALS)
+    simulate(kit, build, "pilot", full_plan(search.pilot, specification), SCREEN_INTERVALS, search.netlist)
     search.read_point = worst_point(search.pilot, specification, lambda result: result.read,
                                     specification.read_required_mv, specification.read_points)
     search.write_point = worst_point(search.pilot, specification, lambda result: result.write,
@@ -251,7 +262,7 @@ def run_search(kit_name, build="build", log=print):
     grid = [outcome(kit, candidate) for candidate in candidates(kit)]
     search.total = len(grid)
     simulate(kit, build, "screen", screen_plan(grid, search.read_point[0], search.write_point[0]),
-             SCREEN_INTERVALS)
+             SCREEN_INTERVALS, search.netlist)
     search.times["screen"] = time.monotonic() - clock
     screen(search, grid)
     log(f"screen: {len(search.screened)} of {len(grid)} candidates pass")
@@ -298,7 +309,7 @@ def evaluate(sizes, corner, supply, kit_name="sky130", build="build"):
         corner = named[0]
     bitcell = sizes.get("bitcell", sizes)
     job = Job(Path(build) / "sizing" / kit.NAME / "evaluate" / f"{corner.name}_{supply:g}",
-              corner, (Run(bitcell, float(supply)),), CONFIRM_INTERVALS)
+              corner, (Run(bitcell, float(supply)),), CONFIRM_INTERVALS, bitcell_netlist(kit_name, build))
     figures = run_jobs(kit, [job], strict=True)[0][0]
     return figures.read_mv, figures.write_mv
 

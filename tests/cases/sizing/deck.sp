@@ -7,28 +7,23 @@
 .param supply=1.8
 .param access_width=0.42 access_length=0.15 pull_down_width=1 pull_down_length=0.15 pull_up_width=0.42 pull_up_length=0.15
 
-* bitcell, sizes in um
-.subckt bitcell_6t bl blb wl vdd vss q qb
-XM1 q  wl bl  vss sky130_fd_pr__nfet_01v8 W={access_width}    L={access_length}
-XM2 qb wl blb vss sky130_fd_pr__nfet_01v8 W={access_width}    L={access_length}
-XM3 q  qb vss vss sky130_fd_pr__nfet_01v8 W={pull_down_width} L={pull_down_length}
-XM4 qb q  vss vss sky130_fd_pr__nfet_01v8 W={pull_down_width} L={pull_down_length}
-XM5 q  qb vdd vdd sky130_fd_pr__pfet_01v8 W={pull_up_width}   L={pull_up_length}
-XM6 qb q  vdd vdd sky130_fd_pr__pfet_01v8 W={pull_up_width}   L={pull_up_length}
-.ends
+* netlisted bitcell, sizes by parameter name
+.include bitcell.spice
 
 vsupply vdd    0 {supply}
 vforce  forced 0 0
 
 * read butterfly, curve A forces Q, curve B forces QB
-xread_a vdd vdd vdd vdd 0 forced    read_a_qb bitcell_6t
-xread_b vdd vdd vdd vdd 0 read_b_q  forced    bitcell_6t
-.nodeset v(read_a_qb)={supply} v(read_b_q)={supply}
+xread_a    vdd vdd vdd vdd 0 bitcell
+xread_b    vdd vdd vdd vdd 0 bitcell
+vread_a_q  xread_a.q  forced 0
+vread_b_qb xread_b.qb forced 0
+.nodeset v(xread_a.qb)={supply} v(xread_b.q)={supply}
 
 * write, BL falls as the forced node rises
 ewrite write_bl 0 vol='supply - v(forced)'
-xwrite write_bl vdd vdd vdd 0 write_q write_qb bitcell_6t
-.nodeset v(write_q)={supply} v(write_qb)=0
+xwrite write_bl vdd vdd vdd 0 bitcell
+.nodeset v(xwrite.q)={supply} v(xwrite.qb)=0
 
 .control
 set wr_singlescale
@@ -43,7 +38,7 @@ alterparam pull_up_width = 0.42
 alterparam pull_up_length = 0.15
 reset
 dc vforce 0 1.8 0.01
-wrdata run_0000.txt v(read_a_qb) v(read_b_q) v(write_bl) v(write_q) v(write_qb)
+wrdata run_0000.txt v(xread_a.qb) v(xread_b.q) v(write_bl) v(xwrite.q) v(xwrite.qb)
 destroy all
 * run 1
 alterparam supply = 1.62
@@ -55,7 +50,7 @@ alterparam pull_up_width = 0.42
 alterparam pull_up_length = 0.15
 reset
 dc vforce 0 1.62 0.009
-wrdata run_0001.txt v(read_a_qb) v(read_b_q)
+wrdata run_0001.txt v(xread_a.qb) v(xread_b.q)
 destroy all
 echo sizing runs done
 .endc

@@ -54,7 +54,7 @@ Each requirement holds at 15 points. These are the five corners of the limits fi
 
 ### 2.4 Simulation
 
-Each deck holds the 6T cell as a subcircuit with its six sizes as parameters. It holds three copies of the cell, two for the butterfly curves and one for the write sweep. One DC sweep per candidate and supply drives all three copies. The deck loops over the candidates with alterparam and reset, and writes each sweep with wrdata to a numbered file. One ngspice process runs all candidates of one corner, with one thread, and at most two processes run at a time.
+Each deck includes the bitcell netlisted from xschem/cells/bitcell.sch with its six sizes as parameter names. The search writes that netlist to build/sky130/netlist/param/bitcell.spice at its start, as `python -m yertime.xschem --kit sky130 --parametric` does, and a deck is refused when the netlist is missing or lacks a size parameter. The deck holds three copies of the cell, two for the butterfly curves and one for the write sweep. A zero-volt source joins the forced storage node of each butterfly copy (xread_a.q and xread_b.qb) to the swept source. One DC sweep per candidate and supply drives all three copies. The deck loops over the candidates with alterparam and reset, and writes each sweep with wrdata to a numbered file. One ngspice process runs all candidates of one corner, with one thread, and at most two processes run at a time.
 
 The search has three phases.
 
@@ -188,6 +188,8 @@ after python -m yertime kit --kit sky130 and python -m yertime.xschem --kit sky1
 | write margin |      618.6 |     618.1 |
 
 The write margin differs by 0.5 mV because the bench sweeps in steps of VDD/360 and the search in steps of VDD/1800.
+
+The same test repeats the least read SNM and the least write margin that sizes/sky130.toml records, each at its corner and supply, and allows 0.5 mV.
 
 ## 8. Search time
 
