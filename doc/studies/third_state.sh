@@ -2,31 +2,34 @@
 # ----------------------------------------------------------------------------
 # third_state.sh : read-biased bitcell started near Q = QB
 # ----------------------------------------------------------------------------
-# usage: bash doc/studies/third_state.sh PULL_DOWN_WIDTH_UM [Q QB]
 set -euo pipefail
 width=${1:?pull-down width in um}
 q=${2:-0.752}
 qb=${3:-0.748}
+root=$(cd "$(dirname "$0")/../.." && pwd)
+
+# netlisted bitcell and the sized values
+netlist=$(cd "$root" && python3 -m yertime.xschem --kit sky130 --parametric)
+sizes=$(cd "$root" && python3 -c '
+from yertime.kits import sizes
+from yertime.sizing.deck import SIZE_KEYS, micrometres
+table = sizes.load("sky130")["bitcell"]
+print(" ".join(f"{key}={micrometres(table[key])}" for key in SIZE_KEYS if key != "pull_down_width"))
+')
+
 folder=$(mktemp -d)
+trap 'rm -rf "$folder"' EXIT
 cat > "$folder/third_state.spice" <<DECK
 third stable state study
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice sf
 .temp -40
 .param vdd=1.62
-
-* bitcell, access and pull-up at the sized values
-.subckt cell bl blb wl vdd vss
-xaccess_left   bl  wl q  vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-xpull_up_left  q   qb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
-xpull_down_left  q  qb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=$width
-xpull_up_right qb  q  vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=0.42
-xpull_down_right qb q vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=$width
-xaccess_right  blb wl qb vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
-.ends
+.param $sizes pull_down_width=$width
+.include $netlist
 
 * wordline and both bitlines at VDD
 vdd vdd 0 {vdd}
-x1 vdd vdd vdd vdd 0 cell
+x1 vdd vdd vdd vdd 0 bitcell
 .ic v(x1.q)=$q v(x1.qb)=$qb
 
 .control
@@ -36,5 +39,9 @@ print v(x1.q)[length(time)-1] v(x1.qb)[length(time)-1]
 .endc
 .end
 DECK
-(cd "$folder" && ngspice -b third_state.spice 2>&1 | grep '\[length')
-rm -rf "$folder"
+# Keep the whole log, because a failed run prints no node voltages.
+if ! (cd "$folder" && ngspice -b third_state.spice > ngspice.log 2>&1); then
+    cat "$folder/ngspice.log" >&2
+    exit 1
+fi
+grep '\[length' "$folder/ngspice.log"

@@ -71,12 +71,19 @@ The limits are 90 mV and 250 mV. The least read SNM is 360.3 mV at sf_cold and 1
 
 With the wordline and both bitlines at VDD, a cell with too weak a pull-down has a third stable state near Q = QB. The read curve then has a gain of about 0.9 in the middle, crosses its mirror three times, and leaves two lobes of about 10 mV around the middle crossing. The measure counts every lobe closed by two crossings, so such a cell reports a read SNM of a few millivolts and fails.
 
-A transient of the read-biased cell at sf_cold and 1.62 V, started at Q = 0.752 V and QB = 0.748 V (doc/studies/third_state.sh), confirms this independently of the butterfly. The following table gives the node voltages after 20 ns.
+A transient of the read-biased cell at sf_cold and 1.62 V, started at Q = 0.752 V and QB = 0.748 V, confirms this independently of the butterfly. It is run by
+
+    bash doc/studies/third_state.sh PULL_DOWN_WIDTH_UM [Q QB]
+
+with the pull-down width in µm and, optionally, other start voltages of Q and QB. The study includes the bitcell netlisted with its sizes as parameters (`python -m yertime.xschem --kit sky130 --parametric`) and takes every size except the pull-down width from sizes/sky130.toml. The following table gives the node voltages after 20 ns.
 
 | Pull-down width | Q after 20 ns | QB after 20 ns | State |
 |-----------------|---------------|----------------|-------|
 | 0.94 µm | 0.746 V | 0.746 V | third state held |
+| 0.96 µm | 0.755 V | 0.736 V | not resolved, Q 18 mV above QB |
 | 0.98 µm | 1.620 V | 0.121 V | resolved to Q high |
+
+At 0.96 µm the butterfly still crosses three times, and the transient leaves the middle only slowly.
 
 Counting the middle lobes is the stricter of two readings of the butterfly. A cell with the third state still needs about 270 mV of noise to leave its stored state (the outer lobes at 0.6 µm of pull-down width), so the third state is reached only from a cell that already sits near Q = QB. The stricter reading is kept to avoid any state in read from which the cell resolves at random when the wordline falls. It costs pull-down width (0.98 µm instead of about 0.6 µm) and area.
 
