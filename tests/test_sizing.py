@@ -10,16 +10,19 @@ from pathlib import Path
 
 import pytest
 
-from yertime import kits
+from yertime import kits, xschem
 from yertime.measure import MeasureError
 from yertime.sizing import deck, limits, record, search
-from yertime.sizing.deck import Run, SizingError
+from yertime.sizing.deck import Job, Run, SizingError
 from yertime.sizing.search import Candidate, Outcome
 
 CASES         = Path(__file__).parent / "cases" / "sizing"
 KIT           = kits.load("sky130")
 SPECIFICATION = limits.load("sky130")
-LIBRARY       = "/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+
+# names relative to the case folder, compared as text only
+LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
+NETLIST = "bitcell.spice"
 
 # the two runs behind the cases in good, garbled and missing
 CELL = {"access_width": 420, "access_length": 150, "pull_down_width": 1000,
@@ -58,29 +61,60 @@ def test_limits_without_a_row_fail(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_deck_text_matches_the_case():
-    text = deck.deck_text(KIT, corner("sf_cold"), RUNS, 180, model_library=LIBRARY)
+    text = deck.deck_text(KIT, corner("sf_cold"), RUNS, 180, NETLIST, model_library=LIBRARY)
     assert text == (CASES / "deck.sp").read_text()
 
 
+def test_deck_case_names_relative_paths():
+    files = [line.split()[1] for line in (CASES / "deck.sp").read_text().splitlines()
+             if line.lower().startswith((".lib", ".include"))]
+    assert files
+    for name in files:
+        assert not Path(name).is_absolute(), name
+
+
 def test_deck_devices_and_runs():
-    text = deck.deck_text(KIT, corner("fs_hot"), RUNS, 180, model_library=LIBRARY)
+    text = deck.deck_text(KIT, corner("fs_hot"), RUNS, 180, NETLIST, model_library=LIBRARY)
     lines = text.splitlines()
     assert lines[0].startswith("* ") and lines[2] == "* sizing.sp : bitcell sizing sweeps at one corner"
     assert f".lib {LIBRARY} fs" in lines and ".temp 125" in lines
-    assert "XM1 q  wl bl  vss sky130_fd_pr__nfet_01v8 W={access_width}    L={access_length}" in lines
-    assert "XM5 q  qb vdd vdd sky130_fd_pr__pfet_01v8 W={pull_up_width}   L={pull_up_length}" in lines
-    assert ".nodeset v(write_q)={supply} v(write_qb)=0" in lines
+    assert f".include {NETLIST}" in lines
+    assert not [line for line in lines if line.lower().startswith((".subckt", "xm"))]
+    assert "vread_a_q  xread_a.q  forced 0" in lines and "vread_b_qb xread_b.qb forced 0" in lines
+    assert "xwrite write_bl vdd vdd vdd 0 bitcell" in lines
+    assert ".nodeset v(xwrite.q)={supply} v(xwrite.qb)=0" in lines
     assert lines.count("reset") == 2 and lines.count("destroy all") == 2
     assert "alterparam pull_down_width = 1" in lines and "alterparam access_width = 0.56" in lines
     assert "dc vforce 0 1.8 0.01" in lines and "dc vforce 0 1.62 0.009" in lines
-    assert "wrdata run_0001.txt v(read_a_qb) v(read_b_q)" in lines
+    assert "wrdata run_0001.txt v(xread_a.qb) v(xread_b.q)" in lines
 
 
 def test_deck_needs_every_size():
     sizes = dict(CELL)
     del sizes["pull_up_width"]
     with pytest.raises(SizingError, match="pull_up_width"):
-        deck.deck_text(KIT, corner("tt"), (Run(sizes, 1.8),), 180, model_library=LIBRARY)
+        deck.deck_text(KIT, corner("tt"), (Run(sizes, 1.8),), 180, NETLIST, model_library=LIBRARY)
+
+
+@pytest.mark.parametrize("netlist, reason", [
+    ("absent.spice",  "netlist is missing"),
+    ("numbers.spice", "lacks the parameters access_width, access_length"),
+    ("ports.spice",   "no .subckt bitcell BL BLB WL VDD VSS"),
+])
+def test_deck_refuses_a_bad_netlist(tmp_path, netlist, reason):
+    job = Job(tmp_path / "run", corner("tt"), RUNS, 180, CASES / "netlist" / netlist)
+    with pytest.raises(SizingError, match=reason):
+        deck.run_job(KIT, job, strict=True)
+    assert not (tmp_path / "run").exists()
+
+
+def test_failed_netlisting_stops_the_search(monkeypatch):
+    def build_parametric(kit_name, build):
+        raise xschem.XschemError("bitcell: xschem failed: Symbol not found")
+
+    monkeypatch.setattr(xschem, "build_parametric", build_parametric)
+    with pytest.raises(SizingError, match="no bitcell netlist: bitcell: xschem failed"):
+        search.bitcell_netlist("sky130", "build")
 
 
 # ----------------------------------------------------------------------------
@@ -186,6 +220,88 @@ def test_grid_keeps_the_kit_rules():
     assert min(candidate.pull_up_length for candidate in grid) >= KIT.DEVICE_MIN_LENGTH
     for values in (search.ACCESS_WIDTHS, search.PULL_DOWN_WIDTHS, search.PULL_UP_LENGTHS):
         assert 10 <= values.step <= 20
+
+
+# ----------------------------------------------------------------------------
+# Search steps
+# ----------------------------------------------------------------------------
+
+READ_POINT  = limits.Point(corner("sf_cold"), 1.62)
+WRITE_POINT = limits.Point(corner("fs_hot"), 1.62)
+
+
+def pilot(values):
+    # one pilot candidate per value, read figures at the points given
+    results = []
+    for index, figures in enumerate(zip(*values.values())):
+        result = Outcome(Candidate(420, 420 + 20 * index, 150), 5.0, CELL)
+        result.read = dict(zip(values, figures))
+        results.append(result)
+    return results
+
+
+@pytest.mark.parametrize("first, second, worst, failures, least", [
+    # more failures outweigh a lower figure
+    ([100, 105, 400], [20, 300, 400], 0, 2, 100),
+    # equal failures, the lower figure decides
+    ([100, 300, 400], [60, 300, 400], 1, 1, 60),
+    # an unmeasured figure counts as a failure
+    ([MeasureError("low node above 0.2 VDD"), 300, 400], [200, 300, 400], 0, 1, 300),
+])
+def test_worst_point(first, second, worst, failures, least):
+    points = (READ_POINT, limits.Point(corner("tt"), 1.62))
+    results = pilot(dict(zip(points, (first, second))))
+    for order in (points, points[::-1]):
+        found = search.worst_point(results, SPECIFICATION, lambda result: result.read,
+                                   SPECIFICATION.read_required_mv, order)
+        assert found == (points[worst], failures, least)
+
+
+def screened_outcome(pull_down_width, area, read_mv, write_mv):
+    result = Outcome(Candidate(420, pull_down_width, 150), area, CELL)
+    result.read[READ_POINT], result.write[WRITE_POINT] = read_mv, write_mv
+    return result
+
+
+def test_screen_guard():
+    # requirements 108 mV and 300 mV; the screen passes up to 10 mV below them
+    read_close  = screened_outcome(980,  5.46, 99.0,  400.0)
+    read_short  = screened_outcome(1000, 5.50, 97.0,  400.0)
+    write_close = screened_outcome(1020, 5.54, 400.0, 291.0)
+    write_short = screened_outcome(1040, 5.58, 400.0, 289.0)
+    grid = [write_short, read_close, write_close, read_short]
+    for order in (grid, grid[::-1]):
+        found = search.Search(KIT, SPECIFICATION)
+        search.screen(found, order)
+        assert found.screened == [read_close, write_close]
+        assert found.reasons == {"read SNM below the requirement": 1,
+                                 "write margin below the requirement": 1}
+
+
+def test_confirmation_goes_on_past_a_failing_batch(monkeypatch, tmp_path):
+    phases = []
+
+    def simulate(kit, build, phase, plan, intervals, netlist):
+        # the first batch fails the read SNM everywhere, the others meet
+        phases.append(phase)
+        read_mv = 50.0 if phase == "confirm_0" else 400.0
+        for known, entries in plan.items():
+            for result, supply, read, write in entries:
+                point = limits.Point(known, supply)
+                if read:
+                    result.read[point] = read_mv
+                if write:
+                    result.write[point] = 400.0
+
+    monkeypatch.setattr(search, "simulate", simulate)
+    found = search.Search(KIT, SPECIFICATION)
+    found.screened = [search.outcome(KIT, Candidate(420, 420 + 20 * index, 150))
+                      for index in range(3 * search.SHORT_LIST)]
+    search.confirm(found, tmp_path)
+    assert phases == ["confirm_0", "confirm_1"]
+    assert len(found.short_list) == 2 * search.SHORT_LIST
+    assert found.chosen is found.short_list[search.SHORT_LIST]
+    assert found.chosen.candidate == found.screened[search.SHORT_LIST].candidate
 
 
 # ----------------------------------------------------------------------------
