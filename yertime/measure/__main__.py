@@ -8,7 +8,16 @@ from pathlib import Path
 
 from yertime.measure import MeasureError, butterfly, write
 from yertime.measure.curves import supply
-from yertime.measure.table import read_table
+from yertime.measure.table import read_traces
+
+# trace names as the benches write them
+SWEEP    = "v-sweep"
+READ_A   = "v(xread_a.qb)"    # Q forced
+READ_B   = "v(xread_b.q)"     # QB forced
+HOLD_A   = "v(xhold_a.qb)"    # Q forced
+HOLD_B   = "v(xhold_b.q)"     # QB forced
+WRITE_Q  = "v(xdut.q)"
+WRITE_QB = "v(xdut.qb)"
 
 
 def environment():
@@ -29,25 +38,25 @@ def figure(path, name, measure, *arguments):
 
 
 def snm(folder, vdd):
-    # forced, read A, read B, hold A, hold B
+    # the scale is the forced node
     path = folder / "snm.txt"
-    table = read_table(path, 5)
-    forced = table[:, 0]
+    trace = read_traces(path, (SWEEP, READ_A, READ_B, HOLD_A, HOLD_B))
     return {
         "read_snm_mv": figure(path, "read curves", butterfly.snm,
-                              forced, table[:, 1], table[:, 2], vdd),
+                              trace[SWEEP], trace[READ_A], trace[READ_B], vdd),
         "hold_snm_mv": figure(path, "hold curves", butterfly.snm,
-                              forced, table[:, 3], table[:, 4], vdd),
+                              trace[SWEEP], trace[HOLD_A], trace[HOLD_B], vdd),
     }
 
 
 def write_margin(folder, vdd):
-    # bitline, q, qb
+    # the scale is the bitline
     path = folder / "write_margin.txt"
-    table = read_table(path, 3)
+    trace = read_traces(path, (SWEEP, WRITE_Q, WRITE_QB))
     return {
         "margin_mv": figure(path, "write sweep", write.write_trip,
-                            table[:, 0], table[:, 1], table[:, 2], vdd),
+                            trace[SWEEP], trace[WRITE_Q], trace[WRITE_QB],
+                            vdd),
     }
 
 

@@ -11,6 +11,7 @@ import numpy
 from yertime.measure import MeasureError
 
 NUMBER       = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+NAME         = re.compile(r"[!-~]+")
 MINIMUM_ROWS = 10
 
 
@@ -18,7 +19,8 @@ def is_number(field):
     return NUMBER.fullmatch(field) is not None
 
 
-def read_table(path, columns):
+def split_table(path):
+    # header names and numbered data lines
     path = Path(path)
     try:
         text = path.read_bytes().decode("ascii")
@@ -37,13 +39,23 @@ def read_table(path, columns):
              if line.strip()]
     if not lines or all(is_number(field) for field in lines[0][1]):
         raise MeasureError(f"{path}: no header line of column names")
-    header = lines[0][1]
-    if len(header) != columns:
-        raise MeasureError(
-            f"{path}: {len(header)} columns, expected {columns}")
 
+    # header names
+    number, header = lines[0]
+    for field in header:
+        if is_number(field) or not NAME.fullmatch(field):
+            raise MeasureError(
+                f"{path}: line {number}: garbled header, {field!r} is not a "
+                f"trace name")
+    repeated = sorted({name for name in header if header.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"{path}: header repeats {', '.join(repeated)}")
+    return path, header, lines[1:]
+
+
+def read_rows(path, lines, columns):
     rows = []
-    for number, fields in lines[1:]:
+    for number, fields in lines:
         if len(fields) != columns:
             raise MeasureError(
                 f"{path}: line {number}: {len(fields)} fields, "
@@ -58,3 +70,24 @@ def read_table(path, columns):
         raise MeasureError(
             f"{path}: {len(rows)} rows, expected at least {MINIMUM_ROWS}")
     return numpy.array(rows, dtype=float)
+
+
+def read_table(path, columns):
+    path, header, lines = split_table(path)
+    if len(header) != columns:
+        raise MeasureError(
+            f"{path}: {len(header)} columns, expected {columns}")
+    return read_rows(path, lines, columns)
+
+
+def read_traces(path, names):
+    # Match names with their case, because ngspice writes them in lower
+    # case and an upper-case header comes from another writer.
+    path, header, lines = split_table(path)
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(
+            f"{path}: no trace named {', '.join(missing)}, "
+            f"header holds {' '.join(header)}")
+    table = read_rows(path, lines, len(header))
+    return {name: table[:, header.index(name)] for name in names}
