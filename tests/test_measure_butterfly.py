@@ -102,13 +102,28 @@ def test_rotated_axes_agree():
 # curve B: x = 1 for y <= 0.07, 0 for y >= 0.09
 # lobe one: A stays above B's transition, no lobe
 # lobe two: the curves meet at (0, 1) and never again, so no region closes
-def test_read_upset_is_monostable():
+# mirrored: A and B swapped, the same two lobes missing
+@pytest.mark.parametrize("mirrored", [False, True])
+def test_read_upset_is_monostable(mirrored):
     response_a = inverter(0.4, low=0.15)
     response_b = inverter(0.08)
-    lobe_one, lobe_two = lobes(FORCED, response_a, response_b, VDD)
-    assert lobe_one <= 0
-    assert lobe_two == 0
-    assert snm(FORCED, response_a, response_b, VDD) <= 0
+    if mirrored:
+        response_a, response_b = response_b, response_a
+    with pytest.raises(MeasureError, match="no closed lobe of Q high and of Q low$"):
+        lobes(FORCED, response_a, response_b, VDD)
+
+
+# A: y = 1 - x, B: y = 1 - sqrt(x), meeting only at (0, 1) and (1, 0)
+# B lies below A: the one region is a lobe of Q low, none of Q high
+# mirrored: A and B swapped, a lobe of Q high and none of Q low
+@pytest.mark.parametrize("mirrored, state", [(False, "Q high"), (True, "Q low")])
+def test_one_lobe_only(mirrored, state):
+    response_a = VDD - FORCED
+    response_b = (VDD - FORCED) ** 2 / VDD
+    if mirrored:
+        response_a, response_b = response_b, response_a
+    with pytest.raises(MeasureError, match=f"no closed lobe of {state}$"):
+        lobes(FORCED, response_a, response_b, VDD)
 
 
 # Read curves of an unsized cell at sf_cold and 1.62 V: the read curve has a
@@ -128,7 +143,49 @@ def test_third_stable_state_gives_the_small_lobes():
 # D = c / 9: 0.1 at c = 0.9 and -0.1 at c = -0.9, both past the crossing
 def test_low_gain_is_monostable():
     response = 0.9 - 0.8 * FORCED
-    assert snm(FORCED, response, response, VDD) <= 0
+    with pytest.raises(MeasureError, match="no closed lobe of Q high and of Q low$"):
+        snm(FORCED, response, response, VDD)
+
+
+# A: y = 0.9 - 0.8 x, B: x = (0.9 - y) / 0.8, one line, so D = 0 throughout
+def test_coincident_curves_have_no_lobe():
+    response_a = 0.9 - 0.8 * FORCED
+    response_b = (0.9 - FORCED) / 0.8
+    with pytest.raises(MeasureError, match="no closed lobe of Q high and of Q low$"):
+        snm(FORCED, response_a, response_b, VDD)
+
+
+# Curve B overshoots VDD by the offset, so at the Q high corner the curves
+# end that far apart on the side of lobe one; curve A likewise at Q low.
+# The curves meet within 1e-6 VDD.
+@pytest.mark.parametrize("curve, state", [
+    ("b", "Q high"),
+    ("a", "Q low"),
+])
+@pytest.mark.parametrize("offset, passes", [(0.9e-6, True), (1.1e-6, False)])
+def test_open_lobe(curve, state, offset, passes):
+    responses = {"a": inverter(0.5), "b": inverter(0.5)}
+    responses[curve] = inverter(0.5, high=VDD * (1 + offset))
+    if passes:
+        assert snm(FORCED, responses["a"], responses["b"], VDD) == pytest.approx(
+            0.49, abs=TOLERANCE)
+    else:
+        with pytest.raises(MeasureError, match=f"lobe of {state} is open"):
+            snm(FORCED, responses["a"], responses["b"], VDD)
+
+
+# Curve A is read-biased (low at 0.1) and curve B stops 1 mV short of VDD:
+# at the Q high corner they end 1 mV apart on the side of lobe two, past
+# the stable point where they cross, and that sliver is no lobe.
+def test_end_past_the_stable_point():
+    response_a = inverter(0.5, low=0.1)
+    response_b = inverter(0.5, high=0.999)
+    dense = numpy.linspace(0.0, VDD, 100001)
+    expected = rotated_lobes(dense, inverter(0.5, low=0.1, forced=dense),
+                             inverter(0.5, high=0.999, forced=dense), dense)
+    assert lobes(FORCED, response_a, response_b, VDD) == pytest.approx(
+        expected, abs=TOLERANCE)
+    assert min(expected) > 0.3
 
 
 def test_metastable_start():
@@ -168,8 +225,26 @@ def test_state_thresholds(curve, level, value, passes):
 def test_short_sweep():
     forced = numpy.linspace(0.0, 0.9, 901)
     response = inverter(0.45, forced=forced)
-    with pytest.raises(MeasureError, match="expected at least 0 V to 0.95 V"):
+    with pytest.raises(MeasureError, match="spans 0 V to 0.9 V, expected 0 V to 1 V"):
         snm(forced, response, response, VDD)
+
+
+# ends of the forced sweep just inside and just past 1e-6 VDD, both sides
+@pytest.mark.parametrize("start, end, passes", [
+    ( 0.9e-6, 0.0,    True), ( 1.1e-6, 0.0,    False),
+    (-0.9e-6, 0.0,    True), (-1.1e-6, 0.0,    False),
+    ( 0.0,    0.9e-6, True), ( 0.0,    1.1e-6, False),
+    ( 0.0,   -0.9e-6, True), ( 0.0,   -1.1e-6, False),
+])
+def test_sweep_ends(start, end, passes):
+    forced = numpy.linspace(start * VDD, VDD * (1 + end), 1001)
+    response = inverter(0.5, forced=forced)
+    if passes:
+        assert snm(forced, response, response, VDD) == pytest.approx(
+            0.49, abs=TOLERANCE)
+    else:
+        with pytest.raises(MeasureError, match="forced sweep spans"):
+            snm(forced, response, response, VDD)
 
 
 def test_bad_curves():

@@ -78,6 +78,8 @@ def test_sign_off_write_margin(monkeypatch, capsys):
     (["write_margin"], "garbled",        "1.8", "line 61: not a finite number"),
     (["snm"],          "stopped",        "1.8", "read curves: forced sweep spans"),
     (["write_margin"], "stopped",        "1.8", "write sweep: last point"),
+    (["snm"],          "short_sweep",    "1.8", "read curves: forced sweep spans "
+                                                "0 V to 1.71 V, expected 0 V to 1.8 V"),
     (["snm"],          "unflipped_hold", "1.8", "hold curves: curve B ends at 1.8 V"),
     (["snm"],          "misnamed",       "1.8", "no trace named v(xhold_b.q),"),
     (["write_margin"], "misnamed",       "1.8", "no trace named v(xdut.q), v(xdut.qb),"),
@@ -108,6 +110,7 @@ def test_wrong_supply_fails(monkeypatch, capsys):
 @pytest.mark.parametrize("command, folder, status, out", [
     ("write_margin", "good",        0, "margin_mv = 550.0000\n"),
     ("write_margin", "truncated",   1, ""),
+    ("snm",          "short_sweep", 1, ""),
 ])
 def test_module_command(command, folder, status, out):
     environment = dict(os.environ, SIGNOFF_DIR=str(CASES / folder),

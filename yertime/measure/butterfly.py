@@ -8,11 +8,14 @@ from yertime.measure import MeasureError
 from yertime.measure.curves import curves, supply
 
 # fractions of VDD
-HELD_HIGH = 0.8    # least response at the first point
-HELD_LOW  = 0.2    # most response at the last point
-SWEEP_LOW = 1e-6   # most start of the forced sweep
-SWEEP_TOP = 0.95   # least end of the forced sweep
-ZERO_BAND = 1e-6   # distance taken as a crossing
+HELD_HIGH  = 0.8    # least response at the first point
+HELD_LOW   = 0.2    # most response at the last point
+SWEEP_EDGE = 1e-6   # ends of the forced sweep off 0 V and VDD
+ZERO_BAND  = 1e-6   # distance taken as a crossing
+
+# stored states of the two lobes
+LOBE_ONE = "Q high"
+LOBE_TWO = "Q low"
 
 
 def check_sweep(forced, response_a, response_b, vdd):
@@ -21,10 +24,11 @@ def check_sweep(forced, response_a, response_b, vdd):
         forced=forced, response_a=response_a, response_b=response_b)
     if not numpy.all(numpy.diff(forced) > 0):
         raise MeasureError("forced sweep is not strictly ascending")
-    if forced[0] > SWEEP_LOW * vdd or forced[-1] < SWEEP_TOP * vdd:
+    if (abs(forced[0]) > SWEEP_EDGE * vdd
+            or abs(forced[-1] - vdd) > SWEEP_EDGE * vdd):
         raise MeasureError(
-            f"forced sweep spans {forced[0]:.4g} V to {forced[-1]:.4g} V, "
-            f"expected at least 0 V to {SWEEP_TOP * vdd:.4g} V")
+            f"forced sweep spans {forced[0]:.7g} V to {forced[-1]:.7g} V, "
+            f"expected 0 V to {vdd:.7g} V")
     for name, response in (("A", response_a), ("B", response_b)):
         if response[0] < HELD_HIGH * vdd:
             raise MeasureError(
@@ -80,6 +84,17 @@ def lobes(forced, response_a, response_b, vdd):
              if (distance[before] > 0) != (distance[after] > 0)]
     crossings = [zero_crossing(diagonals, distance, before) for before in turns]
 
+    # Fail at an end where the curves stay apart on the side of the lobe at
+    # that corner, because the lobe is open there and only a part of it would
+    # be measured. An end apart on the other side lies past the stable point,
+    # outside the butterfly, as the read curves end at the hot corners.
+    for end, side, state in ((0, 1, LOBE_TWO), (-1, -1, LOBE_ONE)):
+        if side * distance[end] > 0:
+            raise MeasureError(
+                f"lobe of {state} is open: the curves end "
+                f"{abs(distance[end]):.4g} V apart at x - y = "
+                f"{diagonals[end]:.4g} V")
+
     # A lobe is a region that the curves close on both sides: at a crossing,
     # or at an end of the common range where they meet on the rails. A read
     # curve of low gain crosses its mirror three times near the middle, and
@@ -97,7 +112,12 @@ def lobes(forced, response_a, response_b, vdd):
             lobe_one.append(float(numpy.max(-inside)))
         elif numpy.max(inside) > 0:
             lobe_two.append(float(numpy.max(inside)))
-    return min(lobe_one, default=0.0), min(lobe_two, default=0.0)
+    missing = [state for state, found in ((LOBE_ONE, lobe_one),
+                                          (LOBE_TWO, lobe_two)) if not found]
+    if missing:
+        raise MeasureError(
+            f"butterfly has no closed lobe of {' and of '.join(missing)}")
+    return min(lobe_one), min(lobe_two)
 
 
 def snm(forced, response_a, response_b, vdd):
