@@ -247,6 +247,33 @@ def test_sweep_ends(start, end, passes):
             snm(forced, response, response, VDD)
 
 
+def test_repeated_forced_point():
+    forced = FORCED.copy()
+    forced[500] = forced[499]
+    response = inverter(0.5)
+    with pytest.raises(MeasureError, match="not strictly ascending"):
+        snm(forced, response, response, VDD)
+
+
+# Dyadic steps make the flat step exact: the response rises by one step of
+# the forced node, so x - y stays the same between two points.
+@pytest.mark.parametrize("curve", ["A", "B"])
+@pytest.mark.parametrize("fault", ["bump", "flat"])
+def test_not_an_inverter(curve, fault):
+    forced = numpy.arange(1025) / 1024
+    proper = inverter(0.5, forced=forced)
+    faulty = proper.copy()
+    if fault == "bump":
+        faulty[300 if curve == "B" else 700] += 0.1
+    elif curve == "B":
+        faulty[301] = faulty[300] + 1 / 1024
+    else:
+        faulty[701] = faulty[700] - 1 / 1024
+    responses = (proper, faulty) if curve == "B" else (faulty, proper)
+    with pytest.raises(MeasureError, match=f"curve {curve}: x - y is not monotonic"):
+        snm(forced, *responses, VDD)
+
+
 def test_bad_curves():
     response = inverter(0.5)
     with pytest.raises(MeasureError, match="not strictly ascending"):

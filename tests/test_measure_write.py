@@ -64,6 +64,14 @@ def test_rising_bitline():
         write_trip(BITLINE[::-1], q, qb, VDD)
 
 
+def test_repeated_bitline_point():
+    q, qb = flip(0.40)
+    bitline = BITLINE.copy()
+    bitline[100] = bitline[99]
+    with pytest.raises(MeasureError, match="not strictly descending"):
+        write_trip(bitline, q, qb, VDD)
+
+
 def trip_from_file(folder):
     table = read_table(CASES / folder / "write_margin.txt", 3)
     return write_trip(table[:, 0], table[:, 1], table[:, 2], VDD)
@@ -71,6 +79,13 @@ def trip_from_file(folder):
 
 def test_bench_file():
     assert trip_from_file("good") == pytest.approx(0.55, abs=TOLERANCE)
+
+
+# sf_cold at 1.62 V from a sign-off run, 682.155 mV
+def test_sign_off_file():
+    table = read_table(CASES / "sf_cold" / "write_margin.txt", 3)
+    assert write_trip(table[:, 0], table[:, 1], table[:, 2], 1.62) == pytest.approx(
+        0.682155, abs=1e-6)
 
 
 @pytest.mark.parametrize("folder, reason", [

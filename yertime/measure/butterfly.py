@@ -66,8 +66,6 @@ def distance_along_diagonals(forced, response_a, response_b):
 
 
 def zero_crossing(diagonals, distance, before):
-    if distance[before + 1] == 0:
-        return diagonals[before + 1]
     fraction = distance[before] / (distance[before] - distance[before + 1])
     return diagonals[before] + fraction * (diagonals[before + 1] - diagonals[before])
 

@@ -32,11 +32,10 @@ def write_trip(bitline, q, qb, vdd):
     check_states(q, qb, vdd)
 
     # first fall of q - qb to zero or below
+    # Take the fall without a guard, because check_states leaves q - qb
+    # above zero at the first point and below zero at the last.
     difference = q - qb
-    below = numpy.flatnonzero(difference <= 0)
-    if below.size == 0:
-        raise MeasureError("q - qb never crosses zero, the cell never flips")
-    after = below[0]
+    after = numpy.flatnonzero(difference <= 0)[0]
     before = after - 1
     fraction = difference[before] / (difference[before] - difference[after])
     return float(bitline[before] + fraction * (bitline[after] - bitline[before]))
