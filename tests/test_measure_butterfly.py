@@ -9,7 +9,7 @@ import numpy
 import pytest
 
 from yertime.measure import MeasureError
-from yertime.measure.table import read_table
+from yertime.measure.table import read_traces
 from yertime.measure.butterfly import lobes, snm
 
 VDD       = 1.0
@@ -130,10 +130,11 @@ def test_one_lobe_only(mirrored, state):
 # gain near 0.9 in the middle, so it crosses its mirror three times and a
 # third stable state sits between two lobes of about 10 mV.
 def test_third_stable_state_gives_the_small_lobes():
-    table = read_table(CASES / "tristable" / "snm.txt", 5)
-    forced = table[:, 0]
-    read = lobes(forced, table[:, 1], table[:, 2], 1.62)
-    hold = lobes(forced, table[:, 3], table[:, 4], 1.62)
+    trace = read_traces(CASES / "tristable" / "snm.txt", ("v-sweep", "v(xread_a.qb)", "v(xread_b.q)",
+                                                          "v(xhold_a.qb)", "v(xhold_b.q)"))
+    forced = trace["v-sweep"]
+    read = lobes(forced, trace["v(xread_a.qb)"], trace["v(xread_b.q)"], 1.62)
+    hold = lobes(forced, trace["v(xhold_a.qb)"], trace["v(xhold_b.q)"], 1.62)
     assert max(read) < 0.02
     assert min(read) > 0.005
     assert min(hold) > 0.5

@@ -8,31 +8,41 @@ from pathlib import Path
 import pytest
 
 from yertime.measure import MeasureError
-from yertime.measure.table import read_table, read_traces
+from yertime.measure.table import read_traces
 
 CASES = Path(__file__).parent / "cases" / "measure"
 
 
+SMALL = ("v-sweep", "v(q)", "v(qb)")
+
+
+def rows(traces):
+    return [list(row) for row in zip(*(values.tolist() for values in traces.values()))]
+
+
 def test_small_table():
-    table = read_table(CASES / "table" / "small.txt", 3)
-    assert table.shape == (12, 3)
-    assert table[0].tolist() == [0.0, 1.0, 0.0]
-    assert table[-1].tolist() == [1.0, 0.0, 1.0]
+    table = rows(read_traces(CASES / "table" / "small.txt", SMALL))
+    assert len(table) == 12
+    assert table[0] == [0.0, 1.0, 0.0]
+    assert table[-1] == [1.0, 0.0, 1.0]
 
 
 def test_bench_tables():
-    assert read_table(CASES / "good" / "snm.txt", 5).shape == (181, 5)
-    assert read_table(CASES / "good" / "write_margin.txt", 3).shape == (181, 3)
+    snm = read_traces(CASES / "good" / "snm.txt", ("v-sweep", "v(xread_a.qb)", "v(xread_b.q)",
+                                                   "v(xhold_a.qb)", "v(xhold_b.q)"))
+    write = read_traces(CASES / "good" / "write_margin.txt", ("v-sweep", "v(xdut.q)", "v(xdut.qb)"))
+    assert {len(values) for values in snm.values()} == {181}
+    assert {len(values) for values in write.values()} == {181}
 
 
 def test_least_rows():
-    assert read_table(CASES / "table" / "ten_rows.txt", 3).shape == (10, 3)
+    assert len(rows(read_traces(CASES / "table" / "ten_rows.txt", SMALL))) == 10
 
 
 def test_blank_line_skipped():
-    table = read_table(CASES / "table" / "blank_line.txt", 3)
-    assert table.shape == (12, 3)
-    assert table[5].tolist() == [0.454545455, 0.545454545, 0.454545455]
+    table = rows(read_traces(CASES / "table" / "blank_line.txt", SMALL))
+    assert len(table) == 12
+    assert table[5] == [0.454545455, 0.545454545, 0.454545455]
 
 
 def test_traces_by_name():
@@ -78,23 +88,23 @@ def test_broken_traces(name, names, reason):
         read_traces(CASES / name, names)
 
 
-@pytest.mark.parametrize("name, columns, reason", [
-    ("table/missing.txt",       3, "cannot read"),
-    ("table",                   3, "cannot read"),
-    ("table/empty.txt",         3, "no header"),
-    ("table/binary.txt",        3, "not a text table"),
-    ("table/headerless.txt",    3, "no header"),
-    ("table/short.txt",         3, "9 rows, expected at least 10"),
-    ("table/nan.txt",           3, "line 6: not a finite number: 'nan'"),
-    ("table/infinite.txt",      3, "line 6: not a finite number: '1.0e+999'"),
-    ("table/ragged.txt",        3, "line 8: 2 fields, expected 3"),
-    ("table/unterminated.txt",  3, "truncated"),
-    ("table/repeated.txt",      3, "header repeats v(q)"),
-    ("table/header_number.txt", 3, "line 1: garbled header, '0.00000000e+00'"),
-    ("truncated/snm.txt",       5, "truncated"),
-    ("garbled/snm.txt",         5, "line 61: not a finite number"),
-    ("good/write_margin.txt",   5, "3 columns, expected 5"),
+@pytest.mark.parametrize("name, names, reason", [
+    ("table/missing.txt",       SWEEP_Q, "cannot read"),
+    ("table",                   SWEEP_Q, "cannot read"),
+    ("table/empty.txt",         SWEEP_Q, "no header"),
+    ("table/binary.txt",        SWEEP_Q, "not a text table"),
+    ("table/headerless.txt",    SWEEP_Q, "no header"),
+    ("table/short.txt",         SWEEP_Q, "9 rows, expected at least 10"),
+    ("table/nan.txt",           SWEEP_Q, "line 6: not a finite number: 'nan'"),
+    ("table/infinite.txt",      SWEEP_Q, "line 6: not a finite number: '1.0e+999'"),
+    ("table/ragged.txt",        SWEEP_Q, "line 8: 2 fields, expected 3"),
+    ("table/unterminated.txt",  SWEEP_Q, "truncated"),
+    ("table/repeated.txt",      SWEEP_Q, "header repeats v(q)"),
+    ("table/header_number.txt", SWEEP_Q, "line 1: garbled header, '0.00000000e+00'"),
+    ("truncated/snm.txt",       ("v-sweep",), "truncated"),
+    ("garbled/snm.txt",         ("v-sweep",), "line 61: not a finite number"),
+    ("good/write_margin.txt",   ("v-sweep", "v(xread_a.qb)"), "no trace named v(xread_a.qb)"),
 ])
-def test_broken_table(name, columns, reason):
+def test_broken_table(name, names, reason):
     with pytest.raises(MeasureError, match=re.escape(reason)):
-        read_table(CASES / name, columns)
+        read_traces(CASES / name, names)

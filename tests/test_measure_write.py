@@ -8,7 +8,7 @@ import numpy
 import pytest
 
 from yertime.measure import MeasureError
-from yertime.measure.table import read_table
+from yertime.measure.table import read_traces
 from yertime.measure.write import write_trip
 
 CASES     = Path(__file__).parent / "cases" / "measure"
@@ -72,9 +72,12 @@ def test_repeated_bitline_point():
         write_trip(bitline, q, qb, VDD)
 
 
+WRITE_TRACES = ("v-sweep", "v(xdut.q)", "v(xdut.qb)")
+
+
 def trip_from_file(folder):
-    table = read_table(CASES / folder / "write_margin.txt", 3)
-    return write_trip(table[:, 0], table[:, 1], table[:, 2], VDD)
+    traces = read_traces(CASES / folder / "write_margin.txt", WRITE_TRACES)
+    return write_trip(*traces.values(), VDD)
 
 
 def test_bench_file():
@@ -83,8 +86,8 @@ def test_bench_file():
 
 # sf_cold at 1.62 V from a sign-off run, 682.155 mV
 def test_sign_off_file():
-    table = read_table(CASES / "sf_cold" / "write_margin.txt", 3)
-    assert write_trip(table[:, 0], table[:, 1], table[:, 2], 1.62) == pytest.approx(
+    traces = read_traces(CASES / "sf_cold" / "write_margin.txt", WRITE_TRACES)
+    assert write_trip(*traces.values(), 1.62) == pytest.approx(
         0.682155, abs=1e-6)
 
 

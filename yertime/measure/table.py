@@ -72,14 +72,6 @@ def read_rows(path, lines, columns):
     return numpy.array(rows, dtype=float)
 
 
-def read_table(path, columns):
-    path, header, lines = split_table(path)
-    if len(header) != columns:
-        raise MeasureError(
-            f"{path}: {len(header)} columns, expected {columns}")
-    return read_rows(path, lines, columns)
-
-
 def read_traces(path, names):
     # Match names with their case, because ngspice writes them in lower
     # case and an upper-case header comes from another writer.

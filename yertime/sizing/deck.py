@@ -12,7 +12,7 @@ from pathlib import Path
 
 from yertime.measure import MeasureError
 from yertime.measure.butterfly import snm
-from yertime.measure.table import read_table
+from yertime.measure.table import read_traces
 from yertime.measure.write import write_trip
 
 DECK        = "sizing.sp"
@@ -186,10 +186,8 @@ def check_log(text, folder):
 
 def figures(folder, index, run, strict=True):
     # figures of one run from its table, each figure or its error
-    columns = vectors(run)
-    table = read_table(Path(folder) / output_name(index), 1 + len(columns))
-    forced = table[:, 0]
-    column = {name: table[:, position + 1] for position, name in enumerate(columns)}
+    column = read_traces(Path(folder) / output_name(index), ("v-sweep",) + vectors(run))
+    forced = column["v-sweep"]
     measured = {}
     for name, wanted, measure in (
             ("read_mv", run.read, lambda: snm(forced, *(column[vector] for vector in READ_VECTORS), run.supply)),
