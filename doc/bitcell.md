@@ -98,4 +98,4 @@ The following table lists the benches of the bitcell. Each run of either bench t
 | snm | read_snm_mv, hold_snm_mv | four cells in one DC sweep: Q forced and QB forced with the wordline at VDD, the same with the wordline at 0 |
 | write_margin | margin_mv | BL swept down from VDD, WL and BLB at VDD, cell set to Q high by .nodeset |
 
-The figures are computed by yertime.measure in the post script of each bench. A figure is printed only when the first point of the sweep shows the state set by .nodeset and the last point shows the opposite state, so a run that starts at the metastable point prints nothing and fails.
+The figures are computed by yertime.measure in the post script of each bench. A figure is printed only when the first point of the sweep shows the state set by .nodeset and the last point shows the opposite state, so a run that starts at the metastable point prints nothing and fails. The post script selects each column of the bench's table by its trace name (v-sweep, v(xread_a.qb), v(xread_b.q), v(xhold_a.qb) and v(xhold_b.q) for snm, v-sweep, v(xdut.q) and v(xdut.qb) for write_margin) and fails when a name is missing. The forced sweep of snm must run from 0 V to VDD. A butterfly curve whose lobe of Q high or of Q low does not close prints nothing, so a short sweep or a cell with one stable state in read fails rather than reporting a margin of zero.

@@ -29,7 +29,7 @@ The grid holds 4500 candidates. The area of each candidate is the drawn area fro
 
 ### 2.2 Figures
 
-The read SNM is the smaller lobe of the read butterfly, with the wordline and both bitlines at VDD. Curve A is QB while a source forces Q from 0 V to VDD. Curve B is Q while a source forces QB over the same range. The write margin is the bitline voltage at which the cell flips. The bitline falls from VDD to 0 V with the wordline and the other bitline at VDD. The cell starts with Q high through a nodeset, as design review finding 6 asks.
+The read SNM is the smaller lobe of the read butterfly, with the wordline and both bitlines at VDD. Curve A is QB while a source forces Q from 0 V to VDD. Curve B is Q while a source forces QB over the same range. The write margin is the bitline voltage at which the cell flips. The bitline falls from VDD to 0 V with the wordline and the other bitline at VDD. The cell starts with Q high through a nodeset (Design review of the plan, finding 6). A candidate whose read butterfly has one stable state, or whose lobe does not close, gets no figure and fails the screen.
 
 Both figures come from the functions of yertime.measure, the same as the sign-off benches use. A figure that these functions cannot measure counts as a failure. A butterfly whose curves cross three times mid-way has a third stable state, and its small middle lobes count, so such a cell fails.
 
