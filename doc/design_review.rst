@@ -244,8 +244,8 @@ Each was measured on the project's machine with the command shown.
 The CI runs used a clean clone with an empty HOME, first of commit 73baf38
 ("Tile schematic generator takes the net names from the tile layout"), then
 of commit 1fbde10 ("Datasheets state the trace names and the closed-lobe rule
-of the measures"), where pytest ran 261 tests in 24 s. The second run shared
-the machine with other simulation jobs on its two cores. At that commit
+of the measures"), where pytest ran 261 tests in 24 s. Other jobs ran on the
+machine during the second run. At that commit
 the sign-off runs the bitcell benches snm and write_margin, DRC and LVS of the
 bitcell and its tile, and the fault poly_spacing. The CI limit is 60 minutes
 (yertime architecture, section 6.3). The benches of the sense amp, the read
