@@ -166,3 +166,75 @@ def test_storage_nodes_are_labelled(tmp_path):
     pull_downs = {(terminals[0], terminals[1]) for terminals in nfets if terminals[2] == "VSS"} | \
                  {(terminals[2], terminals[1]) for terminals in nfets if terminals[0] == "VSS"}
     assert ("Q", "QB") in pull_downs and ("QB", "Q") in pull_downs, text
+
+
+# ----------------------------------------------------------------------------
+# Subcells
+# ----------------------------------------------------------------------------
+
+def child():
+    cell = Cell("child")
+    cell.paint("first_metal", Box(0, 0, 400, 200))
+    cell.paint("second_metal", Box(-100, 0, 100, 100))
+    cell.port("A", "first_metal", Box(0, 0, 200, 200))
+    cell.outline = Box(0, 0, 400, 400)
+    return cell
+
+
+def parent():
+    top = Cell("parent")
+    ports = []
+    for column, (flip_x, flip_y) in enumerate(((False, False), (True, False), (False, True), (True, True))):
+        moved = top.instance(child(), 1000 * column, 0, flip_x, flip_y, name=f"x{column}")
+        ports.append(moved(child().ports[0].box))
+    for number, box in enumerate(ports):
+        top.port(f"A{number}", "first_metal", box)
+    top.outline = Box(0, 0, 4000, 400)
+    return top
+
+
+def test_instances_land_as_placed(tmp_path):
+    layout.build(parent(), sky130, tmp_path)
+    mag = (tmp_path / "mag" / "parent.mag").read_text()
+    uses = re.findall(r"use child\s+(x\d)[^\n]*\n(?:timestamp \d+\n)?transform (-?\d+) 0 (-?\d+) 0 (-?\d+) (-?\d+)", mag)
+    # Magic writes the transform in its 10 nm units: a x + c, e y + f
+    assert sorted(uses) == [("x0", "1", "0", "1", "0"), ("x1", "-1", "140", "1", "0"),
+                            ("x2", "1", "200", "-1", "40"), ("x3", "-1", "340", "-1", "40")]
+    assert (tmp_path / "mag" / "child.mag").exists()
+
+
+def test_placed_ports_follow_the_flips():
+    top = parent()
+    boxes = [port.box for port in top.ports]
+    assert boxes == [Box(0, 0, 200, 200), Box(1200, 0, 1400, 200),
+                     Box(2000, 200, 2200, 400), Box(3200, 200, 3400, 400)]
+
+
+def test_labels_over_subcells_name_their_nets(tmp_path):
+    layout.build(parent(), sky130, tmp_path)
+    text = extracted(tmp_path / "mag", "parent", tmp_path)
+    subckt = next(line for line in text.splitlines() if line.startswith(".subckt parent"))
+    assert subckt.split()[2:] == ["A0", "A1", "A2", "A3"]
+
+
+def test_a_cell_cannot_hold_itself():
+    cell = child()
+    with pytest.raises(LayoutError, match="cannot hold itself"):
+        cell.instance(child(), 0, 0)
+
+
+def test_instance_names_are_unique():
+    top = Cell("parent")
+    top.instance(child(), 0, 0, name="x0")
+    with pytest.raises(LayoutError, match="two instances named x0"):
+        top.instance(child(), 1000, 0, name="x0")
+
+
+def test_two_cells_of_one_name_are_refused():
+    other = child()
+    other.paint("first_metal", Box(0, 300, 400, 400))
+    top = Cell("parent")
+    top.instance(child(), 0, 0)
+    top.instance(other, 1000, 0)
+    with pytest.raises(LayoutError, match="two different cells named child"):
+        top.subcells()

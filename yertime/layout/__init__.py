@@ -67,6 +67,16 @@ class Label:
 
 
 @dataclass
+class Instance:
+    cell: "Cell"
+    name: str
+    x: int
+    y: int
+    flip_x: bool
+    flip_y: bool
+
+
+@dataclass
 class Cell:
     name: str
     grid: int = 5
@@ -75,6 +85,7 @@ class Cell:
     outline: Box | None = None
     order: tuple = ()
     labels: list = field(default_factory=list)
+    instances: list = field(default_factory=list)
 
     def _on_grid(self, box):
         for value in (box.left, box.bottom, box.right, box.top):
@@ -118,22 +129,55 @@ class Cell:
 
     def place(self, other, x, y, flip_x=False, flip_y=False):
         """Copy the shapes of other, flipped within its outline, with its outline's corner at (x, y)."""
-        if other.outline is None:
-            raise LayoutError(f"{other.name} has no outline to place by")
-        frame = other.outline
-        span_x, span_y = frame.left + frame.right, frame.bottom + frame.top
-
-        def moved(box):
-            if flip_x:
-                box = Box(span_x - box.right, box.bottom, span_x - box.left, box.top)
-            if flip_y:
-                box = Box(box.left, span_y - box.top, box.right, span_y - box.bottom)
-            return Box(box.left - frame.left + x, box.bottom - frame.bottom + y,
-                       box.right - frame.left + x, box.top - frame.bottom + y)
-
+        moved = placement(other, x, y, flip_x, flip_y)
         for layer, box in other.paints:
             self.paint(layer, moved(box))
         return moved
+
+    def instance(self, other, x, y, flip_x=False, flip_y=False, name=None):
+        """Place other as a subcell, flipped within its outline, with its outline's corner at (x, y)."""
+        moved = placement(other, x, y, flip_x, flip_y)
+        if other.name == self.name:
+            raise LayoutError(f"{self.name} cannot hold itself")
+        name = name or f"x{len(self.instances)}"
+        if any(instance.name == name for instance in self.instances):
+            raise LayoutError(f"{self.name}: two instances named {name}")
+        self.instances.append(Instance(other, name, x, y, flip_x, flip_y))
+        return moved
+
+    def subcells(self):
+        # every cell below this one, each once, leaves first
+        found = {}
+        for instance in self.instances:
+            for below in instance.cell.subcells() + [instance.cell]:
+                known = found.setdefault(below.name, below)
+                if known is not below and content(known) != content(below):
+                    raise LayoutError(f"{self.name}: two different cells named {below.name}")
+        return list(found.values())
+
+
+def content(cell):
+    return (cell.paints, [(port.name, port.layer, port.box) for port in cell.ports],
+            [(instance.cell.name, instance.x, instance.y, instance.flip_x, instance.flip_y)
+             for instance in cell.instances])
+
+
+def placement(other, x, y, flip_x, flip_y):
+    # box of other as it lands in the parent
+    if other.outline is None:
+        raise LayoutError(f"{other.name} has no outline to place by")
+    frame = other.outline
+    span_x, span_y = frame.left + frame.right, frame.bottom + frame.top
+
+    def moved(box):
+        if flip_x:
+            box = Box(span_x - box.right, box.bottom, span_x - box.left, box.top)
+        if flip_y:
+            box = Box(box.left, span_y - box.top, box.right, span_y - box.bottom)
+        return Box(box.left - frame.left + x, box.bottom - frame.bottom + y,
+                   box.right - frame.left + x, box.top - frame.bottom + y)
+
+    return moved
 
 
 def um(value):
@@ -187,9 +231,16 @@ def magic_tcl(cell, kit, mag_folder, gds_folder):
     ]
     for layer, box in cell.paints:
         lines += [box_command(box), f"paint {magic_layer(kit, layer)}"]
+    if cell.instances:
+        lines += ["", f"addpath {mag_folder}"]
+    for instance in cell.instances:
+        lines += instance_commands(instance)
     lines.append("")
     index = {name: number for number, name in enumerate(cell.port_names(), start=1)}
     for port in cell.ports:
+        # A label over a subcell's shape only names its net with paint of its own beneath.
+        if cell.instances:
+            lines += [box_command(port.box), f"paint {label_layer(kit, port.layer)}"]
         lines += [box_command(port.box), f"label {label_name(port.name)} c {label_layer(kit, port.layer)}",
                   "select area label", f"port make {index[port.name]}", f"port use {port.use}",
                   "port class bidirectional", "select clear"]
@@ -212,7 +263,30 @@ def magic_tcl(cell, kit, mag_folder, gds_folder):
     return "\n".join(lines)
 
 
+ORIENTATION = {(False, False): "0", (True, False): "h", (False, True): "v", (True, True): "180"}
+
+
+def instance_commands(instance):
+    # the outline corner that lands lower left goes to (x, y)
+    frame = instance.cell.outline
+    corner_x = frame.right if instance.flip_x else frame.left
+    corner_y = frame.top if instance.flip_y else frame.bottom
+    return [
+        f"box {um(instance.x)} {um(instance.y)} {um(instance.x)} {um(instance.y)}",
+        f"getcell {instance.cell.name} {ORIENTATION[instance.flip_x, instance.flip_y]} "
+        f"child {um(corner_x)} {um(corner_y)} parent {um(instance.x)} {um(instance.y)}",
+        f"identify {instance.name}",
+    ]
+
+
 def build(cell, kit, build_root):
+    """Write the views of cell and, first, of every subcell below it."""
+    for below in cell.subcells():
+        build_one(below, kit, build_root)
+    return build_one(cell, kit, build_root)
+
+
+def build_one(cell, kit, build_root):
     build_root = Path(build_root)
     folders = {name: build_root / name for name in ("tcl", "mag", "gds", "magic")}
     for folder in folders.values():
