@@ -35,6 +35,9 @@ class Box:
     def height(self):
         return self.top - self.bottom
 
+    def moved(self, dx, dy):
+        return Box(self.left + dx, self.bottom + dy, self.right + dx, self.top + dy)
+
     def mirror_x(self, axis):
         return Box(2 * axis - self.right, self.bottom, 2 * axis - self.left, self.top)
 
