@@ -1,0 +1,82 @@
+# ----------------------------------------------------------------------------
+# matched_pair.py : two NMOS devices in common centroid
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+from yertime.layout import Box, Cell, LayoutError
+from yertime.layout import device
+from yertime.primitives import guard_ring
+
+PORTS   = ("DA", "DB", "GA", "GB", "S", "VSS")
+DUMMIES = 1
+ENDS    = {"A": "top", "B": "bottom"}
+
+
+def finger_order(fingers):
+    if fingers < 2 or fingers % 2:
+        raise LayoutError(f"matched_pair: common centroid needs an even finger count a device, not {fingers}")
+    return "ABBA" * (fingers // 2)
+
+
+def strap_nets(order):
+    """Net of each diffusion, left to right, starting on the drain of the first finger."""
+    nets = [f"D{order[0]}"]
+    for letter in order:
+        drain = f"D{letter}"
+        if nets[-1] == drain:
+            nets.append("S")
+        elif nets[-1] == "S":
+            nets.append(drain)
+        else:
+            raise LayoutError(f"matched_pair: order {order} puts {letter} beside the drain {nets[-1]}")
+    return nets
+
+
+@dataclass(frozen=True)
+class Plan:
+    device: device.Device
+    ring: guard_ring.Ring
+    nets: tuple
+    ports: tuple
+    outline: Box
+
+
+def plan(kit, sizes):
+    table = sizes["matched_pair"]
+    order = finger_order(table["fingers"])
+
+    # Put each dummy's outer diffusion, and so its gate, on the drain it
+    # shares, because LVS drops a device only when its gate, source and
+    # drain are one net.
+    inner = strap_nets(order)
+    nets = (inner[0],) * DUMMIES + tuple(inner) + (inner[-1],) * DUMMIES
+    shared = [net for net in dict.fromkeys(nets) if nets.count(net) > 1]
+    joins = tuple(tuple(index for index, name in enumerate(nets) if name == net) for net in shared)
+
+    pair = device.plan(kit, "nfet", table["finger_width"], table["length"], order, ENDS,
+                       dummies=(DUMMIES, DUMMIES), dummy_end="bottom", joins=joins)
+    pair, ring = guard_ring.around(kit, pair)
+
+    # drains and source on their track, or on the strap of a lone diffusion
+    ports = []
+    for net in ("DA", "DB", "S"):
+        if net in shared:
+            ports.append((net, "second_metal", pair.tracks[shared.index(net)], "signal"))
+        else:
+            ports.append((net, "first_metal", pair.straps[nets.index(net)].metal, "signal"))
+    ports += [("GA", "first_metal", pair.gate("A", ENDS["A"]).metal, "signal"),
+              ("GB", "first_metal", pair.gate("B", ENDS["B"]).metal, "signal"),
+              ("VSS", "first_metal", ring.metal[0], "ground")]
+    return Plan(device=pair, ring=ring, nets=nets, ports=tuple(ports), outline=ring.outline)
+
+
+def layout(kit, sizes):
+    p = plan(kit, sizes)
+    cell = Cell("matched_pair", grid=kit.GRID, order=PORTS)
+    p.ring.paint(cell)
+    p.device.paint(cell)
+    for name, role, box, use in p.ports:
+        cell.port(name, role, box, use=use)
+    cell.outline = p.outline
+    return cell
