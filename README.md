@@ -26,7 +26,7 @@ The following tools must be on the PATH.
 | xschem | schematics, symbols and testbenches, netlisted to SPICE |
 | signoff | the project's sign-off command (DRC, LVS, extraction, the specification table) |
 
-The Python packages (numpy, scipy, spicelib, jinja2, pytest) are installed by `.ci/run` into a virtual environment under build/.
+The Python packages (numpy, scipy, spicelib, jinja2, pytest, klayout) are installed by `.ci/run` into a virtual environment under build/. The layout checks of yertime.checks read the built GDS through the module klayout.db.
 
 ## 3 Sign-off verdict
 
