@@ -8,7 +8,7 @@ BUILD   := build/$(KIT)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/sram_*.toml))
 KITS    := $(patsubst signoff/sram_%.toml,%,$(CONFIGS))
 
-.PHONY: all kit layout netlists signoff test pytest pending clean
+.PHONY: all kit layout netlists signoff checks test pytest pending clean
 
 all: signoff
 
@@ -30,6 +30,13 @@ signoff: kit
 	signoff run signoff/sram_$(KIT).toml
 
 # ----------------------------------------------------------------------------
+# Own layout checks
+# ----------------------------------------------------------------------------
+
+checks:
+	$(PYTHON) -m yertime.checks guard_ring --kit $(KIT) --gds-folder $(BUILD)/gds
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
@@ -37,7 +44,7 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 test: pytest
-	@for kit in $(KITS); do $(MAKE) signoff KIT=$$kit || exit 1; done
+	@for kit in $(KITS); do $(MAKE) signoff KIT=$$kit && $(MAKE) checks KIT=$$kit || exit 1; done
 	@$(MAKE) --no-print-directory pending
 
 pending:
