@@ -28,12 +28,13 @@ The following tools must be on the PATH.
 
 ### 2.1 Python packages
 
-The Python packages of pyproject.toml are installed by `.ci/run` into a virtual environment under build/. The following table gives the part of the project that uses each of them. numpy and pytest are imported now. scipy, spicelib and jinja2 are not imported yet, and each comes into use with the part named in the table.
+The Python packages of pyproject.toml are installed by `.ci/run` into a virtual environment under build/. The following table gives the part of the project that uses each of them. numpy, pytest and klayout are imported now. scipy, spicelib and jinja2 are not imported yet, and each comes into use with the part named in the table.
 
 | Package | Use | Imported now |
 |---------|-----|--------------|
 | numpy | every measure of yertime.measure, and the sizing search through those measures | yes |
 | pytest | the tests | yes |
+| klayout | the layout checks of yertime.checks, which read the built GDS through klayout.db | yes |
 | spicelib | reading the binary raw output of the transient benches read_path and demo_rw by trace name, from the replica timing block on | no |
 | scipy | hand calculations and statistics of the primitives: root finding of the current mirror's ratio with channel-length modulation, and the Pelgrom estimates of the matched pair and the sense amp | no |
 | jinja2 | templates of the regular generated decks and schematics, from the column cells on | no |
