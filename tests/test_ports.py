@@ -2,7 +2,6 @@
 # test_ports.py : one port order for every cell and view
 # ----------------------------------------------------------------------------
 
-import importlib
 import os
 import re
 import tomllib
@@ -40,7 +39,7 @@ def netlists(tmp_path_factory):
 
 
 def declared(name):
-    return tuple(importlib.import_module(f"yertime.cells.{name}").PORTS)
+    return tuple(cells.module(name).PORTS)
 
 
 def configured():
