@@ -43,3 +43,29 @@ def region(layout, cell, layer):
 
 def location(box, dbu):
     return f"({(box.left + box.right) / 2 * dbu:.3f}, {(box.bottom + box.top) / 2 * dbu:.3f}) um"
+
+
+def own_region(layout, cell, layer):
+    """Shapes of one layer in the cell itself, without its subcells."""
+    index = layout.find_layer(layer.layer, layer.datatype)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.shapes(index))
+
+
+def placements(layout, cell, names):
+    """Each instance of the named cells in cell and below, as (name, transformation), leaving them unopened."""
+    found = []
+
+    def walk(parent, above):
+        for instance in parent.each_inst():
+            child = layout.cell(instance.cell_index)
+            for transformation in instance.cell_inst.each_cplx_trans():
+                whole = above * transformation
+                if child.name in names:
+                    found.append((child.name, whole))
+                else:
+                    walk(child, whole)
+
+    walk(cell, db.ICplxTrans())
+    return found

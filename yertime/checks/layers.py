@@ -28,6 +28,11 @@ GDS_LAYERS = {
     },
 }
 
+# cell boundary that Magic writes from the FIXED_BBOX property of a cell
+BOUNDARY_LAYERS = {
+    "sky130": Layer("prBoundary", 235, 4),
+}
+
 
 def kit_layers(kit_name):
     try:
@@ -35,3 +40,11 @@ def kit_layers(kit_name):
     except KeyError:
         raise CheckError(f"no GDS layer table for kit '{kit_name}': the known kits are "
                          f"{', '.join(GDS_LAYERS)}") from None
+
+
+def boundary_layer(kit_name):
+    try:
+        return BOUNDARY_LAYERS[kit_name]
+    except KeyError:
+        raise CheckError(f"no boundary layer for kit '{kit_name}': the known kits are "
+                         f"{', '.join(BOUNDARY_LAYERS)}") from None
