@@ -10,7 +10,7 @@ from pathlib import Path
 from yertime import kits
 from yertime.checks import CheckError, layers
 
-CHECKS = ("guard_ring",)
+CHECKS = ("guard_ring", "edge_dummies")
 
 
 def load_check(name):
@@ -44,7 +44,9 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     folder = Path(arguments.gds_folder or Path("build", kit.NAME, "gds"))
-    lines, status = check.run(names, folder, table)
+    # guard_ring reads the layer table of the kit, edge_dummies its name
+    inputs = table if arguments.check == "guard_ring" else kit.NAME
+    lines, status = check.run(names, folder, inputs)
     print("\n".join(lines))
     return status
 

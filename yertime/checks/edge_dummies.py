@@ -1,0 +1,204 @@
+# ----------------------------------------------------------------------------
+# edge_dummies.py : dummy rows and columns round each array core
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+from typing import NamedTuple
+
+import klayout.db as db
+
+from yertime.checks import CheckError, gds, layers
+
+NAME = "edge_dummies"
+FLAG = "no dummy beyond the core"
+
+
+class Array(NamedTuple):
+    core: str
+    row_dummy: str
+    column_dummy: str
+    corner_dummy: str
+
+
+# core and dummy cells of each array
+ARRAYS = {
+    "sky130": {
+        "tiled_array": Array(core="bitcell", row_dummy="dummy_row_cell",
+                             column_dummy="dummy_column_cell", corner_dummy="dummy_column_cell"),
+    },
+}
+
+EDGES = ("bottom", "top", "left", "right")
+
+CORNERS = {
+    "lower left":  ("bottom", "left"),
+    "lower right": ("bottom", "right"),
+    "upper left":  ("top",    "left"),
+    "upper right": ("top",    "right"),
+}
+
+
+def kit_arrays(kit_name):
+    try:
+        return ARRAYS[kit_name]
+    except KeyError:
+        raise CheckError(f"no list of arrays for kit '{kit_name}': the known kits are "
+                         f"{', '.join(ARRAYS)}") from None
+
+
+def listed_cells(kit_name):
+    return tuple(kit_arrays(kit_name))
+
+
+def count(number, noun):
+    return f"{number} {noun}{'' if number == 1 else 's'}"
+
+
+# ----------------------------------------------------------------------------
+# Pitch boxes of the instances
+# ----------------------------------------------------------------------------
+
+def pitch_box(layout, name, boundary):
+    shapes = gds.own_region(layout, layout.cell(name), boundary)
+    if shapes.is_empty():
+        raise CheckError(f"{name} holds no {boundary} box, which gives the pitch of its instances")
+    if shapes.count() != 1 or not shapes.is_box():
+        raise CheckError(f"the {boundary} shapes of {name} are not one box")
+    return shapes.bbox()
+
+
+def instance_boxes(layout, cell, array, boundary):
+    names   = set(array)
+    found   = gds.placements(layout, cell, names)
+    pitches = {name: pitch_box(layout, name, boundary) for name in sorted({name for name, _ in found})}
+    boxes   = {name: [] for name in names}
+    for name, transformation in found:
+        box = pitches[name].transformed(transformation)
+        if not transformation.is_ortho():
+            raise CheckError(f"{name} at {gds.location(box, layout.dbu)} is turned by "
+                             f"{transformation.angle:g} degrees, not by a multiple of 90")
+        boxes[name].append(box)
+    return boxes
+
+
+def core_grid(boxes, core):
+    # Refuse a core with holes or gaps, because its edges are then undefined.
+    if not boxes:
+        raise CheckError(f"holds no {core} instance")
+    columns  = sorted({(box.left, box.right) for box in boxes})
+    rows     = sorted({(box.bottom, box.top) for box in boxes})
+    places   = {(box.left, box.bottom, box.right, box.top) for box in boxes}
+    abutting = all(first[1] == second[0] for spans in (columns, rows) for first, second in zip(spans, spans[1:]))
+    if not abutting or len(places) != len(boxes) or len(boxes) != len(columns) * len(rows):
+        raise CheckError(f"its {len(boxes)} {core} instances are not a full grid of abutting columns and rows")
+    return columns, rows
+
+
+# ----------------------------------------------------------------------------
+# Dummy sites round the core
+# ----------------------------------------------------------------------------
+
+def beyond(box, core, edge):
+    # box outside the core, its inner side on the edge
+    return {"bottom": box.top == core.bottom, "top":   box.bottom == core.top,
+            "left":   box.right == core.left, "right": box.left == core.right}[edge]
+
+
+def along(box, edge):
+    return (box.left, box.right) if edge in ("bottom", "top") else (box.bottom, box.top)
+
+
+def edge_sites(core, columns, rows):
+    for edge in EDGES:
+        horizontal = edge in ("bottom", "top")
+        line       = {"bottom": core.bottom, "top": core.top, "left": core.left, "right": core.right}[edge]
+        for number, (low, high) in enumerate(columns if horizontal else rows):
+            label = f"{edge} edge, {'column' if horizontal else 'row'} {number}"
+            mark  = db.Box(low, line, high, line) if horizontal else db.Box(line, low, line, high)
+            yield label, mark, edge, low, high
+
+
+def edge_fault(boxes, wanted, others, core, edge, low, high):
+    def spans(name):
+        return [along(box, edge) for box in boxes[name] if beyond(box, core, edge)]
+
+    for name in others:
+        if any(start < high and end > low for start, end in spans(name)):
+            return f"holds {name} where a {wanted} belongs"
+    if not any(start <= low and end >= high for start, end in spans(wanted)):
+        return f"has {FLAG}"
+    return None
+
+
+def corner_fault(boxes, wanted, others, core, edges):
+    def placed(name):
+        return any(all(beyond(box, core, edge) for edge in edges) for box in boxes[name])
+
+    for name in others:
+        if placed(name):
+            return f"holds {name} where a {wanted} belongs"
+    if not placed(wanted):
+        return f"has {FLAG}"
+    return None
+
+
+def check_array(layout, cell, array, boundary):
+    boxes         = instance_boxes(layout, cell, array, boundary)
+    columns, rows = core_grid(boxes[array.core], array.core)
+    core          = db.Box(columns[0][0], rows[0][0], columns[-1][1], rows[-1][1])
+    dummies       = {array.row_dummy, array.column_dummy, array.corner_dummy}
+
+    flags = []
+    for label, mark, edge, low, high in edge_sites(core, columns, rows):
+        wanted = array.row_dummy if edge in ("bottom", "top") else array.column_dummy
+        fault  = edge_fault(boxes, wanted, sorted(dummies - {wanted}), core, edge, low, high)
+        if fault:
+            flags.append(f"{label} at {gds.location(mark, layout.dbu)} {fault}")
+    for corner, edges in CORNERS.items():
+        x     = core.left if "left" in edges else core.right
+        y     = core.bottom if "bottom" in edges else core.top
+        mark  = db.Box(x, y, x, y)
+        fault = corner_fault(boxes, array.corner_dummy, sorted(dummies - {array.corner_dummy}), core, edges)
+        if fault:
+            flags.append(f"{corner} corner at {gds.location(mark, layout.dbu)} {fault}")
+    return flags
+
+
+# ----------------------------------------------------------------------------
+# Arrays of one kit
+# ----------------------------------------------------------------------------
+
+def run(names, folder, kit_name):
+    names = list(dict.fromkeys(names))
+    if not names:
+        return [f"{NAME}: no arrays to check"], 1
+    try:
+        boundary = layers.boundary_layer(kit_name)
+        arrays   = kit_arrays(kit_name)
+    except CheckError as error:
+        return [f"{NAME}: {error}"], 1
+
+    lines = []
+    flagged, unchecked, clean = 0, 0, 0
+    for name in names:
+        path = Path(folder, f"{name}.gds")
+        try:
+            if name not in arrays:
+                raise CheckError(f"not a listed array of kit '{kit_name}', so its core and dummy cells are "
+                                 f"unknown (listed: {', '.join(arrays)})")
+            layout, cell = gds.read_cell(path, name)
+            flags = check_array(layout, cell, arrays[name], boundary)
+        except CheckError as error:
+            lines.append(f"{name}: {error}")
+            unchecked += 1
+            continue
+        lines += [f"{name}: {flag}" for flag in flags]
+        flagged += len(flags)
+        clean += not flags
+
+    if clean == len(names):
+        lines.append(f"{NAME}: {count(clean, 'array')} clean")
+        return lines, 0
+    lines.append(f"{NAME}: {count(flagged, 'dummy site')} flagged, {count(unchecked, 'array')} not checked, "
+                 f"{clean} of {count(len(names), 'array')} clean")
+    return lines, 1
