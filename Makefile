@@ -33,8 +33,15 @@ signoff: kit
 # Own layout checks
 # ----------------------------------------------------------------------------
 
+# Run every check before failing, so that each one reports. edge_dummies
+# checks the arrays that its table lists for the kit.
 checks:
-	$(PYTHON) -m yertime.checks guard_ring --kit $(KIT) --gds-folder $(BUILD)/gds
+	@status=0; \
+	for check in guard_ring edge_dummies; do \
+		echo "$(PYTHON) -m yertime.checks $$check --kit $(KIT) --gds-folder $(BUILD)/gds"; \
+		$(PYTHON) -m yertime.checks $$check --kit $(KIT) --gds-folder $(BUILD)/gds || status=1; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests
