@@ -110,10 +110,10 @@ def test_bitcell_devices(built):
 
 def test_no_multiplier(built):
     netlists = sorted(built.glob("netlist/*.spice")) + sorted(built.glob("benches/*.spice"))
-    assert len(netlists) == 4
+    assert len(netlists) == len(xschem.schematics())
     for path in netlists:
         for line in path.read_text().split("\n"):
-            if line[:1] in "xX":
+            if line[:1] and line[:1] in "xX":
                 assert not re.search(r"(?i)(^|\s)m\s*=", line), f"{path.name}: {line}"
 
 
