@@ -51,7 +51,7 @@ The cell bitcell_tile (yertime/cells/bitcell_tile.py) places 3 by 3 bitcells, wi
 | VDD | supply, one pair of vertical lines a column, joined in the level above |
 | VSS | ground, horizontal lines shared by adjacent rows, joined in the level above |
 
-During design, the same 3 by 3 array was also checked with Magic's full rules for six other sets of sizes (equal access and pull-down widths, an access wider than the pull-down, pull-up lengths of 0.25 µm and 0.30 µm, a longer access device, wider pull-down and pull-up devices). All were clean. Those six runs are not committed. The tile has no edge dummies. The array with dummy rows and columns on its four edges is the cell tiled_array (Array edges datasheet).
+During design, the same 3 by 3 array was also checked with Magic's full rules for six other sets of sizes (equal access and pull-down widths, an access wider than the pull-down, pull-up lengths of 0.25 µm and 0.30 µm, a longer access device, wider pull-down and pull-up devices). All were clean. Those six runs are not committed. The tile has no edge dummies. The array with dummy rows and columns on its four edges is the cell tiled_array (Edge dummies and tiled array, SKY130).
 
 ## 4 Results after extraction
 
