@@ -8,7 +8,7 @@ BUILD   := build/$(KIT)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/sram_*.toml))
 KITS    := $(patsubst signoff/sram_%.toml,%,$(CONFIGS))
 
-.PHONY: all kit layout netlists signoff test pytest pending clean
+.PHONY: all kit layout netlists signoff checks test pytest pending clean
 
 all: signoff
 
@@ -30,6 +30,20 @@ signoff: kit
 	signoff run signoff/sram_$(KIT).toml
 
 # ----------------------------------------------------------------------------
+# Own layout checks
+# ----------------------------------------------------------------------------
+
+# Run every check before failing, so that each one reports. edge_dummies
+# checks the arrays that its table lists for the kit.
+checks:
+	@status=0; \
+	for check in guard_ring edge_dummies; do \
+		echo "$(PYTHON) -m yertime.checks $$check --kit $(KIT) --gds-folder $(BUILD)/gds"; \
+		$(PYTHON) -m yertime.checks $$check --kit $(KIT) --gds-folder $(BUILD)/gds || status=1; \
+	done; \
+	exit $$status
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
@@ -37,7 +51,7 @@ pytest:
 	$(PYTHON) -m pytest -q
 
 test: pytest
-	@for kit in $(KITS); do $(MAKE) signoff KIT=$$kit || exit 1; done
+	@for kit in $(KITS); do $(MAKE) signoff KIT=$$kit && $(MAKE) checks KIT=$$kit || exit 1; done
 	@$(MAKE) --no-print-directory pending
 
 pending:

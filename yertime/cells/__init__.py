@@ -1,28 +1,23 @@
 # ----------------------------------------------------------------------------
-# __init__.py : cells of each kit
+# __init__.py : cells of each kit and their modules
 # ----------------------------------------------------------------------------
 
 import importlib
-import sys
 
 MODULES = {
-    "bitcell":        "yertime.cells.bitcell",
-    "bitcell_tile":   "yertime.cells.bitcell_tile",
-    "guard_ring":     "yertime.primitives.guard_ring",
-    "matched_pair":   "yertime.primitives.matched_pair",
-    "current_mirror": "yertime.primitives.current_mirror",
+    "bitcell":           "yertime.cells.bitcell",
+    "bitcell_tile":      "yertime.cells.bitcell_tile",
+    "dummy_row_cell":    "yertime.cells.dummy_row_cell",
+    "dummy_column_cell": "yertime.cells.dummy_column_cell",
+    "tiled_array":       "yertime.primitives.tiled_array",
+    "guard_ring":        "yertime.primitives.guard_ring",
+    "matched_pair":      "yertime.primitives.matched_pair",
+    "current_mirror":    "yertime.primitives.current_mirror",
 }
 
 CELLS = {
-    "sky130": ("bitcell", "bitcell_tile", "guard_ring", "matched_pair", "current_mirror"),
+    "sky130": tuple(MODULES),
 }
-
-
-# Register the primitives under yertime.cells too, because every view and
-# test imports a cell as yertime.cells.NAME.
-for _name, _path in MODULES.items():
-    if not _path.startswith(f"{__name__}."):
-        sys.modules.setdefault(f"{__name__}.{_name}", importlib.import_module(_path))
 
 
 def cell_names(kit_name):
@@ -30,7 +25,10 @@ def cell_names(kit_name):
 
 
 def module(name):
-    return importlib.import_module(MODULES[name])
+    try:
+        return importlib.import_module(MODULES[name])
+    except KeyError:
+        raise KeyError(f"no cell {name!r}: the cells are {', '.join(MODULES)}") from None
 
 
 def draw(kit, name, sizes):

@@ -1,3 +1,3 @@
 # ----------------------------------------------------------------------------
-# __init__.py : matched pair, current mirror and guard ring
+# __init__.py : primitives built from devices and cells
 # ----------------------------------------------------------------------------
