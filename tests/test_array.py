@@ -15,6 +15,7 @@ from yertime.kits import sizes, sky130
 from yertime.layout import LayoutError
 from yertime.primitives import tiled_array
 from yertime.primitives.tiled_array import sites, tiled
+from test_layout import extracted
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -37,12 +38,7 @@ def array(table):
 
 def extracted_devices(cell, folder):
     layout.build(cell, sky130, folder)
-    script = folder / "extract.tcl"
-    script.write_text(f"load {cell.name}\nextract all\next2spice lvs\next2spice -o {folder / cell.name}.spice\n"
-                      "quit -noprompt\n")
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(sky130.magicrc()), str(script)],
-                   cwd=folder / "mag", stdin=subprocess.DEVNULL, capture_output=True, timeout=300, check=True)
-    text = (folder / f"{cell.name}.spice").read_text()
+    text = extracted(folder / "mag", cell.name, folder)
     return text, [line.split() for line in text.splitlines() if line.startswith(("X", "x"))]
 
 

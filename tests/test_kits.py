@@ -116,3 +116,10 @@ def test_magic_loads_a_written_script(tmp_path):
     mag = (tmp_path / "mag" / "probe.mag").read_text()
     assert "rect 0 0 100 30" in mag
     assert re.search(r"rlabel metal1 0 0 30 30 \d+ A\nport 1 ", mag)
+
+
+def test_layout_command_takes_cells_after_its_options(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "yertime", "layout", "--kit", "sky130", "bitcell",
+                           "--build", str(tmp_path)], capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr
+    assert sorted(path.name for path in (tmp_path / "sky130" / "gds").iterdir()) == ["bitcell.gds"]

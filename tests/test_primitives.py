@@ -93,6 +93,16 @@ def test_ring_cell_reads_its_opening(table):
     assert (plan.outline.left, plan.outline.bottom) == (0, 0)
 
 
+def test_lone_ring_extracts_to_one_net_and_no_device(table, tmp_path):
+    # stands in for the sign-off LVS, which refuses a cell with no device
+    layout.build(guard_ring.layout(sky130, table), sky130, tmp_path)
+    text = extracted(tmp_path / "mag", "guard_ring", tmp_path)
+    lines = [line for line in text.splitlines() if line.strip() and not line.startswith("*")]
+    assert lines[0].split() == [".subckt", "guard_ring", "VSS"], text
+    assert [line for line in lines[1:] if line[:1] in "XxMmRrCcDd"] == [], text
+    assert lines[-1] == ".ends", text
+
+
 # ----------------------------------------------------------------------------
 # Matched pair
 # ----------------------------------------------------------------------------

@@ -221,3 +221,11 @@ def test_missing_symbol_fails(tmp_path):
 def test_check_refuses(kind, text):
     with pytest.raises(xschem.XschemError):
         xschem.check(text, kind, "bitcell")
+
+
+def test_open_pin_fails(tmp_path):
+    # a bench that leaves the wordline pin of a bitcell unlabelled
+    write_kit(tmp_path, sizes.load(KIT))
+    done = run(tmp_path, "--source", str(CASES / "open_pin"))
+    assert done.returncode != 0
+    assert "open_pin: xschem failed: Error: undriven node" in done.stderr

@@ -16,7 +16,7 @@ def main(argv=None):
     parser.add_argument("--kit", required=True)
     parser.add_argument("--build", default="build")
     parser.add_argument("cells", nargs="*")
-    arguments = parser.parse_args(argv)
+    arguments = parser.parse_intermixed_args(argv)
 
     try:
         kit = kits.load(arguments.kit)

@@ -16,8 +16,8 @@ C {isource.sym} 160 -100 0 0 {name=Iref value="\{reference_current\}"}
 C {lab_pin.sym} 160 -130 0 1 {name=l3 lab=vdd}
 C {lab_pin.sym} 160 -70 0 1 {name=l4 lab=iref}
 C {cells/current_mirror.sym} 300 0 0 0 {name=xdut}
-C {lab_pin.sym} 220 0 0 0 {name=l5 lab=iref}
-C {lab_pin.sym} 380 0 0 1 {name=l6 lab=iout}
+C {lab_pin.sym} 220 -20 0 0 {name=l5 lab=iref}
+C {lab_pin.sym} 380 -20 0 1 {name=l6 lab=iout}
 C {gnd.sym} 300 80 0 0 {name=l7 lab=0}
 C {vsource.sym} 460 30 0 0 {name=Vout value="\{vdd / 2\}"}
 C {lab_pin.sym} 460 0 0 1 {name=l8 lab=iout}

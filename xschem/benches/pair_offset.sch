@@ -19,11 +19,11 @@ C {isource.sym} 600 -100 0 0 {name=Ib value=10u}
 C {lab_pin.sym} 600 -130 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 600 -70 0 1 {name=l6 lab=gb}
 C {cells/matched_pair.sym} 300 0 0 0 {name=xdut}
-C {lab_pin.sym} 380 -20 0 1 {name=l7 lab=ga}
-C {lab_pin.sym} 380 20 0 1 {name=l8 lab=gb}
-C {lab_pin.sym} 220 -20 0 0 {name=l9 lab=ga}
-C {lab_pin.sym} 220 20 0 0 {name=l10 lab=gb}
-C {gnd.sym} 300 -80 2 0 {name=l11 lab=0}
+C {lab_pin.sym} 220 -20 0 0 {name=l7 lab=ga}
+C {lab_pin.sym} 220 20 0 0 {name=l8 lab=ga}
+C {lab_pin.sym} 380 -20 0 1 {name=l9 lab=gb}
+C {lab_pin.sym} 380 20 0 1 {name=l10 lab=gb}
+C {gnd.sym} 260 80 0 0 {name=l11 lab=0}
 C {gnd.sym} 300 80 0 0 {name=l12 lab=0}
 C {code_shown.sym} 0 160 0 0 {name=commands only_toplevel=true value="
 .control

@@ -16,7 +16,7 @@ from scipy import optimize, stats
 from yertime import kits
 from yertime.kits import sizes
 from yertime.measure import MeasureError
-from yertime.measure.table import read_table
+from yertime.measure.table import read_traces
 from yertime.sizing.deck import SPICEINIT, banner, log_errors, micrometres
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -35,6 +35,7 @@ DECK         = "characterise.sp"
 LOG          = "characterise.log"
 DIODE_TABLE  = "diode.txt"
 OUTPUT_TABLE = "output.txt"
+TRACES       = {DIODE_TABLE: ("v-sweep", "i(vdiode)"), OUTPUT_TABLE: ("v-sweep", "drain_current")}
 DONE         = "characterisation done"
 COMMAND      = "python3 -m yertime.sizing.mirror characterise"
 TIME_LIMIT   = 120      # seconds for the deck
@@ -182,7 +183,8 @@ def characterise(kit_name="sky130", case=CASE, folder=FOLDER):
 
 def table(case, name):
     try:
-        return read_table(Path(case) / name, 2)
+        traces = read_traces(Path(case) / name, TRACES[name])
+        return numpy.column_stack(list(traces.values()))
     except MeasureError as error:
         raise MirrorError(str(error)) from None
 
