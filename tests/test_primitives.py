@@ -226,8 +226,10 @@ def device_lines(text):
 
 
 def sized(words):
+    # total width, length; the kit's mismatch term reads mult, the current m
     values = dict(word.split("=") for word in words if "=" in word)
-    return float(values["W"]), float(values["L"])
+    assert values["m"] == values["mult"]
+    return float(values["W"]) * int(values["m"]), float(values["L"])
 
 
 def test_pair_schematic_widths_follow_the_fingers(resized_netlists):

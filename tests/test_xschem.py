@@ -108,13 +108,30 @@ def test_bitcell_devices(built):
         assert parameters["nf"] == "1", name
 
 
+def own_multiplied(line):
+    # m= stands only on the kit's devices, never on an own subcircuit
+    words = [word for word in line.split() if "=" not in word]
+    return (line[:1] in ("x", "X") and words[-1] not in sky130.DEVICES.values()
+            and re.search(r"(?i)(^|\s)m\s*=", line) is not None)
+
+
+@pytest.mark.parametrize("line, found", [
+    ("Xoutput IOUT IREF VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1 m=8 mult=8", False),
+    ("xr0c0 BL0 BLB0 WL0 VDD VSS bitcell m=2", True),
+    ("xr0c0 BL0 BLB0 WL0 VDD VSS bitcell M = 2", True),
+    ("xr0c0 BL0 BLB0 WL0 VDD VSS bitcell", False),
+    ("", False),
+])
+def test_own_multiplier_found(line, found):
+    assert own_multiplied(line) == found
+
+
 def test_no_multiplier(built):
     netlists = sorted(built.glob("netlist/*.spice")) + sorted(built.glob("benches/*.spice"))
     assert len(netlists) == len(xschem.schematics())
     for path in netlists:
         for line in path.read_text().split("\n"):
-            if line[:1] and line[:1] in "xX":
-                assert not re.search(r"(?i)(^|\s)m\s*=", line), f"{path.name}: {line}"
+            assert not own_multiplied(line), f"{path.name}: {line}"
 
 
 def test_parametric_bitcell(built, parametric):
