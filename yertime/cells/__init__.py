@@ -1,11 +1,22 @@
 # ----------------------------------------------------------------------------
-# __init__.py : cells of each kit
+# __init__.py : cells of each kit and their modules
 # ----------------------------------------------------------------------------
 
 import importlib
 
+MODULES = {
+    "bitcell":           "yertime.cells.bitcell",
+    "bitcell_tile":      "yertime.cells.bitcell_tile",
+    "dummy_row_cell":    "yertime.cells.dummy_row_cell",
+    "dummy_column_cell": "yertime.cells.dummy_column_cell",
+    "tiled_array":       "yertime.primitives.tiled_array",
+    "guard_ring":        "yertime.primitives.guard_ring",
+    "matched_pair":      "yertime.primitives.matched_pair",
+    "current_mirror":    "yertime.primitives.current_mirror",
+}
+
 CELLS = {
-    "sky130": ("bitcell", "bitcell_tile"),
+    "sky130": tuple(MODULES),
 }
 
 
@@ -13,6 +24,12 @@ def cell_names(kit_name):
     return CELLS[kit_name]
 
 
+def module(name):
+    try:
+        return importlib.import_module(MODULES[name])
+    except KeyError:
+        raise KeyError(f"no cell {name!r}: the cells are {', '.join(MODULES)}") from None
+
+
 def draw(kit, name, sizes):
-    module = importlib.import_module(f"yertime.cells.{name}")
-    return module.layout(kit, sizes)
+    return module(name).layout(kit, sizes)
