@@ -15,6 +15,7 @@ from yertime.sizing.bitline import BitlineError, Crossing, Junction, WireGeometr
 
 CASES   = Path(__file__).parent / "cases" / "bitline"
 NETLIST = CASES / "bitcell_tile_bl1.spice"
+ARRAY   = CASES / "tiled_array_bl1.spice"
 LOG     = CASES / "bitline.log"
 SIZES   = size_table.load("sky130")
 
@@ -29,7 +30,7 @@ KIT_MODEL = bitline.DeviceModel(
 KIT_RULES = WireRules(source="kit", area=25.78, fringe=40.57, sidewall=44.0, sidewall_offset=0.25, halo=8.0,
                       crossing_area=133.86, crossing_fringe=67.05, under_fringe=48.19)
 
-SHARED = Junction("X0", "sky130_fd_pr__nfet_01v8", "WL0", area=0.0819, perimeter=0.81, width=0.42, length=0.15)
+SHARED = Junction("X0", "sky130_fd_pr__nfet_01v8", "WL0", "xr0c1_q", area=0.0819, perimeter=0.81, width=0.42, length=0.15)
 
 
 def edited(tmp_path, old, new, source=NETLIST, name="bitcell_tile.spice"):
@@ -95,9 +96,9 @@ def test_forward_bias_fails():
 
 
 def test_perimeter_shorter_than_the_gate_edge_fails():
-    edge = Junction("X1", "model", "WL0", area=0.05, perimeter=0.42, width=0.42, length=0.15)
+    edge = Junction("X1", "model", "WL0", "q", area=0.05, perimeter=0.42, width=0.42, length=0.15)
     assert bitline.junction_terms(edge, KIT_MODEL, 1.8)["junction field edge"] == 0
-    short = Junction("X1", "model", "WL0", area=0.05, perimeter=0.415, width=0.42, length=0.15)
+    short = Junction("X1", "model", "WL0", "q", area=0.05, perimeter=0.415, width=0.42, length=0.15)
     with pytest.raises(BitlineError, match="shorter than its gate edge"):
         bitline.junction_terms(short, KIT_MODEL, 1.8)
 
@@ -108,8 +109,19 @@ def test_bias_dependent_overlap_fails():
         bitline.overlap(SHARED, replace(KIT_MODEL, cgdl=1e-12))
 
 
+def test_wire_runs_over_the_dummy_pitches():
+    extracted = bitline.read_extracted(ARRAY, "BL1")
+    geometry = WireGeometry(0.23, 0.96, ((0.71, 0.96),), ())
+    core = bitline.hand_terms(extracted, KIT_MODEL, geometry, KIT_RULES, 1.8, 4)
+    padded = bitline.hand_terms(extracted, KIT_MODEL, geometry, KIT_RULES, 1.8, 4, 6)
+    assert padded["wire fringe"] == pytest.approx(1.5 * core["wire fringe"])
+    assert padded["junction area"] == core["junction area"]
+    with pytest.raises(BitlineError, match="3 pitches cannot cross 4 rows"):
+        bitline.hand_terms(extracted, KIT_MODEL, geometry, KIT_RULES, 1.8, 4, 3)
+
+
 def test_shared_contact_is_the_least_junction_in_both_orders():
-    end = Junction("X42", "model", "WL2", area=0.1344, perimeter=1.48, width=0.42, length=0.15)
+    end = Junction("X42", "model", "WL2", "xr2c1_q", area=0.1344, perimeter=1.48, width=0.42, length=0.15)
     assert bitline.shared_contact((SHARED, end)) is SHARED
     assert bitline.shared_contact((end, SHARED)) is SHARED
 
@@ -153,7 +165,16 @@ def test_extracted_bitline_of_the_tile():
     assert extracted.capacitors["VSS"] == pytest.approx(2.7191e-16)
     assert [(junction.device, junction.area, junction.perimeter) for junction in extracted.junctions] == [
         ("X0", 0.0819, 0.81), ("X38", 0.0819, 0.81), ("X42", 0.1344, 1.48)]
-    assert extracted.storage == (("xr0c1_q", "xr0c1_qb"), ("xr1c1_q", "xr1c1_qb"), ("xr2c1_q", "xr2c1_qb"))
+    assert bitline.storage_nodes(extracted) == ("xr0c1_q", "xr1c1_q", "xr2c1_q")
+
+
+def test_extracted_bitline_of_the_array_holds_the_dummy_rows():
+    extracted = bitline.read_extracted(ARRAY, "BL1")
+    gates = sorted(junction.gate for junction in extracted.junctions)
+    assert gates == ["VSS", "VSS", "WL0", "WL1", "WL2", "WL3"]
+    assert sorted(junction.area for junction in extracted.junctions) == [0.0819] * 4 + [0.1344] * 2
+    assert extracted.wire == pytest.approx(2.3222e-15, rel=1e-3)
+    assert len(bitline.storage_nodes(extracted)) == 6
 
 
 def test_missing_extracted_netlist_fails(tmp_path):
@@ -364,7 +385,7 @@ def test_deck_holds_the_sources_and_the_start_of_every_cell():
     assert ".lib sky130.lib.spice tt" in lines and ".include bitcell_tile.spice" in lines and ".temp 27" in lines
     assert "Vbitline bl1 0 dc 1.8 ac 1" in lines and "Vwl1 wl1 0 0" in lines and "Vblb1 blb1 0 1.8" in lines
     assert "Xarray bl0 blb0 bl1 blb1 bl2 blb2 wl0 wl1 wl2 vdd 0 bitcell_tile" in lines
-    assert ".nodeset v(xarray.xr0c1_q)=0 v(xarray.xr0c1_qb)=1.8" in text
+    assert ".nodeset v(xarray.xr0c1_q)=0 v(xarray.xr1c1_q)=0 v(xarray.xr2c1_q)=0" in lines
     assert "foreach bias 1.8 0.9 0" in lines
 
 
@@ -375,20 +396,27 @@ def test_deck_with_an_unknown_port_fails(tmp_path):
 
 
 def test_log_of_the_tile():
-    storage = bitline.read_extracted(NETLIST, "BL1").storage
+    storage = bitline.storage_nodes(bitline.read_extracted(NETLIST, "BL1"))
     measured = bitline.read_log(LOG.read_text(), (1.8, 0.9, 0.0), storage, 1.8)
     assert measured == pytest.approx({1.8: 1.55534e-15, 0.9: 1.65284e-15, 0.0: 1.89321e-15})
+
+
+def test_storage_node_just_under_the_held_limit_passes():
+    storage = bitline.storage_nodes(bitline.read_extracted(NETLIST, "BL1"))
+    text = LOG.read_text().replace("storage_level 0 xr1c1_q 1.36202E-08", "storage_level 0 xr1c1_q 0.35")
+    assert bitline.read_log(text, (0.0,), storage, 1.8) == pytest.approx({0.0: 1.89321e-15})
 
 
 @pytest.mark.parametrize("old, new, message", [
     ("bitline_capacitance 0.9 1.65284E-15\n", "", "no bitline capacitance at 0.9 V"),
     ("bitline_capacitance 0.9 1.65284E-15", "bitline_capacitance 0.9 1.6x", "unread bench line"),
     ("bitline_capacitance 0.9 1.65284E-15", "bitline_capacitance 0.9 -1.65284E-15", "at 0.9 V"),
-    ("storage_split 0 xr1c1_q 1.36202E-08 1.8", "storage_split 0 xr1c1_q 0.5 1.3", "not held at 0 V"),
+    ("storage_level 0 xr1c1_q 1.36202E-08", "storage_level 0 xr1c1_q 0.37", "xr1c1_q is not held low at 0 V"),
+    ("storage_level 0 xr1c1_q 1.36202E-08\n", "", "xr1c1_q is not held low at 0 V"),
     ("bitline runs done\n", "", "stopped before the end"),
 ])
 def test_garbled_log_fails(tmp_path, old, new, message):
-    storage = bitline.read_extracted(NETLIST, "BL1").storage
+    storage = bitline.storage_nodes(bitline.read_extracted(NETLIST, "BL1"))
     text = LOG.read_text()
     assert old in text
     with pytest.raises(BitlineError, match=message):

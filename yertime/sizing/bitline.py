@@ -29,10 +29,11 @@ LOG         = "bitline.log"
 DONE        = "bitline runs done"
 STYLE       = "ngspice"
 VARIANT     = "()"     # Magic extract style ngspice(), as signoff extracts
-RESOLVED    = 0.8      # least storage node split, share of the supply
+HELD_LOW    = 0.2      # highest level of a storage node held low, share of the supply
 BIN_EDGE    = 1e-9     # relative width of a model bin edge
 
-COMMAND = "python3 -m yertime.sizing.bitline --kit {kit} --cell {cell} --bitline {bitline} --rows {rows}"
+COMMAND = ("python3 -m yertime.sizing.bitline --kit {kit} --cell {cell} --bitline {bitline} --rows {rows}"
+           " --pitches {pitches}")
 EXTRACT = "signoff extract signoff/sram_{kit}.toml {cell}"
 
 # rule lines of the extract section of the kit's Magic tech file, aF and um
@@ -393,6 +394,7 @@ class Junction:
     device:    str
     model:     str
     gate:      str
+    inner:     str      # storage node on the far side of the device
     area:      float    # um2
     perimeter: float    # um
     width:     float    # um
@@ -407,7 +409,6 @@ class Extracted:
     bitline:    str
     capacitors: dict    # other net to F, summed
     junctions:  tuple
-    storage:    tuple   # pairs of storage nets
 
     @property
     def wire(self):
@@ -419,7 +420,7 @@ def read_extracted(path, bitline):
     path = Path(path)
     if not path.is_file():
         raise BitlineError(f"{path}: no extracted netlist (make it with signoff extract)")
-    cell, ports, capacitors, junctions, nets = None, (), {}, [], set()
+    cell, ports, capacitors, junctions = None, (), {}, []
     for line_number, line in statements(path):
         where = f"{path}:{line_number}"
         words = line.split()
@@ -443,7 +444,6 @@ def read_extracted(path, bitline):
                 value = -1.0
             if value < 0:
                 raise BitlineError(f"{where}: capacitor value '{words[3]}' is not read")
-            nets.update(words[1:3])
             if bitline in words[1:3] and words[1] != words[2]:
                 other = words[2] if words[1] == bitline else words[1]
                 capacitors[other] = capacitors.get(other, 0.0) + value
@@ -457,7 +457,6 @@ def read_extracted(path, bitline):
                         parameters[key.lower()] = number(text)
                     except BitlineError:
                         raise BitlineError(f"{where}: {key} = '{text}' is not a number") from None
-            nets.update(nodes[:-1])
             if bitline not in nodes[:-1]:
                 continue
             if len(nodes) != 5:
@@ -472,7 +471,8 @@ def read_extracted(path, bitline):
                 raise BitlineError(f"{where}: {words[0]} gives no {' '.join(missing)}")
             if any(parameters[key] <= 0 for key in needed) or parameters.get("nf", 1) != 1:
                 raise BitlineError(f"{where}: {words[0]} has a size the reader does not take")
-            junctions.append(Junction(words[0], model, gate, parameters[f"a{side}"], parameters[f"p{side}"],
+            inner = source if side == "d" else drain
+            junctions.append(Junction(words[0], model, gate, inner, parameters[f"a{side}"], parameters[f"p{side}"],
                                       parameters["w"], parameters["l"]))
         elif first[0] == "r" and bitline in words[1:3]:
             raise BitlineError(f"{where}: a resistor on {bitline}; the reading takes a lumped net")
@@ -482,8 +482,7 @@ def read_extracted(path, bitline):
         raise BitlineError(f"{path}: {bitline} is no port of {cell}")
     if not capacitors or not junctions:
         raise BitlineError(f"{path}: {bitline} has {len(capacitors)} capacitors and {len(junctions)} devices")
-    storage = tuple(sorted((net, net + "b") for net in nets if net.lower().endswith("_q") and net + "b" in nets))
-    return Extracted(path, cell, ports, bitline, capacitors, tuple(junctions), storage)
+    return Extracted(path, cell, ports, bitline, capacitors, tuple(junctions))
 
 
 # ----------------------------------------------------------------------------
@@ -706,11 +705,15 @@ def wire_terms(geometry, rules):
     }
 
 
-def hand_terms(extracted, model, geometry, rules, bias, rows, junctions=None, temperature=TEMPERATURE):
-    # every term of one core cell, F
+def hand_terms(extracted, model, geometry, rules, bias, rows, pitches=None, junctions=None,
+               temperature=TEMPERATURE):
+    # every term of one core cell, F, with the bitline running over pitches rows
     junctions = extracted.junctions if junctions is None else junctions
+    pitches = rows if pitches is None else pitches
+    if pitches < rows:
+        raise BitlineError(f"a bitline of {pitches} pitches cannot cross {rows} rows")
     terms = device_terms(junctions, model, bias, rows, temperature)
-    terms.update(wire_terms(geometry, rules))
+    terms.update({name: value * pitches / rows for name, value in wire_terms(geometry, rules).items()})
     return terms
 
 
@@ -761,6 +764,11 @@ def worst(comparisons):
 # Simulation of the extracted netlist
 # ----------------------------------------------------------------------------
 
+def storage_nodes(extracted):
+    # one storage node of every cell on the bitline, each once
+    return tuple(dict.fromkeys(junction.inner.lower() for junction in extracted.junctions))
+
+
 def port_level(port, bitline, supply):
     # DC level of each port while the bitline is measured
     name = port.upper()
@@ -777,8 +785,6 @@ def port_level(port, bitline, supply):
 
 def deck_text(extracted, netlist, library, supply, biases, temperature=TEMPERATURE, frequency=FREQUENCY):
     """ngspice deck that measures the bitline capacitance at each bias by a small-signal source."""
-    if not extracted.storage:
-        raise BitlineError(f"{extracted.path}: no storage nodes to start the cells from")
     lines = [
         "bitline bench",
         "* " + "-" * 76,
@@ -800,13 +806,12 @@ def deck_text(extracted, netlist, library, supply, biases, temperature=TEMPERATU
         elif node != "0":
             lines.append(f"V{node} {node} 0 {level:g}")
     lines.append(f"Xarray {' '.join(nodes)} {extracted.cell}")
-    lines += ["", "* every cell starts with Q low, away from the metastable point"]
-    lines.append(".nodeset " + " ".join(f"v(xarray.{q})=0 v(xarray.{qb})={supply:g}"
-                                        for q, qb in extracted.storage))
+    lines += ["", "* the cells of the column start with their bitline node low, off the metastable point"]
+    lines.append(".nodeset " + " ".join(f"v(xarray.{node})=0" for node in storage_nodes(extracted)))
     lines += ["", ".control", f"foreach bias {' '.join(f'{bias:g}' for bias in biases)}",
               "  alter vbitline dc = $bias", "  op"]
-    for q, qb in extracted.storage:
-        lines.append(f'  echo "storage_split $bias {q} $&v(xarray.{q}) $&v(xarray.{qb})"')
+    for node in storage_nodes(extracted):
+        lines.append(f'  echo "storage_level $bias {node} $&v(xarray.{node})"')
     lines += [f"  ac lin 1 {frequency:g} {frequency:g}",
               "  let capacitance = -imag(i(vbitline)) / (2 * pi * frequency)",
               '  echo "bitline_capacitance $bias $&capacitance"', "end", f'echo "{DONE}"', ".endc", ".end", ""]
@@ -820,17 +825,17 @@ def read_log(text, biases, storage, supply):
         raise BitlineError(f"ngspice failed: {'; '.join(found[:3])}")
     if not any(line.strip() == DONE for line in text.splitlines()):
         raise BitlineError("ngspice stopped before the end of its runs")
-    measured, split = {}, {}
+    measured, levels = {}, {}
     for line in text.splitlines():
         words = line.split()
-        if not words or words[0] not in ("bitline_capacitance", "storage_split"):
+        if not words or words[0] not in ("bitline_capacitance", "storage_level"):
             continue
         try:
             if words[0] == "bitline_capacitance" and len(words) == 3:
                 measured[number(words[1])] = number(words[2])
                 continue
-            if words[0] == "storage_split" and len(words) == 5:
-                split[(number(words[1]), words[2])] = abs(number(words[3]) - number(words[4]))
+            if words[0] == "storage_level" and len(words) == 4:
+                levels[(number(words[1]), words[2])] = number(words[3])
                 continue
         except BitlineError:
             pass
@@ -842,11 +847,11 @@ def read_log(text, biases, storage, supply):
             raise BitlineError(f"no bitline capacitance at {bias:g} V")
         if not math.isfinite(measured[key]) or measured[key] <= 0:
             raise BitlineError(f"bitline capacitance {measured[key]} F at {bias:g} V")
-        for q, _ in storage:
-            held = next((value for (level, name), value in split.items()
-                         if name == q and math.isclose(level, bias, abs_tol=1e-9)), None)
-            if held is None or held < RESOLVED * supply:
-                raise BitlineError(f"cell {q} is not held at {bias:g} V (split {held} V)")
+        for node in storage:
+            held = next((value for (level, name), value in levels.items()
+                         if name == node and math.isclose(level, bias, abs_tol=1e-9)), None)
+            if held is None or abs(held) > HELD_LOW * supply:
+                raise BitlineError(f"storage node {node} is not held low at {bias:g} V (at {held} V)")
         result[bias] = measured[key]
     return result
 
@@ -880,17 +885,17 @@ def femto(value):
 
 
 def report(arguments, extracted, model, rules, geometry, simulated, biases):
-    rows = arguments.rows
+    rows, pitches = arguments.rows, arguments.pitches
     lines = [f"command: {COMMAND.format(**vars(arguments))}",
              f"netlist: {extracted.path}, bitline {extracted.bitline}, {len(extracted.junctions)} devices, "
-             f"{rows} rows",
+             f"{rows} rows over {pitches} pitches",
              f"device model: {model.source}", f"wire rules: {rules.source}",
              f"wire geometry: width {geometry.width:g} um, pitch {geometry.length:g} um, "
              f"neighbours {geometry.neighbours}, crossings {len(geometry.crossings)}",
              f"temperature: {TEMPERATURE:g} C, frequency {FREQUENCY:g} Hz", "",
              "| Term, fF per cell | " + " | ".join(f"{bias:g} V" for bias in biases) + " |",
              "|---|" + "---:|" * len(biases)]
-    terms = {bias: hand_terms(extracted, model, geometry, rules, bias, rows) for bias in biases}
+    terms = {bias: hand_terms(extracted, model, geometry, rules, bias, rows, pitches) for bias in biases}
     for name in terms[biases[0]]:
         lines.append(f"| {name} | " + " | ".join(femto(terms[bias][name]) for bias in biases) + " |")
     hand = {bias: sum(terms[bias].values()) for bias in biases}
@@ -898,7 +903,7 @@ def report(arguments, extracted, model, rules, geometry, simulated, biases):
     lines.append("| hand total | " + " | ".join(femto(hand[bias]) for bias in biases) + " |")
     shared = shared_contact(extracted.junctions)
     lines.append(f"| hand, every contact shared as at {shared.device} | "
-                 + " | ".join(femto(sum(hand_terms(extracted, model, geometry, rules, bias, 1, (shared,)).values()))
+                 + " | ".join(femto(sum(hand_terms(extracted, model, geometry, rules, bias, 1, 1, (shared,)).values()))
                               for bias in biases) + " |")
     lines.append("| extracted wire | " + " | ".join(femto(extracted.wire / rows) for _ in biases) + " |")
     lines.append("| extracted wire and model devices | "
@@ -923,8 +928,11 @@ def main(argv=None):
     parser.add_argument("--cell", default="bitcell_tile")
     parser.add_argument("--bitline", default="BL1")
     parser.add_argument("--rows", type=int, default=bitcell_tile.ROWS)
+    parser.add_argument("--pitches", type=int, help="rows the bitline runs over, dummies included")
     parser.add_argument("--build", default="build")
     arguments = parser.parse_args(argv)
+    if arguments.pitches is None:
+        arguments.pitches = arguments.rows
 
     try:
         kit = kits.load(arguments.kit)
@@ -946,7 +954,7 @@ def main(argv=None):
         folder = ROOT / arguments.build / "bitline" / arguments.cell
         text = deck_text(extracted, netlist, kit.model_library(), supply, biases)
         simulated = {bias: value / arguments.rows
-                     for bias, value in simulate(folder, text, biases, extracted.storage, supply).items()}
+                     for bias, value in simulate(folder, text, biases, storage_nodes(extracted), supply).items()}
         table, passed = report(arguments, extracted, model, rules, geometry, simulated, biases)
     except (BitlineError, kits.UnknownKit, size_table.SizesError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
