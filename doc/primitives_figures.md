@@ -114,6 +114,13 @@ The following table records the sizes tried against the row mirror_ratio_error.
 
 The drawn sizes meet the row, so the [current_mirror] table of sizes/sky130.toml is unchanged.
 
-## 4 Conditions of these figures
+## 4 Figures after extraction
 
-The figures of sections 2.4 and 3.1 come from schematic netlists (`--schematic`). The drawn schematics of matched_pair and current_mirror were not yet in this branch, so the runs used stand-in schematics with the devices and ports of the interface. The stand-in pair holds four fingers of 1 µm by 0.5 µm in ABBA order, and the stand-in mirror holds ten fingers of 1 µm by 1 µm, two of them diode-connected. For these runs the configuration also listed both cells in [library]. The figures must be renewed on the drawn schematics with the same commands. The figures after extraction will come from the sign-off run once the layouts of both cells land, from spec/values.csv of that run.
+The figures of sections 2.4 and 3.1 were first made on stand-in schematics with the devices and ports of the interface, before the drawn cells existed. The sign-off run `make test` at commit 10ed72e ("Finger devices reach the schematic as m and mult of the kit device") then ran both benches on the netlists extracted from the layouts of matched_pair and current_mirror. The following table gives its figures, from spec/values.csv of that run.
+
+| Row | Figure after extraction | Limit | State |
+|-----|-------------------------|-------|-------|
+| pair_offset_sigma | 7.383 mV, sigma of 40 samples at tt | at most 8.9 mV | met |
+| mirror_ratio_error | -0.749 % (fs_hot 1.62 V) to 1.032 % (sf_cold 1.98 V) over the 15 points | -2 % to 2 % | met |
+
+The 15 ratio errors after extraction equal those of section 3.1 to the printed digits, because the extracted mirror holds the same 1 µm fingers as the stand-in and its wiring carries no resistance. The pair's sigma after extraction lies within 4 % of the estimate of section 2.2.
