@@ -86,9 +86,15 @@ the open items (yertime architecture, section 6.2) that holds it.
        a column. dummy_column_cell passes the wordline through and ties both
        bitlines to VDD. The wordlines of the replica column are separate from
        the main ones (section 1.2).
-     - LVS of demo_array and replica_timing. demo_rw row pattern_errors.
-     - Open. The dummy cells are not built (v0.1-sky130:cell:dummy_row_cell,
-       v0.1-sky130:cell:dummy_column_cell).
+     - LVS of dummy_row_cell, dummy_column_cell and tiled_array in the
+       sign-off run (216 devices and 14 ports match in tiled_array). The
+       extraction tests of tests/test_array.py find the wordline of
+       dummy_row_cell on VSS and the bitlines of dummy_column_cell on VDD.
+       LVS of demo_array and replica_timing, and demo_rw row pattern_errors,
+       follow with those parts.
+     - Handled for the dummy cells and tiled_array. Open for demo_array and
+       replica_timing (v0.1-sky130:cell:demo_array,
+       v0.1-sky130:cell:replica_timing).
    * - 6 Write margin measured from the metastable point
      - write_margin with WL, BL and BLB at VDD started at Q = QB = 0.849 V,
        and the flip appeared at BL = 0.667 V for any cell.
@@ -120,10 +126,16 @@ the open items (yertime architecture, section 6.2) that holds it.
      - sense_amp has a p-tap ring around its NMOS devices and an n-tap ring
        around its PMOS devices. The check takes the list of cells that must
        be ringed (sections 1.2 and 7).
-     - The guard_ring check on each built cell it applies to, in
-       ``make test``. The fault guard_ring_missing must fail the check.
-     - Open. The check, guard_ring and sense_amp are not built
-       (v0.1-sky130:check:guard_ring_missing).
+     - The guard_ring check takes its list of ringed cells (matched_pair and
+       current_mirror today) and runs on each in ``make checks``, which
+       ``make test`` calls. tests/test_checks.py holds the clean cells, the
+       sense-amp case with both ring types, and a ring with a 5 nm gap, a ring
+       of the wrong type and a ring that misses one device, which must fail.
+       The fault guard_ring_missing (the ring of current_mirror removed) is
+       caught by the check in the sign-off run.
+     - Handled for matched_pair and current_mirror. Open for sense_amp and
+       its fault guard_ring_missing_sense_amp
+       (v0.1-sky130:cell:sense_amp).
    * - 9 Bitcell search cannot finish within a session
      - Six sizes on the 5 nm grid at 15 points of 2.4 s each came to
        41 core-hours with only four values per size.
@@ -214,10 +226,13 @@ the open items (yertime architecture, section 6.2) that holds it.
      - A dummy row is placed below row 0 and above row 15. The RBL stack
        carries the same two cells (18 cells for 16 rows), so that C_RBL still
        matches C_BL (section 1.2).
-     - The edge_dummies check on the clean demo_array in ``make test``. The
-       fault edge_dummies_missing must fail the check.
-     - Open. dummy_row_cell and demo_array are not built
-       (v0.1-sky130:cell:dummy_row_cell, v0.1-sky130:cell:demo_array).
+     - The edge_dummies check on every built tiled array in ``make checks``,
+       today tiled_array, whose clean layout passes. The fault
+       edge_dummies_missing (the right dummy column removed) is caught by the
+       check in the sign-off run. The same check on demo_array follows with
+       that part.
+     - Handled for tiled_array. Open for demo_array and its RBL stack
+       (v0.1-sky130:cell:demo_array).
 
 
 2 Run times

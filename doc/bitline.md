@@ -2,7 +2,7 @@
 
 ## 1 Design figure
 
-The bitline of a core column is the metal1 line BL (or BLB) of doc/bitcell.md, 230 nm wide, which runs over one bitcell pitch of 0.960 µm per row and carries the drain of one access device per row. Its capacitance per core cell (C_BL) is the load from which the replica timing is designed. The figure is given at two biases. In a read the bitline is precharged to VDD and falls by the split of 60 mV to 300 mV, so the design figure is the one at VDD. The drain junction capacitance rises as the bitline falls, and the figure at VDD/2 and at 0 V bounds it for larger swings (write, full discharge).
+The bitline of a core column is the metal1 line BL (or BLB) of the bitcell (Bitcell, SKY130), 230 nm wide, which runs over one bitcell pitch of 0.960 µm per row and carries the drain of one access device per row. Its capacitance per core cell (C_BL) is the load from which the replica timing is designed. The figure is given at two biases. In a read the bitline is precharged to VDD and falls by the split of 60 mV to 300 mV, so the design figure is the one at VDD. The drain junction capacitance rises as the bitline falls, and the figure at VDD/2 and at 0 V bounds it for larger swings (write, full discharge).
 
 The following table gives C_BL per core cell on BL1, simulated on the extracted netlist (section 2.2) at the tt corner and 27 °C, with every wordline at 0 V.
 
