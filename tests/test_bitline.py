@@ -16,7 +16,7 @@ from yertime.sizing.bitline import BitlineError, Crossing, Junction, WireGeometr
 CASES   = Path(__file__).parent / "cases" / "bitline"
 NETLIST = CASES / "bitcell_tile_bl1.spice"
 ARRAY   = CASES / "tiled_array_bl1.spice"
-LOG     = CASES / "bitline.log"
+LOG     = CASES / "bench_lines.txt"
 SIZES   = size_table.load("sky130")
 
 # nfet_01v8 bin 48 of the tt section, as the kit gives it
