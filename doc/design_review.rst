@@ -262,7 +262,7 @@ of commit 1fbde10 ("Datasheets state the trace names and the closed-lobe rule
 of the measures"), where pytest ran 261 tests in 24 s. Other jobs ran on the
 machine during the second run. The third run, after the primitives, the
 array edges and both own checks, ran 670 tests in 88 s and the sign-off of
-eight cells with four faults. At that commit
+eight cells with three faults. At that commit
 the sign-off runs the bitcell benches snm and write_margin, DRC and LVS of the
 bitcell and its tile, and the fault poly_spacing. The CI limit is 60 minutes
 (yertime architecture, section 6.3). The benches of the sense amp, the read
