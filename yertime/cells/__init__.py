@@ -13,6 +13,7 @@ MODULES = {
     "guard_ring":        "yertime.primitives.guard_ring",
     "matched_pair":      "yertime.primitives.matched_pair",
     "current_mirror":    "yertime.primitives.current_mirror",
+    "dout_latch":        "yertime.cells.dout_latch",
 }
 
 CELLS = {
