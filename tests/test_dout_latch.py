@@ -4,6 +4,8 @@
 
 import copy
 import os
+import re
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -14,7 +16,14 @@ from yertime.cells import bitcell, dout_latch
 from yertime.kits import sizes, sky130
 from yertime.layout import LayoutError
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT   = Path(__file__).resolve().parents[1]
+CASES  = Path(__file__).parent / "cases" / "dout_latch"
+UNIT   = CASES / "unit_inverter.spice"
+RECORD = CASES / "latch_hold_tt.txt"
+
+# unit inverter of the estimate: PMOS width over NMOS width, and the bench's load
+GAMMA   = 2.6
+LOAD_FF = 20.0
 
 # output of each NAND2: its input, on the output side of the stack, and its feedback
 NANDS = {"Q": ("OUTB", "QB"), "QB": ("OUT", "Q"), "DOUT": ("OUTB", "QB"), "DOUTB": ("OUT", "Q")}
@@ -84,10 +93,15 @@ def test_long_devices_are_refused(table):
 # ----------------------------------------------------------------------------
 
 @pytest.fixture(scope="module")
-def devices(tmp_path_factory, table):
+def built(tmp_path_factory, table):
     folder = tmp_path_factory.mktemp("dout_latch")
     layout.build(dout_latch.layout(sky130, table), sky130, folder)
-    text = extracted(folder / "mag", "dout_latch", folder)
+    return folder
+
+
+@pytest.fixture(scope="module")
+def devices(built):
+    text = extracted(built / "mag", "dout_latch", built)
     found = []
     for line in text.splitlines():
         words = line.split()
@@ -153,3 +167,65 @@ def test_schematic_devices_follow_the_table(tmp_path, table):
         kind = "pull_up" if "_up_" in name else "pull_down"
         assert float(size["W"]) * 1000 == latch[f"{role}_{kind}_width"]
         assert float(size["L"]) * 1000 == latch[f"{role}_{kind}_length"]
+
+
+# ----------------------------------------------------------------------------
+# Logical-effort estimate of the slowest edge
+# ----------------------------------------------------------------------------
+
+def wiring(mag_folder, folder):
+    """Extracted capacitance of each net, fF, coupling counted on both nets."""
+    script = folder / "wiring.tcl"
+    script.write_text(f"load dout_latch\nextract all\next2spice cthresh 0\next2spice -o {folder}/wiring.spice\n"
+                      "quit -noprompt\n")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(sky130.magicrc()), str(script)],
+                   cwd=mag_folder, stdin=subprocess.DEVNULL, capture_output=True, timeout=300, check=True)
+    total = {}
+    for one, other, value in re.findall(r"(?m)^C\S* (\S+) (\S+) ([0-9.e+-]+)f", (folder / "wiring.spice").read_text()):
+        for net in (one.upper(), other.upper()):
+            total[net] = total.get(net, 0.0) + float(value)
+    return total
+
+
+def unit_inverter(folder):
+    """Time unit (ps), parasitic delay and input capacitance (fF) of the unit inverter at tt."""
+    deck = folder / "unit_inverter.sp"
+    deck.write_text(f"unit inverter at tt\n.lib {sky130.model_library()} tt\n.temp 27\n.include {UNIT}\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdin=subprocess.DEVNULL,
+                          capture_output=True, text=True, timeout=300)
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(fanout_\w+) = (\S+)", done.stdout)}
+    one, four, loaded = found["fanout_1_ps"], found["fanout_4_ps"], found["fanout_1_10ff_ps"]
+    tau = (four - one) / 3
+    return tau, one / tau - 1, tau * 10 / (loaded - one)
+
+
+def estimate(table, tau, parasitic, inverter_ff, wires):
+    """QB rising through one input pull-up, then DOUT falling through the driver's stack."""
+    latch = {key: value / 1000 for key, value in table["dout_latch"].items()}
+    per_um = inverter_ff / (1 + GAMMA)
+    latch_gate = latch["latch_pull_up_width"] + latch["latch_pull_down_width"]
+    driver_gate = latch["driver_pull_up_width"] + latch["driver_pull_down_width"]
+
+    # Count each stage's load and its own drains in inputs of the inverter
+    # that drives as the stage does. A gate's output diffusions are as wide
+    # as its gate pair, since the two pull-ups share one diffusion.
+    reference = latch["latch_pull_up_width"] * (1 + 1 / GAMMA)
+    load = latch_gate + driver_gate + wires["QB"] / per_um
+    first = tau * (load + parasitic * latch_gate) / reference
+    reference = latch["driver_pull_down_width"] / 2 * (1 + GAMMA)
+    load = (LOAD_FF + wires["DOUT"]) / per_um
+    second = tau * (load + parasitic * driver_gate) / reference
+    return first, second
+
+
+def test_unit_inverter_is_in_range(tmp_path):
+    tau, parasitic, inverter_ff = unit_inverter(tmp_path)
+    assert 10 < tau < 25 and 0.3 < parasitic < 1.5 and 3 < inverter_ff < 12
+
+
+def test_estimate_is_within_the_band_of_the_bench(tmp_path, built, table):
+    # recorded by: signoff sim signoff/sram_sky130.toml latch_hold --corner tt
+    line = next(line for line in RECORD.read_text().splitlines() if line.startswith("latch_hold tt vdd=1.8:"))
+    simulated = float(re.search(r"dout_delay_ps=(\S+)", line)[1])
+    first, second = estimate(table, *unit_inverter(tmp_path), wiring(built / "mag", built))
+    assert 0.7 <= simulated / (first + second) <= 1.4, (first, second, simulated)
