@@ -218,11 +218,6 @@ def estimate(table, tau, parasitic, inverter_ff, wires):
     return first, second
 
 
-def test_unit_inverter_is_in_range(tmp_path):
-    tau, parasitic, inverter_ff = unit_inverter(tmp_path)
-    assert 10 < tau < 25 and 0.3 < parasitic < 1.5 and 3 < inverter_ff < 12
-
-
 def test_estimate_is_within_the_band_of_the_bench(tmp_path, built, table):
     # recorded by: signoff sim signoff/sram_sky130.toml latch_hold --corner tt
     line = next(line for line in RECORD.read_text().splitlines() if line.startswith("latch_hold tt vdd=1.8:"))

@@ -10,8 +10,8 @@ from yertime.layout import device
 from yertime.layout.device import row, up
 
 PORTS   = ("OUT", "OUTB", "DOUT", "VDD", "VSS")
-COLUMNS = 2
-RAIL    = 480
+COLUMNS = 2      # bitcell columns spanned
+RAIL    = 480    # height of each supply rail
 
 # Each gate is a NAND2 of the sense-amp output (input) and a latch node
 # (feedback). The balance gate copies the driver's load onto OUT, so that
@@ -150,9 +150,7 @@ def plan(kit, sizes):
                            for _, pmos in planned) + m1_space, grid)
     supply_rail = Box(0, supply_bottom, width, supply_bottom + RAIL)
     supply_taps, well_tap_top = tap_strip(kit, edge, width - edge, supply_bottom + RAIL // 2, "ntap")
-    height = up(well_tap_top + rule["diff/tap.10"], grid)
-    if supply_rail.top > height:
-        raise LayoutError(f"dout_latch: the supply rail {supply_rail} runs past the cell's top at {height}")
+    height = up(max(well_tap_top + rule["diff/tap.10"], supply_rail.top), grid)
 
     # gates, one to each quarter of the width
     pitch = width // len(GATES)

@@ -20,7 +20,7 @@ Both outputs reset high while SAE is low, as the outputs of a StrongARM latch ar
 
 The latch takes no enable from the timing block. The timing block must meet one rule: the sense-amp output that falls must stay below VDD/2 for at least 250 ps before the sense amp resets. At sf_cold and 1.62 V, the slowest point, the latch is set by 140 ps below VDD/2 and not by 130 ps (section 5).
 
-Note that the latch follows any fall of the other output while SAE is still high. The sense amp must therefore hold its decision until SAE falls, which the architecture ensures by asserting the bitline precharge only after SAE has fallen. The output that does not resolve must stay high. A dip of that output below the threshold of the NAND2 gates while the other output is still high can move DOUT for the length of the dip.
+Note that the latch follows any fall of the other output while SAE is still high. The sense amp must therefore hold its decision until SAE falls, which holds as long as the bitline precharge is asserted only after SAE has fallen. The output that does not resolve must stay high. A dip of that output below the threshold of the NAND2 gates while the other output is still high can move DOUT for the length of the dip.
 
 ### 1.2 Ports
 
