@@ -77,7 +77,7 @@ def test_sign_off_write_margin(monkeypatch, capsys):
     (["snm"],          "garbled",        "1.8", "line 61: not a finite number"),
     (["write_margin"], "garbled",        "1.8", "line 61: not a finite number"),
     (["snm"],          "stopped",        "1.8", "read curves: forced sweep spans"),
-    (["write_margin"], "stopped",        "1.8", "write sweep: last point"),
+    (["write_margin"], "stopped",        "1.8", "write sweep: bitline sweep spans"),
     (["snm"],          "short_sweep",    "1.8", "read curves: forced sweep spans "
                                                 "0 V to 1.71 V, expected 0 V to 1.8 V"),
     (["snm"],          "unflipped_hold", "1.8", "hold curves: curve B ends at 1.8 V"),

@@ -94,8 +94,30 @@ def test_sign_off_file():
 @pytest.mark.parametrize("folder, reason", [
     ("truncated", "truncated"),
     ("garbled",   "not a finite number"),
-    ("stopped",   "last point"),
+    ("stopped",   "bitline sweep spans"),
 ])
 def test_broken_file(folder, reason):
     with pytest.raises(MeasureError, match=reason):
         trip_from_file(folder)
+
+
+@pytest.mark.parametrize("start, end, passes", [
+    (VDD * (1 + 0.9e-6), 0.0, True), (VDD * (1 - 0.9e-6), 0.0, True),
+    (VDD * (1 + 1.1e-6), 0.0, False), (VDD * (1 - 1.1e-6), 0.0, False),
+    (VDD, VDD * 0.9e-6, True), (VDD, -VDD * 0.9e-6, True),
+    (VDD, VDD * 1.1e-6, False), (VDD, -VDD * 1.1e-6, False),
+])
+def test_sweep_ends(start, end, passes):
+    bitline = numpy.linspace(start, end, 181)
+    q, qb = flip(0.5)
+    if passes:
+        assert write_trip(bitline, q, qb, VDD) == pytest.approx(0.5, abs=TOLERANCE)
+    else:
+        with pytest.raises(MeasureError, match="bitline sweep spans"):
+            write_trip(bitline, q, qb, VDD)
+
+
+def test_wrong_supply_fails():
+    # a sweep from 1.8 V read as a 1.62 V run
+    with pytest.raises(MeasureError, match="expected VDD = 1.62 V"):
+        write_trip(BITLINE, *flip(0.5), 1.62)

@@ -8,8 +8,9 @@ from yertime.measure import MeasureError
 from yertime.measure.curves import curves, supply
 
 # fractions of VDD
-HELD_HIGH = 0.8    # least voltage of the high node
-HELD_LOW  = 0.2    # most voltage of the low node
+HELD_HIGH  = 0.8    # least voltage of the high node
+HELD_LOW   = 0.2    # most voltage of the low node
+SWEEP_EDGE = 1e-6   # ends of the bitline sweep off VDD and 0 V
 
 
 def check_states(q, qb, vdd):
@@ -29,6 +30,10 @@ def write_trip(bitline, q, qb, vdd):
     bitline, q, qb = curves(bitline=bitline, q=q, qb=qb)
     if not numpy.all(numpy.diff(bitline) < 0):
         raise MeasureError("bitline sweep is not strictly descending")
+    if abs(bitline[0] - vdd) > SWEEP_EDGE * vdd or abs(bitline[-1]) > SWEEP_EDGE * vdd:
+        raise MeasureError(
+            f"bitline sweep spans {bitline[0]:.4g} V to {bitline[-1]:.4g} V, "
+            f"expected VDD = {vdd:.4g} V to 0 V")
     check_states(q, qb, vdd)
 
     # first fall of q - qb to zero or below
