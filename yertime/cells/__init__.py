@@ -9,6 +9,7 @@ MODULES = {
     "bitcell_tile":      "yertime.cells.bitcell_tile",
     "dummy_row_cell":    "yertime.cells.dummy_row_cell",
     "dummy_column_cell": "yertime.cells.dummy_column_cell",
+    "bitcell_replica":   "yertime.cells.bitcell_replica",
     "tiled_array":       "yertime.primitives.tiled_array",
     "guard_ring":        "yertime.primitives.guard_ring",
     "matched_pair":      "yertime.primitives.matched_pair",
