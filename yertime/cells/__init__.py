@@ -10,6 +10,7 @@ MODULES = {
     "dummy_row_cell":    "yertime.cells.dummy_row_cell",
     "dummy_column_cell": "yertime.cells.dummy_column_cell",
     "bitcell_replica":   "yertime.cells.bitcell_replica",
+    "fo4_inverter":      "yertime.cells.fo4_inverter",
     "tiled_array":       "yertime.primitives.tiled_array",
     "guard_ring":        "yertime.primitives.guard_ring",
     "matched_pair":      "yertime.primitives.matched_pair",
