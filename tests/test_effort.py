@@ -118,6 +118,21 @@ def test_nand_first_chain_against_the_hand_calculation(unit):
     assert nand.nmos_width == 655 and nand.pmos_width == 820
 
 
+def test_fixed_stage_count_keeps_the_polarity(unit):
+    # F = 1.29 x 4 = 5.14 rounds to one stage, an AND needs two: f = 2.27
+    free = effort.size_chain(8.0, 2.0, unit, first="nand2")
+    fixed = effort.size_chain(8.0, 2.0, unit, first="nand2", stages=2)
+    assert len(free.stages) == 1 and len(fixed.stages) == 2
+    assert close(fixed.stage_effort, math.sqrt(9 / 7 * 4))
+    assert close(fixed.delay_ps, 20.0 * (2 * math.sqrt(9 / 7 * 4) + 1.6 + 0.8))
+
+
+@pytest.mark.parametrize("stages", [0, -1, 1.5, True])
+def test_stage_count_of_no_whole_number_fails(unit, stages):
+    with pytest.raises(EffortError, match="stage count"):
+        effort.size_chain(8.0, 2.0, unit, stages=stages)
+
+
 def test_stage_widths_on_the_grid(unit):
     for stage in effort.size_chain(77.0, 2.0, unit).stages:
         assert stage.nmos_width % 5 == 0 and stage.pmos_width % 5 == 0

@@ -178,13 +178,22 @@ def width(value, grid):
     return max(grid, math.ceil(value / grid - 1e-9) * grid)
 
 
-def size_chain(load_ff, input_ff, unit, first="inverter", grid=5):
-    """Chain of a first gate and inverters into load_ff, from input_ff at its input."""
+def size_chain(load_ff, input_ff, unit, first="inverter", grid=5, stages=None):
+    """Chain of a first gate and inverters into load_ff, from input_ff at its input.
+
+    stages fixes the stage count, for a chain that must keep its polarity;
+    by default it is the count nearest log4 of the path effort.
+    """
     load = positive(load_ff, "load")
     source = positive(input_ff, "input capacitance")
     efforts = logical_effort(first, unit.ratio)
     path_effort = efforts * load / source
-    count = stage_count(path_effort)
+    if stages is None:
+        count = stage_count(path_effort)
+    elif isinstance(stages, int) and not isinstance(stages, bool) and stages >= 1:
+        count = stages
+    else:
+        raise EffortError(f"stage count {stages!r} is not a whole number of one or more")
     effort = path_effort ** (1 / count)
     gates = (first,) + ("inverter",) * (count - 1)
 
@@ -352,6 +361,7 @@ def main(argv=None):
     parser.add_argument("--columns", type=int, required=True, help="cells of the row to be driven")
     parser.add_argument("--first", default="nand2", choices=tuple(STACKS))
     parser.add_argument("--input-ff", type=float, help="input capacitance of the chain, default the unit inverter's")
+    parser.add_argument("--stages", type=int, help="stage count, default the one nearest log4 of the path effort")
     arguments = parser.parse_args(argv)
     try:
         kit = kits.load(arguments.kit)
@@ -360,7 +370,8 @@ def main(argv=None):
         load = read_net(arguments.netlist, arguments.net)
         cells, row = row_load(load, arguments.columns)
         source = unit.input_ff if arguments.input_ff is None else arguments.input_ff
-        chain = size_chain(row.total_ff(unit.gate_ff_per_um), source, unit, arguments.first, kit.GRID)
+        chain = size_chain(row.total_ff(unit.gate_ff_per_um), source, unit, arguments.first, kit.GRID,
+                           arguments.stages)
     except (EffortError, kits.UnknownKit, size_table.SizesError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
