@@ -12,9 +12,8 @@ PORTS = ("RBL", "BLB", "RWL", "VDD", "VSS")
 # bitcell ports under their replica names
 RENAMED = {"BL": "RBL", "BLB": "BLB", "WL": "RWL", "VDD": "VDD", "VSS": "VSS"}
 
-# Tie QB, not Q, to the supply: Q then sits on its own pull-down as in a
-# read of the bitcell, while Q tied to VSS would skip the pull-down and read
-# about 23% more current at tt.
+# Tie QB to the supply rather than Q to ground, because a tie of Q skips the
+# pull-down of the read path and reads about 23% more current at tt.
 TIES = {"QB": "VDD"}
 
 
