@@ -238,3 +238,20 @@ def test_two_cells_of_one_name_are_refused():
     top.instance(other, 1000, 0)
     with pytest.raises(LayoutError, match="two different cells named child"):
         top.subcells()
+
+
+def test_subcells_come_from_the_build_not_the_kit(tmp_path):
+    # the kit's libraries hold a write_driver cell of their own
+    kit_cells = list(sky130.pdk_root().glob("sky130A/libs.ref/*/mag/write_driver.mag"))
+    assert kit_cells, "the case needs a kit cell named write_driver"
+    own = Cell("write_driver")
+    own.paint("first_metal", Box(0, 0, 400, 200))
+    own.outline = Box(0, 0, 400, 400)
+    top = Cell("holder")
+    top.instance(own, 0, 0)
+    top.outline = Box(0, 0, 400, 400)
+    layout.build(top, sky130, tmp_path)
+    text = extracted(tmp_path / "mag", "holder", tmp_path)
+    log = (tmp_path / "magic" / "holder" / "magic.log").read_text()
+    assert "libs.ref" not in log, log
+    assert not re.search(r"(?m)^[Xx]", text), text

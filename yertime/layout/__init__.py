@@ -234,8 +234,10 @@ def magic_tcl(cell, kit, mag_folder, gds_folder):
     ]
     for layer, box in cell.paints:
         lines += [box_command(box), f"paint {magic_layer(kit, layer)}"]
+    # Search the build's folder alone, because the kit's libraries hold cells
+    # of the same names (write_driver among them) that Magic would load first.
     if cell.instances:
-        lines += ["", f"addpath {mag_folder}"]
+        lines += ["", f"path search {{{mag_folder}}}"]
     for instance in cell.instances:
         lines += instance_commands(instance)
     lines.append("")
