@@ -13,6 +13,9 @@ MODULES = {
     "guard_ring":        "yertime.primitives.guard_ring",
     "matched_pair":      "yertime.primitives.matched_pair",
     "current_mirror":    "yertime.primitives.current_mirror",
+    "precharge":         "yertime.cells.precharge",
+    "column_mux":        "yertime.cells.column_mux",
+    "write_driver":      "yertime.cells.write_driver",
 }
 
 CELLS = {

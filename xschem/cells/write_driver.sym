@@ -1,0 +1,34 @@
+v {xschem version=3.4.7 file_version=1.2
+* ----------------------------------------------------------------------------
+* write_driver.sym : din and we into the pull-down of SBL or SBLB
+* ----------------------------------------------------------------------------
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -80 -20 -60 -20 {}
+L 4 60 -20 80 -20 {}
+L 4 -80 20 -60 20 {}
+L 4 60 20 80 20 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+B 4 -60 -60 60 60 {}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=SBL dir=inout}
+B 5 77.5 -22.5 82.5 -17.5 {name=SBLB dir=inout}
+B 5 -82.5 17.5 -77.5 22.5 {name=DIN dir=in}
+B 5 77.5 17.5 82.5 22.5 {name=WE dir=in}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+T {@symname} 0 -10 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 10 0 0 0.2 0.2 {hcenter=true}
+T {SBL} -55 -27.5 0 0 0.15 0.15 {}
+T {SBLB} 55 -27.5 0 1 0.15 0.15 {}
+T {DIN} -55 12.5 0 0 0.15 0.15 {}
+T {WE} 55 12.5 0 1 0.15 0.15 {}
+T {VDD} 5 -55 0 0 0.15 0.15 {}
+T {VSS} 5 45 0 0 0.15 0.15 {}
