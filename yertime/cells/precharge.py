@@ -167,7 +167,7 @@ def plan(kit, sizes):
     pfet = raw.moved(shift_x, 0)
     straps = pfet.straps
     gate = pfet.gates[0]
-    if straps[1].metal.left - (f.bitline_x + f.bitline_half) < rule["m1.2"]:
+    if straps[0].metal.left - (f.bitline_x + f.bitline_half) < rule["m1.2"]:
         raise LayoutError("precharge: the device reaches the bitline")
 
     # y from the device: n-tap above, bitline jogs and the gate contact below
@@ -226,11 +226,9 @@ def plan(kit, sizes):
 
     dy = -bottom
     shapes = tuple((layer, box.moved(0, dy)) for layer, box in shapes)
-    label = 2 * f.half
     ports = (("BL", "first_metal", bitlines[0].moved(0, dy), "signal"),
              ("BLB", "first_metal", bitlines[1].moved(0, dy), "signal"),
-             ("PRE_B", "second_metal", Box(W // 2 - label, pre_b.bottom, W // 2 + label, pre_b.top).moved(0, dy),
-              "signal"))
+             ("PRE_B", "second_metal", pre_b.moved(0, dy), "signal"))
     ports += tuple(("VDD", "first_metal", line.moved(0, dy), "power") for line in supply_lines)
     return Plan(device=pfet.moved(0, dy), shapes=shapes, ports=ports, outline=Box(0, 0, W, top - bottom))
 

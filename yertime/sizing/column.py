@@ -353,7 +353,7 @@ def worst_point(path, row, highest=True):
     path = Path(path)
     try:
         with open(path, newline="") as handle:
-            rows = [entry for entry in csv.DictReader(handle) if entry.get("spec") == row]
+            rows = [entry for entry in csv.DictReader(handle) if entry.get("row") == row]
     except OSError as error:
         raise ColumnError(f"{path}: cannot read: {error.strerror}") from None
     except csv.Error as error:
