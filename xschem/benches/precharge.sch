@@ -133,7 +133,7 @@ C {code_shown.sym} 0 400 0 0 {name=commands only_toplevel=true value="
 .ic v(xcell0.q)=\{vdd\} v(xcell0.qb)=0 v(xcell1.q)=\{vdd\} v(xcell1.qb)=0 v(xcell2.q)=\{vdd\} v(xcell2.qb)=0 v(xcell3.q)=\{vdd\} v(xcell3.qb)=0 v(xcell4.q)=\{vdd\} v(xcell4.qb)=0 v(xcell5.q)=\{vdd\} v(xcell5.qb)=0 v(xcell6.q)=\{vdd\} v(xcell6.qb)=0 v(xcell7.q)=\{vdd\} v(xcell7.qb)=0 v(xcell8.q)=\{vdd\} v(xcell8.qb)=0 v(xcell9.q)=\{vdd\} v(xcell9.qb)=0 v(xcell10.q)=\{vdd\} v(xcell10.qb)=0 v(xcell11.q)=\{vdd\} v(xcell11.qb)=0 v(xcell12.q)=\{vdd\} v(xcell12.qb)=0 v(xcell13.q)=\{vdd\} v(xcell13.qb)=0 v(xcell14.q)=\{vdd\} v(xcell14.qb)=0 v(xcell15.q)=\{vdd\} v(xcell15.qb)=0
 .csparam supply = \{vdd\}
 .control
-tran 1p 1.5n
+tran 5p 1.5n
 let half = 0.5 * supply
 let near = 0.95 * supply
 let high = 0.8 * supply
