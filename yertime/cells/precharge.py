@@ -24,7 +24,6 @@ class Frame:
     supply_x:       int     # left VDD line of the bitcell
     well_left:      int     # n-well band of the bitcell
     well_right:     int
-    well_reach:     int     # core n-well beyond the core edge
     clear_well:     int     # own n-well below a core edge, outside the band
     contact:        int
     half:           int
@@ -55,7 +54,7 @@ def frame(kit, sizes):
     return Frame(
         width=core.width, bitline_x=core.access_centre, bitline_half=core.metal_half,
         supply_x=core.pdiff_centre, well_left=well_left, well_right=core.width - well_left,
-        well_reach=core.enclosure + rule["diff/tap.10"], clear_well=clear_well,
+        clear_well=clear_well,
         contact=core.contact, half=core.half, mcon_half=rule["mcon.1"] // 2, via_half=via_half,
         via_end=rule["via.5a"] - rule["via.4a"], pad_half=via_half,
         mcon_pad_x=rule["mcon.1"] // 2 + rule["met1.4"], mcon_pad_y=rule["mcon.1"] // 2 + rule["m1.5"],
