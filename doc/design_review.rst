@@ -76,8 +76,12 @@ the open items (yertime architecture, section 6.2) that holds it.
      - column_mux is a transmission gate. Its PMOS passes the read swing and
        its NMOS passes the write zero (section 1.2).
      - read_path at ss_hot and 1.62 V (row split_min). The write_path bench
-       through the mux (row write_time).
-     - Open. column_mux is not built (v0.1-sky130:cell:column_mux).
+       through the mux (row write_time, 570.4 ps at worst against 800 ps,
+       Column cells datasheet).
+     - Handled in the cell: column_mux is drawn as a transmission gate and
+       passes DRC, LVS and pex, and write_time is met through it. The read
+       split through it is open until read_path is built
+       (sram_sky130:spec:split_min).
    * - 5 Dummy column grounds every wordline
      - demo_array with a dummy cell whose wordline is tied to ground, used in
        the dummy columns, joined WL<0..15> to VSS.
@@ -105,9 +109,11 @@ the open items (yertime architecture, section 6.2) that holds it.
        to the sense amp and the latches (section 4).
      - The tests of section 3 below, run by ``make test``. The .nodeset of the snm
        and write_margin benches.
-     - Handled for the snm and write_margin benches (section 3 below). The
-       sense-amp bench takes the same rule when it is built
-       (sram_sky130:spec:sa_offset_sigma).
+     - Handled for the snm and write_margin benches (section 3 below), for
+       the precharge and write_path benches (each cell of the column starts
+       from a checked state) and for replica_current (the bitcell must hold
+       Q = 0). The sense-amp and output-latch benches take the same rule
+       (sram_sky130:spec:sa_offset_sigma, v0.1-sky130:cell:dout_latch).
    * - 7 SAE fires in write cycles
      - demo_rw writing word A and then reading it fired SAE on the write, so
        the read did not move dout and access_ns was lost.
@@ -203,7 +209,9 @@ the open items (yertime architecture, section 6.2) that holds it.
      - demo_rw reads of 0 at sf_cold (1.62 V) and ff_cold (1.98 V) among its
        five corners (row pattern_errors). The precharge bench (row
        precharge_restore).
-     - Open. replica_timing and dout_latch are not built
+     - Open. The precharge cell and its row precharge_restore are met
+       (268.2 ps at worst against 500 ps), but pre_b comes from
+       replica_timing, which is not built, and dout_latch is not merged yet
        (v0.1-sky130:cell:replica_timing, v0.1-sky130:cell:dout_latch).
    * - 15 The demo_rw cap cannot be met on SG13G2
      - The 32-cycle pattern took 90 s at ss_hot on SKY130 without parasitics,
