@@ -39,6 +39,9 @@ the open items (yertime architecture, section 6.2) that holds it.
        points. Before replica_timing is drawn, the schematic shows
        t_SAE − t_lead within ±10 ps at fs_hot and sf_cold.
      - Open. replica_timing is not built (v0.1-sky130:cell:replica_timing).
+       The fo4 bench gives 98.0 ps a fan-out-of-4 stage at tt after
+       extraction (Timing, SKY130), above the 55 to 70 ps of the failing
+       case, so the lead delay must be matched on extracted stages.
    * - 2 Doubled replica count cannot fail split_min
      - replica_double_k with the split centred at 134 mV left about 67 mV at
        tt and 60 mV at 0.9 VDD, so split_min still passed.
