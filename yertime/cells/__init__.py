@@ -9,10 +9,15 @@ MODULES = {
     "bitcell_tile":      "yertime.cells.bitcell_tile",
     "dummy_row_cell":    "yertime.cells.dummy_row_cell",
     "dummy_column_cell": "yertime.cells.dummy_column_cell",
+    "bitcell_replica":   "yertime.cells.bitcell_replica",
+    "fo4_inverter":      "yertime.cells.fo4_inverter",
     "tiled_array":       "yertime.primitives.tiled_array",
     "guard_ring":        "yertime.primitives.guard_ring",
     "matched_pair":      "yertime.primitives.matched_pair",
     "current_mirror":    "yertime.primitives.current_mirror",
+    "precharge":         "yertime.cells.precharge",
+    "column_mux":        "yertime.cells.column_mux",
+    "write_driver":      "yertime.cells.write_driver",
     "dout_latch":        "yertime.cells.dout_latch",
 }
 
