@@ -136,7 +136,7 @@ Each stage delay is tau times its load and its own output diffusions (weighted b
 | DOUT falls | two driver pull-downs of 2.5 µm in series, 4.50 µm | 20 fF and 2.76 fF of wiring, 11.70 µm | 5.0 µm | 50.6 ps | 64.7 ps |
 | path | | | | 107.4 ps | 117.4 ps |
 
-The stage figures of the bench come from the tt 1.80 V deck of `signoff sim signoff/sram_sky130.toml latch_hold --corner tt`, with measures from OUT at VDD/2 to QB at VDD/2 and from QB to DOUT added. The bench figure is 1.09 times the estimate. The estimate is taken to agree when the ratio lies between 0.7 and 1.4, so that an error of a factor of two in either would show. The estimate of the second stage is low, because the stack of two pull-downs is slowed by the body effect of the upper device and by the slow rise of QB (89 ps from 10% to 90%), which the fan-out figures do not contain.
+The stage figures of the bench come from the tt 1.80 V deck of `signoff sim signoff/sram_sky130.toml latch_hold --corner tt`, with measures from OUT at VDD/2 to QB at VDD/2 and from QB to DOUT added. The bench figure is 1.09 times the estimate. The estimate is taken to agree when the ratio lies between 0.7 and 1.4, so that an error of a factor of two in either would show. The second stage is slower than its estimate. Its stack of two pull-downs and the slow rise of QB at its input (89 ps from 10% to 90% in the same deck) have no counterpart in the fan-out figures of the unit inverter.
 
 Note that the model of Timing, SKY130 (tau = 20.54 ps from its extracted unit inverter at tt, C_unit = 2.381 fF, p = 1.545 for a NAND2) gives 96.6 ps and 97.7 ps for the same two stages, or 194.3 ps for the path, with the gate and wiring capacitance of the table above. The bench figure is 0.60 times that, outside the band. That model is therefore on the safe side for this latch, by a factor of about 1.7.
 
