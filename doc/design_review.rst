@@ -115,8 +115,9 @@ the open items (yertime architecture, section 6.2) that holds it.
      - Handled for the snm and write_margin benches (section 3 below), for
        the precharge and write_path benches (each cell of the column starts
        from a checked state) and for replica_current (the bitcell must hold
-       Q = 0). The sense-amp and output-latch benches take the same rule
-       (sram_sky130:spec:sa_offset_sigma, v0.1-sky130:cell:dout_latch).
+       Q = 0), and for latch_hold (both latches must hold their loaded state
+       first). The sense-amp benches take the same rule
+       (sram_sky130:spec:sa_offset_sigma).
    * - 7 SAE fires in write cycles
      - demo_rw writing word A and then reading it fired SAE on the write, so
        the read did not move dout and access_ns was lost.
@@ -214,8 +215,12 @@ the open items (yertime architecture, section 6.2) that holds it.
        precharge_restore).
      - Open. The precharge cell and its row precharge_restore are met
        (268.2 ps at worst against 500 ps), but pre_b comes from
-       replica_timing, which is not built, and dout_latch is not merged yet
-       (v0.1-sky130:cell:replica_timing, v0.1-sky130:cell:dout_latch).
+       replica_timing, which is not built (v0.1-sky130:cell:replica_timing).
+       dout_latch is a NAND set/reset latch that holds while both sense-amp
+       outputs are high, so it keeps dout through the reset and through
+       writes (row latch_errors, 0 at 15 points, Output latch datasheet). It
+       does not close while SAE is high and relies on the sense amp holding
+       its decision until SAE falls, which the gating of pre_b gives.
    * - 15 The demo_rw cap cannot be met on SG13G2
      - The 32-cycle pattern took 90 s at ss_hot on SKY130 without parasitics,
        which puts the slowest SG13G2 corner near 180 s against a cap of 90 s.
