@@ -117,14 +117,16 @@ def check_size(kit, name, value, least):
         raise LayoutError(f"device {name} {value} nm is under the least {name} of {kit.NAME}, {least} nm")
 
 
-def plan(kit, kind, width, length, order="G", ends=None, dummies=(0, 0), dummy_end="bottom", joins=()):
+def plan(kit, kind, width, length, order="G", ends=None, dummies=(0, 0), dummy_end="bottom", joins=(),
+         pitch=None):
     """Plan a device at its diffusion's lower left corner.
 
     order names the gate of each finger left to right, one letter a gate;
     ends gives the end of each gate's bar; dummies counts the dummy fingers
     at the left and right, whose gates are tied to the outer diffusion;
     joins lists the straps that each second-metal track joins, straps
-    numbered 0 to the finger count from the left.
+    numbered 0 to the finger count from the left; pitch sets the strap
+    pitch, by default the least.
     """
     if kind not in KINDS:
         raise LayoutError(f"device kind {kind!r} is none of {', '.join(KINDS)}")
@@ -152,7 +154,14 @@ def plan(kit, kind, width, length, order="G", ends=None, dummies=(0, 0), dummy_e
     contact = rule["licon.1"]
     half = contact // 2
     gap = rule["licon.11"]
-    pitch = length + 2 * gap + contact
+    least_pitch = length + 2 * gap + contact
+    if pitch is None:
+        pitch = least_pitch
+    elif not isinstance(pitch, int) or isinstance(pitch, bool) or pitch < least_pitch:
+        raise LayoutError(f"strap pitch {pitch!r} is under the least pitch of {least_pitch} nm")
+    elif (pitch - least_pitch) % (2 * grid):
+        raise LayoutError(f"strap pitch {pitch} nm does not centre the fingers on the {grid} nm grid")
+    gap += (pitch - least_pitch) // 2
     end = max(rule["poly.7"], gap + contact + rule["licon.5a"])
     diffusion = Box(0, 0, 2 * end + count * length + (count - 1) * (pitch - length), width)
     finger_left = [end + index * pitch for index in range(count)]
@@ -308,3 +317,14 @@ def plan(kit, kind, width, length, order="G", ends=None, dummies=(0, 0), dummy_e
                   diffusion=diffusion, fingers=tuple(fingers), straps=tuple(straps), gates=tuple(bars),
                   dummy_gates=tuple(dummy_bars), tracks=tuple(tracks), well=well,
                   outline=bounding(box for _, box in shapes), shapes=tuple(shapes))
+
+
+def transposed(value):
+    """Swap x and y of every box of a plan, so that its fingers run along x."""
+    if isinstance(value, Box):
+        return Box(value.bottom, value.left, value.top, value.right)
+    if isinstance(value, tuple):
+        return tuple(transposed(item) for item in value)
+    if is_dataclass(value):
+        return replace(value, **{item.name: transposed(getattr(value, item.name)) for item in fields(value)})
+    return value
