@@ -11,6 +11,8 @@ MODULES = {
     "dummy_column_cell": "yertime.cells.dummy_column_cell",
     "bitcell_replica":   "yertime.cells.bitcell_replica",
     "fo4_inverter":      "yertime.cells.fo4_inverter",
+    "wl_driver":         "yertime.cells.wl_driver",
+    "wl_driver_column":  "yertime.cells.wl_driver_column",
     "tiled_array":       "yertime.primitives.tiled_array",
     "guard_ring":        "yertime.primitives.guard_ring",
     "matched_pair":      "yertime.primitives.matched_pair",

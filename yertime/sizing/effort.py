@@ -6,12 +6,14 @@ import argparse
 import math
 import re
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from yertime import kits
 from yertime.kits import sizes as size_table
 from yertime.sizing.bitline import BitlineError, number, statements
+from yertime.sizing.record import split_tables, trailing_comments
 
 STAGE_EFFORT = 4
 UNIT_CELL    = "fo4_inverter"
@@ -350,6 +352,64 @@ def report(arguments, unit, measured, load, cells, row, chain):
     return "\n".join(lines)
 
 
+# ----------------------------------------------------------------------------
+# Wordline driver table
+# ----------------------------------------------------------------------------
+
+DRIVER_TABLE    = "wl_driver"
+DRIVER_FINGERS  = 2      # fingers of each device whose sources lie on the row edges
+DRIVER_KEYS     = ("length", "fingers", "enable_fingers", "row_nmos_width", "enable_nmos_width",
+                   "nand_pmos_width", "inverter_nmos_width", "inverter_pmos_width")
+
+
+def driver_sizes(chain, length, grid=5):
+    """Finger widths of wl_driver from a NAND2 and inverter chain, rounded up to the grid."""
+    gates = tuple(stage.gate for stage in chain.stages)
+    if gates != ("nand2", "inverter"):
+        raise EffortError(f"wl_driver is a NAND2 and an inverter, not {' and '.join(gates)}")
+    nand, inverter = chain.stages
+    return {"length": length, "fingers": DRIVER_FINGERS, "enable_fingers": 1,
+            "row_nmos_width": width(nand.nmos_width / DRIVER_FINGERS, grid),
+            "enable_nmos_width": nand.nmos_width,
+            "nand_pmos_width": width(nand.pmos_width / DRIVER_FINGERS, grid),
+            "inverter_nmos_width": width(inverter.nmos_width / DRIVER_FINGERS, grid),
+            "inverter_pmos_width": width(inverter.pmos_width / DRIVER_FINGERS, grid)}
+
+
+def driver_table(values, notes):
+    key_width = max(len(key) for key in DRIVER_KEYS)
+    lines = [f"[{DRIVER_TABLE}]"] + [f"# {note}" for note in notes]
+    return lines + [f"{key:<{key_width}} = {values[key]}" for key in DRIVER_KEYS]
+
+
+def with_driver_table(old_text, values, notes):
+    """The sizes file with its wl_driver table replaced or added, every other line kept."""
+    _, tables = split_tables(old_text)
+    kept = old_text.splitlines()
+    for name, table_lines in tables:
+        if name == DRIVER_TABLE:
+            body, _ = trailing_comments(table_lines)
+            start = kept.index(table_lines[0])
+            kept[start:start + len(body)] = driver_table(values, notes)
+            break
+    else:
+        while kept and not kept[-1].strip():
+            kept.pop()
+        kept += [""] + driver_table(values, notes)
+    text = "\n".join(kept) + "\n"
+    tomllib.loads(text)
+    return text
+
+
+def write_driver_sizes(kit_name, values, notes, path=None):
+    path = Path(path) if path else size_table.sizes_path(kit_name)
+    path.write_text(with_driver_table(path.read_text(), values, notes))
+    table = size_table.load(kit_name, path)
+    if table[DRIVER_TABLE] != values:
+        raise EffortError(f"{path}: the written {DRIVER_TABLE} sizes do not read back")
+    return path
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m yertime.sizing.effort",
                                      description="size a driver chain into an extracted net by logical effort")
@@ -362,6 +422,8 @@ def main(argv=None):
     parser.add_argument("--first", default="nand2", choices=tuple(STACKS))
     parser.add_argument("--input-ff", type=float, help="input capacitance of the chain, default the unit inverter's")
     parser.add_argument("--stages", type=int, help="stage count, default the one nearest log4 of the path effort")
+    parser.add_argument("--units", type=float, help="input capacitance of the chain in unit inverter inputs")
+    parser.add_argument("--write-sizes", action="store_true", help=f"write the chain as the [{DRIVER_TABLE}] table")
     arguments = parser.parse_args(argv)
     try:
         kit = kits.load(arguments.kit)
@@ -370,13 +432,37 @@ def main(argv=None):
         load = read_net(arguments.netlist, arguments.net)
         cells, row = row_load(load, arguments.columns)
         source = unit.input_ff if arguments.input_ff is None else arguments.input_ff
+        if arguments.units is not None:
+            source = positive(arguments.units, "unit count") * unit.input_ff
         chain = size_chain(row.total_ff(unit.gate_ff_per_um), source, unit, arguments.first, kit.GRID,
                            arguments.stages)
+        if arguments.write_sizes:
+            values = driver_sizes(chain, size_table.load(arguments.kit)[UNIT_CELL]["pull_down_length"], kit.GRID)
+            path = write_driver_sizes(arguments.kit, values, driver_notes(arguments, chain))
     except (EffortError, kits.UnknownKit, size_table.SizesError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
     print(report(arguments, unit, figures["fo4_ps"], load, cells, row, chain))
+    if arguments.write_sizes:
+        print(f"sizes written: {path}")
     return 0
+
+
+def driver_notes(arguments, chain):
+    command = [f"python3 -m yertime.sizing.effort --kit {arguments.kit} --fo4 {arguments.fo4}",
+               f"    --unit {arguments.unit}",
+               f"    --netlist {arguments.netlist} --net {arguments.net}",
+               f"    --columns {arguments.columns} --first {arguments.first}"
+               + (f" --units {arguments.units:g}" if arguments.units is not None else "")
+               + (f" --input-ff {arguments.input_ff:g}" if arguments.input_ff is not None else "")
+               + (f" --stages {arguments.stages}" if arguments.stages is not None else "") + " --write-sizes"]
+    nand, inverter = chain.stages
+    return (["Written by"] + command
+            + [f"Input {chain.input_ff:.2f} fF on ROW and WL_EN, load {chain.load_ff:.2f} fF, "
+               f"estimate {chain.delay_ps:.1f} ps.",
+               f"NAND2 NMOS {nand.nmos_width} nm in series, PMOS {nand.pmos_width} nm; "
+               f"inverter NMOS {inverter.nmos_width} nm, PMOS {inverter.pmos_width} nm.",
+               f"Widths are a finger each, {DRIVER_FINGERS} fingers a row-edge device and one enable finger."])
 
 
 if __name__ == "__main__":
