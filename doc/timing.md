@@ -102,7 +102,7 @@ The four wordlines of tiled_array carry the same load to within 0.01 fF. The fir
 
 ## 5 Wordline driver
 
-The wordline driver is still to be drawn. The figures of this section are the input for it. The driver is the NAND of row and wl_en followed by inverters, so that WL is row AND wl_en, and its stage count must be even. The following table gives the chain that the model gives for the load of section 4 with an input capacitance of one unit inverter (2.381 fF) on each of row and wl_en, from the command of section 4.
+The figures of this section are the input of the wordline driver wl_driver (Wordline driver, SKY130). The driver is the NAND of row and wl_en followed by inverters, so that WL is row AND wl_en, and its stage count must be even. The following table gives the chain that the model gives for the load of section 4 with an input capacitance of one unit inverter (2.381 fF) on each of row and wl_en, from the command of section 4.
 
 | Stage | Gate | Input capacitance | Drive | NMOS width, each | PMOS width, each | Delay at tt |
 |------:|------|------------------:|------:|-----------------:|-----------------:|------------:|
@@ -125,7 +125,21 @@ The row wl_rise limits the time from wl_en at VDD/2 to the far end of WL at 90% 
 | 2 units, 4.762 fF | 76.2 fF | 1310 nm, 1635 nm | 1870 nm, 4675 nm | 165.1 ps | 248.0 ps |
 | 4 units, 9.525 fF | 152.4 fF | 2615 nm, 3270 nm | 2645 nm, 6605 nm | 130.6 ps | 197.4 ps |
 
-The widths run along the row, because wl_driver has horizontal gates on the 0.960 µm pitch of the bitcell.
+The widths run along the row, because wl_driver has horizontal gates on the 0.960 µm pitch of the bitcell. wl_driver is drawn with the chain of two unit inputs, which meets wl_rise with the least load on WL_EN. Its finger widths are rounded up to the grid, so the PMOS of the NAND2 are 1640 nm and the inverter PMOS 4680 nm.
+
+### 5.1 Estimate and simulated rise
+
+The following table gives the estimate of the two-unit chain beside the simulated rise of wl_driver at each corner, at the supply of the corner. The estimate comes from the command of section 4 with `--units 2 --stages 2` and the run log of that corner of build/timing/fo4_corners. The simulated figures come from `signoff sim signoff/sram_sky130.toml wl_rise -j 2 --out build/timing/wl_rise`, on the extracted driver and ten extracted cells with the metal2 resistance between them. The bench is described in Wordline driver, SKY130, section 4.
+
+| Corner | VDD, V | Estimate, 50% of a lumped load, ps | Simulated, far end at 50%, ps | Simulated rise_ps, far end at 90%, ps | Estimate over simulated 50% |
+|--------|-------:|-----:|------:|------:|-----:|
+| tt      | 1.80 | 165.0 | 117.7 | 176.2 | 1.40 |
+| ss_hot  | 1.62 | 248.2 | 169.3 | 244.5 | 1.47 |
+| ff_cold | 1.98 | 120.2 |  87.2 | 135.4 | 1.38 |
+| sf_cold | 1.62 | 203.7 | 142.7 | 226.4 | 1.43 |
+| fs_hot  | 1.98 | 156.2 | 111.7 | 163.6 | 1.40 |
+
+The estimate runs 38% to 47% above the simulated delay to the 50% point. The model takes the NAND2's series NMOS as twice as weak as one device (section 2), and WL_EN rises in 50 ps in the bench, faster than a stage of effort 4 drives it. The time from 50% to 90% of VDD at the far end adds 48 ps to 84 ps to the simulated delay, and the row wl_rise is set on that 90% point.
 
 ## 6 Replica cell
 
@@ -179,4 +193,4 @@ The row is met at all 15 points, and the worst figure is −0.017% at tt and 1.9
 
 ## 7 Open items
 
-The estimate of the whole timing chain (wordline driver, bitline discharge to the split, SAE driver, sense amp and output latch) beside its simulated delay waits for those cells, and stays open in signoff/pending as v0.1-sky130:study:timing_estimate.
+The estimate of the timing chain past the wordline driver (bitline discharge to the split, SAE driver, sense amp and output latch) beside its simulated delay waits for those cells, and stays open in signoff/pending as v0.1-sky130:study:timing_estimate.
