@@ -44,14 +44,14 @@ class Plan:
 
 
 def shared(kit, kind, width, length, end, height, joins):
-    # two fingers whose outer straps lie on the row edges, fingers along x
+    # two fingers, sources on the row edges
     plan = device.plan(kit, kind, width, length, "GG", {"G": end}, joins=joins, pitch=height // FINGERS)
     plan = device.transposed(plan)
     return plan.moved(0, -centre_y(plan.straps[0]))
 
 
 def island(kit, kind, width, length, end, height):
-    # one finger within the row, clear of the mirrored row
+    # one finger inside the row
     plan = device.transposed(device.plan(kit, kind, width, length, "G", {"G": end}))
     return plan.moved(0, (height - plan.diffusion.height) // 2)
 
@@ -68,12 +68,12 @@ def placed_at(plan, left):
     return plan.moved(left - plan.diffusion.left, 0)
 
 
-def contacts(plan, role="poly_contact"):
-    return [box for name, box in plan.shapes if name == role]
+def poly_contacts(plan):
+    return [box for name, box in plan.shapes if name == "poly_contact"]
 
 
 def slot_x(plan):
-    # the contact slot that the device's own track keeps free of local contacts
+    # slot kept free of local contacts
     return centre_x(next(box for name, box in plan.shapes if name == "first_via"))
 
 
@@ -109,7 +109,7 @@ def plan(kit, sizes):
     rail_width = 2 * (tap_width // 2 + rule["diff/tap.10"]) - 2 * rule["m1.2"]
     well_gap = rule["diff/tap.8"] + rule["diff/tap.9"]
 
-    # devices, bars: row and enable PMOS on the left, the rest as drawn below
+    # devices, gate bars on the sides named
     row_pmos = shared(kit, "pfet", table["nand_pmos_width"], length, "bottom", H, ((1,),))
     row_nmos = shared(kit, "nfet", table["row_nmos_width"], length, "bottom", H, ((0,),))
     enable_nmos = island(kit, "nfet", table["enable_nmos_width"], length, "top", H)
@@ -117,23 +117,23 @@ def plan(kit, sizes):
     inverter_pmos = shared(kit, "pfet", table["inverter_pmos_width"], length, "bottom", H, ((1,),))
     inverter_nmos = shared(kit, "nfet", table["inverter_nmos_width"], length, "top", H, ((1,),))
 
-    # first supply rail and its well tap at the left edge
+    # first supply rail and well tap
     first_tap_x = tap_width // 2 + rule["diff/tap.10"]
     first_rail = Box(first_tap_x - rail_width // 2, -via_end, first_tap_x + rail_width // 2, H + via_end)
 
-    # row PMOS, its gate bar is ROW
+    # row PMOS, gate bar on ROW
     bar = row_pmos.gates[0]
     row_pmos = placed_at(row_pmos, row_pmos.diffusion.left + first_rail.right + rule["m1.2"] - bar.metal.left)
 
-    # row NMOS beside it, its bar reached by poly from the PMOS fingers
+    # row NMOS, bar reached by poly
     bar = row_nmos.gates[0]
-    contact_reach = row_nmos.diffusion.left - min(box.left for box in contacts(row_nmos))
+    contact_reach = row_nmos.diffusion.left - min(box.left for box in poly_contacts(row_nmos))
     gap = max(well_gap, rule["licon.9 + psdm.5a"] + contact_reach)
     row_nmos = placed_at(row_nmos, up(row_pmos.diffusion.right + gap, grid))
     bridges = [Box(row_pmos.diffusion.right, finger.bottom, row_nmos.gates[0].poly.right, finger.top)
                for finger in row_pmos.fingers]
 
-    # enable NMOS, its drain rises to a via in the gap and its source meets the stack node
+    # enable NMOS and the via gap
     row_metal = strap_metal(row_nmos)
     row_local = strap_local(row_nmos)
     nand_via_x = row_metal.right + rule["m1.2"] + via_half
@@ -155,7 +155,7 @@ def plan(kit, sizes):
     nand_link = (Box(nand_via_x - via_half, middle - via_end, pad_right, drain.metal.top),
                  Box(nand_via_x - via_half, drain.metal.bottom, drain.metal.left + contact, drain.metal.top))
 
-    # enable PMOS, its bar and the enable NMOS bar make the WL_EN rail
+    # enable PMOS and WL_EN rail
     bar = enable_pmos.gates[0]
     enable_bar = enable_nmos.gates[0]
     left = max(enable_nmos.diffusion.right + well_gap,
@@ -163,7 +163,7 @@ def plan(kit, sizes):
     enable_pmos = placed_at(enable_pmos, up(left, grid))
     enable_rail = Box(enable_bar.metal.left, 0, enable_pmos.gates[0].metal.right, H)
 
-    # second supply rail and well tap, then the inverter PMOS with its gate bar on the left
+    # second supply rail, inverter PMOS
     second_tap_x = up(enable_pmos.diffusion.right + rule["diff/tap.3"] + tap_width // 2, grid)
     second_rail = Box(second_tap_x - rail_width // 2, -via_end, second_tap_x + rail_width // 2, H + via_end)
     bar = inverter_pmos.gates[0]
@@ -185,7 +185,7 @@ def plan(kit, sizes):
     bridges += [Box(inverter_pmos.diffusion.right, finger.bottom, inverter_nmos.diffusion.left, finger.top)
                 for finger in inverter_pmos.fingers]
 
-    # right edge, clear of the array's edge shapes
+    # right edge clear of the array
     bar = inverter_nmos.gates[0]
     ground_reach = core.ground_via_x + core.via_half
     right = up(max(bar.metal.right + rule["m1.2"] + ground_reach,
@@ -193,17 +193,17 @@ def plan(kit, sizes):
                    bar.local.right + rule["li.3"] + core.li_long,
                    inverter_nmos.diffusion.right + rule["diff/tap.3"] + core.enclosure), grid)
 
-    # PMOS sources on the row edges to their rails
+    # PMOS sources to their rails
     supply_straps = []
     for pmos, rail in ((enable_pmos, second_rail), (inverter_pmos, third_rail)):
         for strap in (pmos.straps[0], pmos.straps[-1]):
             supply_straps.append(Box(strap.metal.right - contact, strap.metal.bottom, rail.left + contact,
                                      strap.metal.top))
 
-    # vias on the row edges at the slot each device keeps free
+    # edge vias at the free slots
     vias = []
-    for plan_, x in ((row_pmos, slot_x(row_pmos)), (inverter_nmos, slot_x(inverter_nmos))):
-        for strap in (plan_.straps[0], plan_.straps[-1]):
+    for part, x in ((row_pmos, slot_x(row_pmos)), (inverter_nmos, slot_x(inverter_nmos))):
+        for strap in (part.straps[0], part.straps[-1]):
             vias.append(centred(x, centre_y(strap), 2 * via_half, 2 * via_half))
     vias.append(centred(slot_x(row_nmos), centre_y(row_nmos.straps[-1]), 2 * via_half, 2 * via_half))
     for y in (0, H):
@@ -211,7 +211,7 @@ def plan(kit, sizes):
     vias += [centred(nand_via_x, middle, 2 * via_half, 2 * via_half),
              centred(gate_via_x, middle, 2 * via_half, 2 * via_half)]
 
-    # second metal: VDD edges at the left, NAND output, wordline, ground rails
+    # second metal
     supply_right = slot_x(row_pmos) + via_end
     supply_edges = tuple(Box(first_rail.left, y - via_half, supply_right, y + via_half) for y in (0, H))
     nand_track = Box(slot_x(row_pmos) - via_end, middle - via_half, gate_via_x + via_end, middle + via_half)
@@ -219,7 +219,7 @@ def plan(kit, sizes):
     ground_left = slot_x(row_nmos) - via_end
     ground_rails = tuple(Box(ground_left, y - via_half, right, y + via_half) for y in (0, H))
 
-    # well taps under the first two rails
+    # well taps under two rails
     well_taps = []
     for x in (first_tap_x, second_tap_x):
         well_taps.append((centred(x, middle, tap_width, tap_height), centred(x, middle, contact, contact),
@@ -228,7 +228,8 @@ def plan(kit, sizes):
     wells = (Box(0, row_pmos.well.bottom, row_pmos.well.right, row_pmos.well.top),
              Box(enable_pmos.well.left, enable_pmos.well.bottom, inverter_pmos.well.right, enable_pmos.well.top))
 
-    # substrate tap at the top right corner, as the array's edge cell has it
+    # Copy the array edge cell's substrate tap at the top right corner, so that
+    # the shapes coincide at the abutment.
     ground_tap = (centred(right, H, 2 * core.enclosure, tap_height), centred(right, H, contact, contact),
                   Box(right - core.li_long, H - half, right + core.li_long, H + half),
                   centred(right, H, contact, contact),
