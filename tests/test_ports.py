@@ -67,6 +67,20 @@ def test_configuration_follows_the_declared_order(name):
 
 
 @pytest.mark.parametrize("name", NAMES)
+def subckt_ports(text):
+    # xschem folds a long line into continuation lines that start with +
+    joined = re.sub(r"\n\+", " ", text)
+    line = next(line for line in joined.splitlines() if line.lower().startswith(".subckt"))
+    return tuple(line.split()[2:])
+
+
+@pytest.mark.parametrize("text, ports", [
+    (".subckt cell A B\n.ends\n", ("A", "B")),
+    (".subckt cell A B\n+ C D\n+ E\nX1 A B nmos\n.ends\n", ("A", "B", "C", "D", "E")),
+])
+def test_folded_subckt_lines_are_joined(text, ports):
+    assert subckt_ports(text) == ports
+
+
 def test_schematic_follows_the_declared_order(name, netlists):
-    line = next(line for line in netlists[name].splitlines() if line.lower().startswith(".subckt"))
-    assert tuple(line.split()[2:]) == declared(name)
+    assert subckt_ports(netlists[name]) == declared(name)
