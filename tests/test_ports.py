@@ -66,7 +66,6 @@ def test_configuration_follows_the_declared_order(name):
     assert configured()[name] == declared(name)
 
 
-@pytest.mark.parametrize("name", NAMES)
 def subckt_ports(text):
     # xschem folds a long line into continuation lines that start with +
     joined = re.sub(r"\n\+", " ", text)
@@ -82,5 +81,6 @@ def test_folded_subckt_lines_are_joined(text, ports):
     assert subckt_ports(text) == ports
 
 
+@pytest.mark.parametrize("name", NAMES)
 def test_schematic_follows_the_declared_order(name, netlists):
     assert subckt_ports(netlists[name]) == declared(name)
