@@ -181,7 +181,11 @@ the open items (yertime architecture, section 6.2) that holds it.
        complementary data, with the rows changed at the hold time (row
        pattern_errors).
      - Open. replica_timing and demo_array are not built
-       (sram_sky130:spec:pattern_errors).
+       (sram_sky130:spec:pattern_errors). wl_driver is a NAND2 and an
+       inverter with no delay element, and the wl_rise bench prints the fall
+       from wl_en at VDD/2 to the far end of WL at 10% of VDD: 256.8 ps at
+       worst (ss_hot, 1.62 V, Wordline driver datasheet), the wordline's
+       part of the row hold time.
    * - 12 A long write lets the floating RBL fire SAE
      - RBL floated through a write with clk high, and leakage at 125 C
        discharged its 20 fF by 0.6 V in about 0.75 µs, which fired SAE.
