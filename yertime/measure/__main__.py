@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from yertime.measure import MeasureError, butterfly, write
+from yertime.measure import MeasureError, butterfly, offset, resolve, write
 from yertime.measure.curves import supply
 from yertime.measure.table import read_traces
 
@@ -30,9 +30,9 @@ def environment():
     return Path(folder), supply(vdd)
 
 
-def figure(path, name, measure, *arguments):
+def figure(path, name, measure, *arguments, scale=1000):
     try:
-        return 1000 * measure(*arguments)
+        return scale * measure(*arguments)
     except MeasureError as error:
         raise MeasureError(f"{path}: {name}: {error}") from None
 
@@ -60,7 +60,17 @@ def write_margin(folder, vdd):
     }
 
 
-COMMANDS = {"snm": snm, "write_margin": write_margin}
+def sa_offset(folder, vdd):
+    path = folder / offset.RECORD
+    return {"offset_mv": figure(path, "bisection", offset.record_flip, path, vdd)}
+
+
+def sa_resolve(folder, vdd):
+    path = folder / resolve.TRANSIENT
+    return {"resolve_ps": figure(path, "transient", resolve.transient_resolve, path, vdd, scale=1e12)}
+
+
+COMMANDS = {"snm": snm, "write_margin": write_margin, "sa_offset": sa_offset, "sa_resolve": sa_resolve}
 
 
 def main(argv=None):
