@@ -1,0 +1,12 @@
+* ----------------------------------------------------------------------------
+* models_global.spice : matching constants, cut down for tests
+* ----------------------------------------------------------------------------
+
+.param
++ sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 4.000e-03 ;  Nmos VT
++ sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 6.000e-03 ;  Pmos VT
+
+.param
++ sw_vth0_sky130_fd_pr__nfet_01v8_mc = 0
++ sw_vth0_sky130_fd_pr__pfet_01v8 = 0
++ sw_vth0_sky130_fd_pr__pfet_01v8_mc = 0
