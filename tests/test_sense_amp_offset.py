@@ -211,7 +211,7 @@ def test_recorded_run(monkeypatch, capsys):
     status, out, err = run(monkeypatch, capsys, CASES / "good")
     assert (status, err) == (0, "")
     name, value = out.strip().split(" = ")
-    assert name == "offset_mv" and float(value) == pytest.approx(2.75, abs=1e-4)
+    assert name == "offset_mv" and float(value) == pytest.approx(3.0, abs=1e-4)
 
 
 def test_written_record(monkeypatch, capsys, tmp_path):

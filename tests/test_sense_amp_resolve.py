@@ -146,7 +146,7 @@ def test_recorded_run(monkeypatch, capsys):
     status, out, err = run(monkeypatch, capsys, CASES / "good")
     assert (status, err) == (0, "")
     name, value = out.strip().split(" = ")
-    assert name == "resolve_ps" and float(value) == pytest.approx(162.5361, abs=1e-3)
+    assert name == "resolve_ps" and float(value) == pytest.approx(161.4248, abs=1e-3)
 
 
 def test_written_transient(monkeypatch, capsys, tmp_path):

@@ -148,7 +148,7 @@ def test_devices_of_the_parametric_cell():
     assert sizing.shifted_device(found, "input").model == PFET
     sizes = Candidate(5000, 250, 2000, 3000).sizes(sky130)
     assert sizing.area_um2(sizes, found) == pytest.approx(
-        2 * 0.42 * 0.15 + 2 * 2.0 * 0.15 + 2 * 5.0 * 0.25 + 3.0 * 0.15)
+        2 * 0.84 * 0.15 + 2 * 2.0 * 0.15 + 2 * 5.0 * 0.25 + 3.0 * 0.15)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -205,13 +205,15 @@ def test_grid_keeps_the_kit_rules():
         values = candidate.sizes(sky130)
         assert set(values) == set(sizing.SIZE_KEYS)
         assert all(value % sky130.GRID == 0 for value in values.values())
-        assert min(values[key] for key in values if key.endswith("width")) >= sky130.DEVICE_MIN_WIDTH
+        for key in ("input_a_width", "input_b_width", "latch_n_width", "latch_p_width"):
+            assert values[key] >= sizing.PAIR_FINGERS * sky130.DEVICE_MIN_WIDTH, key
+        assert values["tail_width"] >= sky130.DEVICE_MIN_WIDTH
         assert values["input_a_width"] == values["input_b_width"]
 
 
 def targets():
     corner = limits.Corner("slow", "ss", 125.0)
-    return Targets(6.0, 225.0, (limits.Point(corner, 1.62), limits.Point(corner, 1.98)))
+    return Targets(6.0, 40, 225.0, (limits.Point(corner, 1.62), limits.Point(corner, 1.98)))
 
 
 def result(area, sigma_mv, slow_ps, fast_ps=100.0, width=5000):
@@ -222,8 +224,12 @@ def result(area, sigma_mv, slow_ps, fast_ps=100.0, width=5000):
     return outcome
 
 
+# 6 mV less one standard error of a sigma of 40 samples
+ESTIMATE_MV = 6.0 / (1 + 1 / math.sqrt(78))
+
+
 @pytest.mark.parametrize("sigma_mv, slow_ps, passes", [
-    (5.99, 224.9, True), (6.01, 224.9, False), (5.99, 225.1, False),
+    (ESTIMATE_MV - 0.01, 224.9, True), (ESTIMATE_MV + 0.01, 224.9, False), (ESTIMATE_MV - 0.01, 225.1, False),
 ])
 def test_targets_just_past_each_limit(sigma_mv, slow_ps, passes):
     assert sizing.meets(result(3.0, sigma_mv, slow_ps), targets()) == passes
@@ -237,8 +243,8 @@ def test_failed_resolve_fails():
 
 
 def test_least_area_chosen_in_either_order():
-    small_fails = result(2.0, 6.5, 150.0, width=3000)
-    small = result(3.0, 5.5, 200.0, width=4000)
+    small_fails = result(2.0, 5.5, 150.0, width=3000)
+    small = result(3.0, 5.0, 200.0, width=4000)
     large = result(4.0, 4.0, 150.0, width=6000)
     for order in ([small_fails, small, large], [large, small, small_fails]):
         assert sizing.choose(order, targets()) is small
@@ -259,7 +265,8 @@ def test_worst_point_in_either_order():
 
 def test_targets_from_the_project():
     found = sizing.load_targets("sky130")
-    assert found.sigma_mv == pytest.approx(6.0)
+    assert (found.sigma_mv, found.samples) == (pytest.approx(6.0), 40)
+    assert found.estimate_mv == pytest.approx(ESTIMATE_MV)
     assert found.resolve_ps == pytest.approx(225.0)
     assert len(found.points) == 15
 
@@ -320,6 +327,6 @@ def test_estimate_agrees_with_mismatch_samples():
         values = [float(line["value"]) for line in csv.DictReader(file) if line["row"] == ROW]
     assert len(values) == 1, f"expected one value of {ROW} in {OUT}/spec/values.csv"
     estimate = sizing.estimate_table("sky130", ROOT / "build").sigma_mv
-    assert estimate <= sizing.load_targets("sky130").sigma_mv
+    assert estimate <= sizing.load_targets("sky130").estimate_mv
     assert 1 / AGREEMENT <= values[0] / estimate <= AGREEMENT, \
         f"40 samples give {values[0]:.2f} mV, the estimate {estimate:.2f} mV"

@@ -56,6 +56,9 @@ TAIL_WIDTHS     = (2000, 3000, 4000)
 
 SHORT_LIST = 4    # candidates confirmed at a time
 
+# fingers of each device of a pair, the fewest that common centroid allows
+PAIR_FINGERS = 2
+
 
 # ----------------------------------------------------------------------------
 # Targets
@@ -63,9 +66,16 @@ SHORT_LIST = 4    # candidates confirmed at a time
 
 @dataclass(frozen=True)
 class Targets:
-    sigma_mv:   float     # most estimated offset sigma
-    resolve_ps: float     # most resolve time at any point
-    points:     tuple     # corner and supply points of the resolve row
+    sigma_mv:    float    # design target of the offset sigma
+    samples:     int      # mismatch samples that the sign-off judges
+    resolve_ps:  float    # most resolve time at any point
+    points:      tuple    # corner and supply points of the resolve row
+
+    @property
+    def estimate_mv(self):
+        # Hold the estimate one standard error of a sample sigma below the
+        # target, because the sign-off judges the sigma of a few samples.
+        return self.sigma_mv / (1 + 1 / math.sqrt(2 * (self.samples - 1)))
 
 
 def spec_row(path, name, key):
@@ -92,7 +102,9 @@ def load_targets(kit_name, limits_file=None, config_file=None):
         points = limits.row_points(row, corners, config_file)
     except limits.SpecificationError as error:
         raise SizingError(str(error)) from None
-    return Targets(SIGMA_SHARE * float(sigma["max"]), RESOLVE_GUARD * float(row["max"]), points)
+    if not isinstance(sigma.get("samples"), int) or sigma["samples"] < 2:
+        raise SizingError(f"{limits_file}: row {SIGMA_ROW} gives no count of samples")
+    return Targets(SIGMA_SHARE * float(sigma["max"]), sigma["samples"], RESOLVE_GUARD * float(row["max"]), points)
 
 
 # ----------------------------------------------------------------------------
@@ -107,12 +119,12 @@ class Candidate:
     tail_width:     int
 
     def sizes(self, kit):
-        # Keep the input pair at the least size, because it only passes the bitlines before SAE.
-        least_width, least_length = kit.DEVICE_MIN_WIDTH, kit.DEVICE_MIN_LENGTH
+        # Keep the input pair at its least size, because it only passes the bitlines before SAE.
+        input_width, least_length = PAIR_FINGERS * kit.DEVICE_MIN_WIDTH, kit.DEVICE_MIN_LENGTH
         return {
-            "input_a_width":  least_width,
+            "input_a_width":  input_width,
             "input_a_length": least_length,
-            "input_b_width":  least_width,
+            "input_b_width":  input_width,
             "input_b_length": least_length,
             "latch_n_width":  self.latch_n_width,
             "latch_n_length": self.latch_n_length,
@@ -128,8 +140,9 @@ class Candidate:
 
 
 def candidates(kit):
-    for values, least in ((LATCH_N_WIDTHS, kit.DEVICE_MIN_WIDTH), (LATCH_N_LENGTHS, kit.DEVICE_MIN_LENGTH),
-                          (LATCH_P_WIDTHS, kit.DEVICE_MIN_WIDTH), (TAIL_WIDTHS, kit.DEVICE_MIN_WIDTH)):
+    pair_width = PAIR_FINGERS * kit.DEVICE_MIN_WIDTH
+    for values, least in ((LATCH_N_WIDTHS, pair_width), (LATCH_N_LENGTHS, kit.DEVICE_MIN_LENGTH),
+                          (LATCH_P_WIDTHS, pair_width), (TAIL_WIDTHS, kit.DEVICE_MIN_WIDTH)):
         if min(values) < least or any(value % kit.GRID for value in values):
             raise SizingError(f"grid {tuple(values)} breaks the kit minimum {least} nm or the {kit.GRID} nm grid")
     return [Candidate(*values) for values in
@@ -426,7 +439,7 @@ class Outcome:
 
 def meets(result, targets, points=None):
     points = targets.points if points is None else points
-    if result.sigma_mv > targets.sigma_mv:
+    if result.sigma_mv > targets.estimate_mv:
         return False
     return all(isinstance(result.resolve.get(point), float) and 1e12 * result.resolve[point] <= targets.resolve_ps
                for point in points)
@@ -453,7 +466,7 @@ class Search:
     build:         Path
     pilot:         list    = None
     worst:         object  = None    # the screening point
-    sensitivities: dict    = None    # largest of the pilot, pair: offset per shift
+    sensitivities: dict    = None    # least of the pilot, pair: offset per shift
     estimated:     int     = 0
     screened:      list    = None
     short_list:    list    = field(default_factory=list)
@@ -551,20 +564,21 @@ def run_search(kit_name, build="build", log=print):
     search.pilot = [outcome(search, candidate) for candidate in pilot_candidates(kit)]
     simulate_outcomes(search, "pilot", search.pilot, targets.points)
     search.worst = worst_point(search.pilot, targets)
-    search.sensitivities = {pair: max(abs(result.sensitivities[pair]) for result in search.pilot)
-                                   for pair in PAIRS}
+    search.sensitivities = {pair: min(abs(result.sensitivities[pair]) for result in search.pilot)
+                            for pair in PAIRS}
     search.times["pilot"] = time.monotonic() - clock
     log(f"screening point: {search.worst.label()}; pilot offset per shift "
         + ", ".join(f"{pair} {value:.3f}" for pair, value in search.sensitivities.items()))
 
-    # estimate every candidate with the largest pilot sensitivities
+    # Estimate every candidate with the least pilot sensitivities, so that the
+    # screen drops no candidate that its own sensitivities would keep.
     grid = [outcome(search, candidate) for candidate in candidates(kit)]
     search.total = len(grid)
     for result in grid:
         result.shares = pair_shares(result.sizes, cell_devices, search.sensitivities, search.library)
-    estimated = sorted((result for result in grid if result.sigma_mv <= targets.sigma_mv), key=rank)
+    estimated = sorted((result for result in grid if result.sigma_mv <= targets.estimate_mv), key=rank)
     search.estimated = len(estimated)
-    log(f"estimate: {len(estimated)} of {len(grid)} candidates at {targets.sigma_mv:g} mV or less")
+    log(f"estimate: {len(estimated)} of {len(grid)} candidates at {targets.estimate_mv:.2f} mV or less")
     if not estimated:
         raise SizingError("no candidate meets the offset estimate")
 
@@ -617,7 +631,7 @@ def estimate_table(kit_name, build="build", table=None):
 def short_list_lines(search):
     targets = search.targets
     lines = [
-        f"short list, smallest area first (required: estimate {targets.sigma_mv:g} mV, "
+        f"short list, smallest area first (required: estimate {targets.estimate_mv:.2f} mV, "
         f"resolve {targets.resolve_ps:g} ps)",
         f"{'latch_n W/L':>12} {'latch_p W':>9} {'tail W':>6} {'area um2':>8} {'estimate mV':>11} "
         f"{'slowest ps':>10}  {'at':<15} result",
@@ -648,7 +662,8 @@ def notes(search):
     point, value = chosen.slowest()
     return [
         f"Chosen from {search.total} candidates, {search.estimated} within the estimate.",
-        f"Offset estimate {chosen.sigma_mv:.2f} mV, target {targets.sigma_mv:g} mV.",
+        f"Offset estimate {chosen.sigma_mv:.2f} mV, at most {targets.estimate_mv:.2f} mV for a target of "
+        f"{targets.sigma_mv:g} mV over {targets.samples} samples.",
         f"Slowest resolve {1e12 * value:.1f} ps at {point.label()}, guard {targets.resolve_ps:g} ps.",
         f"Gate area {chosen.area:.3f} um2.",
         f"Search time {search.times['total']:.0f} s, {WORKERS} ngspice processes at a time.",
