@@ -198,17 +198,17 @@ def test_unknown_row_kind(kind):
 # Post script
 # ----------------------------------------------------------------------------
 
-def run(monkeypatch, capsys, folder, vdd="1.8"):
+def post(monkeypatch, capsys, command, folder, vdd="1.8"):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", vdd)
-    status = main(["sa_offset"])
+    status = main([command])
     output = capsys.readouterr()
     return status, output.out, output.err
 
 
 # sa_offset at tt, mismatch sample 1 of the sign-off configuration
 def test_recorded_run(monkeypatch, capsys):
-    status, out, err = run(monkeypatch, capsys, CASES / "good")
+    status, out, err = post(monkeypatch, capsys, "sa_offset", CASES / "good")
     assert (status, err) == (0, "")
     name, value = out.strip().split(" = ")
     assert name == "offset_mv" and float(value) == pytest.approx(3.0, abs=1e-4)
@@ -216,7 +216,7 @@ def test_recorded_run(monkeypatch, capsys):
 
 def test_written_record(monkeypatch, capsys, tmp_path):
     write(tmp_path, record(-9.4e-3))
-    status, out, err = run(monkeypatch, capsys, tmp_path)
+    status, out, err = post(monkeypatch, capsys, "sa_offset", tmp_path)
     assert (status, err) == (0, "")
     assert float(out.split(" = ")[1]) == pytest.approx(-9.4, abs=0.25)
 
@@ -237,6 +237,6 @@ def test_broken_record_prints_nothing(monkeypatch, capsys, tmp_path, case, messa
         write(tmp_path, rows)
         path = tmp_path / "sa_offset.txt"
         path.write_text(path.read_text().replace("1.8 ", "1.8x ", 1))
-    status, out, err = run(monkeypatch, capsys, tmp_path)
+    status, out, err = post(monkeypatch, capsys, "sa_offset", tmp_path)
     assert (status, out) == (1, "")
     assert message in err

@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy
 import pytest
 
+from test_sense_amp_offset import post
 from yertime.measure import MeasureError, resolve
-from yertime.measure.__main__ import main
 
 CASES  = Path(__file__).parent / "cases" / "sense_amp"
 VDD    = 1.8
@@ -133,17 +133,9 @@ def write(folder, traces, end="\n"):
     (folder / "sa_resolve.txt").write_text("\n".join(lines) + end)
 
 
-def run(monkeypatch, capsys, folder, vdd="1.8"):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    monkeypatch.setenv("SIGNOFF_VDD", vdd)
-    status = main(["sa_resolve"])
-    output = capsys.readouterr()
-    return status, output.out, output.err
-
-
 # sa_resolve at tt and 1.8 V
 def test_recorded_run(monkeypatch, capsys):
-    status, out, err = run(monkeypatch, capsys, CASES / "good")
+    status, out, err = post(monkeypatch, capsys, "sa_resolve", CASES / "good")
     assert (status, err) == (0, "")
     name, value = out.strip().split(" = ")
     assert name == "resolve_ps" and float(value) == pytest.approx(161.4248, abs=1e-3)
@@ -151,7 +143,7 @@ def test_recorded_run(monkeypatch, capsys):
 
 def test_written_transient(monkeypatch, capsys, tmp_path):
     write(tmp_path, transient())
-    status, out, err = run(monkeypatch, capsys, tmp_path)
+    status, out, err = post(monkeypatch, capsys, "sa_resolve", tmp_path)
     assert (status, err) == (0, "")
     assert float(out.split(" = ")[1]) == pytest.approx(1e12 * hand_time(), abs=1e-3)
 
@@ -168,6 +160,6 @@ def test_broken_transient_prints_nothing(monkeypatch, capsys, tmp_path, case, me
         write(tmp_path, transient())
         path = tmp_path / "sa_resolve.txt"
         path.write_text(path.read_text().replace("v(outb)", "v(xdut.outb)", 1))
-    status, out, err = run(monkeypatch, capsys, tmp_path)
+    status, out, err = post(monkeypatch, capsys, "sa_resolve", tmp_path)
     assert (status, out) == (1, "")
     assert message in err

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from test_xschem import devices
 from yertime import xschem
 from yertime.kits import sizes, sky130
 from yertime.measure import offset, resolve
@@ -42,17 +43,6 @@ def netlist(tmp_path, table, name="sense_amp", kind="cell"):
     out = tmp_path / f"{name}.spice"
     xschem.netlist(ROOT / "xschem" / place / f"{name}.sch", kind, out, tmp_path / "xschem" / name, kit_tcl)
     return out.read_text()
-
-
-def devices(text):
-    """{instance: (nodes, model, {parameter: value})} of the X lines of the cell."""
-    found = {}
-    for line in text.split("\n"):
-        words = line.split()
-        if words and words[0][0] in "xX" and words[0] != "X":
-            nodes = [word for word in words[1:] if "=" not in word]
-            found[words[0][1:]] = (nodes[:-1], nodes[-1], dict(word.split("=", 1) for word in words if "=" in word))
-    return found
 
 
 @pytest.fixture(scope="module")

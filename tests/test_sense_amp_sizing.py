@@ -6,13 +6,13 @@ import csv
 import math
 import os
 import shutil
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from test_pelgrom import run
 from yertime.kits import sizes as sizes_table
 from yertime.kits import sky130
 from yertime.sizing import limits, pelgrom
@@ -312,12 +312,6 @@ def test_committed_table_holds_equal_input_devices():
 # ----------------------------------------------------------------------------
 # Second method: the bench over 40 mismatch samples
 # ----------------------------------------------------------------------------
-
-def run(command):
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, check=False)
-    assert done.returncode == 0, f"{' '.join(command)} failed:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}"
-    return done.stdout
-
 
 def test_estimate_agrees_with_mismatch_samples():
     run([sys.executable, "-m", "yertime", "kit", "--kit", "sky130"])
