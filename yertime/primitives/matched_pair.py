@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# matched_pair.py : two NMOS devices in common centroid
+# matched_pair.py : two devices in common centroid
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass
@@ -34,6 +34,13 @@ def strap_nets(order):
 
 
 @dataclass(frozen=True)
+class Pair:
+    device: device.Device
+    nets: tuple       # net of each diffusion, left to right
+    shared: tuple     # nets on a second-metal track, in track order
+
+
+@dataclass(frozen=True)
 class Plan:
     device: device.Device
     ring: guard_ring.Ring
@@ -42,33 +49,40 @@ class Plan:
     outline: Box
 
 
-def plan(kit, sizes):
-    table = sizes["matched_pair"]
-    order = finger_order(table["fingers"])
+def pair(kit, kind, finger_width, length, fingers):
+    """Plan the two devices of a pair, of kind nfet or pfet, without a ring."""
+    order = finger_order(fingers)
 
     # Put each dummy's outer diffusion, and so its gate, on the drain it
     # shares, because LVS drops a device only when its gate, source and
     # drain are one net.
     inner = strap_nets(order)
     nets = (inner[0],) * DUMMIES + tuple(inner) + (inner[-1],) * DUMMIES
-    shared = [net for net in dict.fromkeys(nets) if nets.count(net) > 1]
+    shared = tuple(net for net in dict.fromkeys(nets) if nets.count(net) > 1)
     joins = tuple(tuple(index for index, name in enumerate(nets) if name == net) for net in shared)
 
-    pair = device.plan(kit, "nfet", table["finger_width"], table["length"], order, ENDS,
-                       dummies=(DUMMIES, DUMMIES), dummy_end="bottom", joins=joins)
-    pair, ring = guard_ring.around(kit, pair)
+    placed = device.plan(kit, kind, finger_width, length, order, ENDS,
+                         dummies=(DUMMIES, DUMMIES), dummy_end="bottom", joins=joins)
+    return Pair(device=placed, nets=nets, shared=shared)
+
+
+def plan(kit, sizes):
+    table = sizes["matched_pair"]
+    unringed = pair(kit, "nfet", table["finger_width"], table["length"], table["fingers"])
+    nets, shared = unringed.nets, unringed.shared
+    pair_device, ring = guard_ring.around(kit, unringed.device)
 
     # drains and source on their track, or on the strap of a lone diffusion
     ports = []
     for net in ("DA", "DB", "S"):
         if net in shared:
-            ports.append((net, "second_metal", pair.tracks[shared.index(net)], "signal"))
+            ports.append((net, "second_metal", pair_device.tracks[shared.index(net)], "signal"))
         else:
-            ports.append((net, "first_metal", pair.straps[nets.index(net)].metal, "signal"))
-    ports += [("GA", "first_metal", pair.gate("A", ENDS["A"]).metal, "signal"),
-              ("GB", "first_metal", pair.gate("B", ENDS["B"]).metal, "signal"),
+            ports.append((net, "first_metal", pair_device.straps[nets.index(net)].metal, "signal"))
+    ports += [("GA", "first_metal", pair_device.gate("A", ENDS["A"]).metal, "signal"),
+              ("GB", "first_metal", pair_device.gate("B", ENDS["B"]).metal, "signal"),
               ("VSS", "first_metal", ring.metal[0], "ground")]
-    return Plan(device=pair, ring=ring, nets=nets, ports=tuple(ports), outline=ring.outline)
+    return Plan(device=pair_device, ring=ring, nets=nets, ports=tuple(ports), outline=ring.outline)
 
 
 def layout(kit, sizes):
