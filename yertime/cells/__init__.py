@@ -15,6 +15,7 @@ MODULES = {
     "guard_ring":        "yertime.primitives.guard_ring",
     "matched_pair":      "yertime.primitives.matched_pair",
     "current_mirror":    "yertime.primitives.current_mirror",
+    "sense_amp":         "yertime.cells.sense_amp",
 }
 
 CELLS = {

@@ -13,7 +13,7 @@ FLAG = "not enclosed by a closed"
 
 # cells whose devices must each sit in a tap ring of their own type
 RINGED = {
-    "sky130": ("matched_pair", "current_mirror"),
+    "sky130": ("matched_pair", "current_mirror", "sense_amp"),
 }
 
 RING_OF = {
