@@ -21,6 +21,7 @@ MODULES = {
     "column_mux":        "yertime.cells.column_mux",
     "write_driver":      "yertime.cells.write_driver",
     "dout_latch":        "yertime.cells.dout_latch",
+    "sense_amp":         "yertime.cells.sense_amp",
 }
 
 CELLS = {
