@@ -43,7 +43,7 @@ A ring is closed when its tap, cut to the implant of its type, encloses a hole. 
 
 ### 2.2 Inputs
 
-The cells are listed in the table RINGED of yertime/checks/guard_ring.py. For sky130 these are matched_pair and current_mirror. The GDS layer numbers come from the table GDS_LAYERS of yertime/checks/layers.py. The following table gives them for sky130.
+The cells are listed in the table RINGED of yertime/checks/guard_ring.py. For sky130 these are matched_pair, current_mirror and sense_amp. The sense amp holds a P-tap ring around its NMOS devices and an N-tap ring around its PMOS devices, and the fault guard_ring_missing_sense_amp removes its P-tap ring. The GDS layer numbers come from the table GDS_LAYERS of yertime/checks/layers.py. The following table gives them for sky130.
 
 | Role | Layer | GDS |
 |------|-------|-----|
