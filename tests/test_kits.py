@@ -123,3 +123,19 @@ def test_layout_command_takes_cells_after_its_options(tmp_path):
                            "--build", str(tmp_path)], capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stderr
     assert sorted(path.name for path in (tmp_path / "sky130" / "gds").iterdir()) == ["bitcell.gds"]
+
+
+def test_kit_tcl_keeps_finger_counts():
+    text = sizes.kit_tcl("sky130", {"current_mirror": {"length": 1000, "reference_fingers": 2, "fingers": 8},
+                                    "bitcell": {"access_width": 420}})
+    assert "dict set kit_sizes current_mirror length 1" in text
+    assert "dict set kit_sizes current_mirror reference_fingers 2" in text
+    assert "dict set kit_sizes current_mirror fingers 8" in text
+    assert "dict set kit_sizes bitcell access_width 0.42" in text
+
+
+@pytest.mark.parametrize("key, count", [
+    ("fingers", True), ("output_fingers", True), ("finger_width", False), ("fingerprint", False),
+])
+def test_finger_counts_are_told_by_name(key, count):
+    assert sizes.is_count(key) == count

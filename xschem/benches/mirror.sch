@@ -25,7 +25,7 @@ C {gnd.sym} 460 60 0 0 {name=l9 lab=0}
 C {code_shown.sym} 0 160 0 0 {name=commands only_toplevel=true value="tcleval(
 .param reference_current = 20u
 .csparam reference_current = \{reference_current\}
-.csparam ratio = [expr \{[kit_size current_mirror output_fingers] / [kit_size current_mirror reference_fingers]\}]
+.csparam ratio = [expr \{double([kit_size current_mirror output_fingers]) / [kit_size current_mirror reference_fingers]\}]
 .control
 op
 let ratio_error_pct = 100 * ((-i(vout) / reference_current) / ratio - 1)

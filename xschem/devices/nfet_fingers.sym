@@ -5,8 +5,8 @@ v {xschem version=3.4.7 file_version=1.2
 }
 G {}
 K {type=nmos
-format="tcleval(X@name @pinlist [kit_model nfet] L=[kit_size @cell @length ] W=[kit_size @cell @width ] nf=1 m=[expr \{round(1000 * [kit_size @cell @fingers ])\}] mult=[expr \{round(1000 * [kit_size @cell @fingers ])\}] )"
-lvs_format="tcleval(X@name @pinlist [kit_model nfet] L=[kit_size @cell @length ] W=[kit_size @cell @width ] nf=1 m=[expr \{round(1000 * [kit_size @cell @fingers ])\}] mult=[expr \{round(1000 * [kit_size @cell @fingers ])\}] )"
+format="tcleval(X@name @pinlist [kit_model nfet] L=[kit_size @cell @length ] W=[kit_size @cell @width ] nf=1 m=[kit_size @cell @fingers ] mult=[kit_size @cell @fingers ] )"
+lvs_format="tcleval(X@name @pinlist [kit_model nfet] L=[kit_size @cell @length ] W=[kit_size @cell @width ] nf=1 m=[kit_size @cell @fingers ] mult=[kit_size @cell @fingers ] )"
 template="name=M1 cell=matched_pair width=finger_width length=length fingers=fingers"
 }
 V {}

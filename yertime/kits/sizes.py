@@ -28,8 +28,17 @@ def load(kit_name, path=None):
     for cell, values in table.items():
         for key, value in values.items():
             if not isinstance(value, int) or value <= 0:
-                raise SizesError(f"{path}: {cell}.{key} = {value!r} is not a positive whole number of nm")
+                raise SizesError(f"{path}: {cell}.{key} = {value!r} is not a positive whole number of nm or fingers")
     return table
+
+
+def is_count(key):
+    # finger counts stand beside the sizes in nm
+    return key == "fingers" or key.endswith("_fingers")
+
+
+def kit_value(key, value):
+    return f"{value}" if is_count(key) else f"{value / 1000:g}"
 
 
 def kit_tcl(kit_name, table, parametric=False):
@@ -39,7 +48,7 @@ def kit_tcl(kit_name, table, parametric=False):
         held, writer = "size names", "python -m yertime.xschem --parametric; sizes by parameter name"
         size = ["    dict get $kit_sizes $cell $key", '    return "{$key}"']
     else:
-        held, writer = "sizes", "python -m yertime kit; sizes in um"
+        held, writer = "sizes", "python -m yertime kit; sizes in um, finger counts as counts"
         size = ["    return [dict get $kit_sizes $cell $key]"]
     lines = [
         "# " + "-" * 76,
@@ -53,7 +62,7 @@ def kit_tcl(kit_name, table, parametric=False):
     lines.append("set kit_sizes [dict create]")
     for cell, values in table.items():
         for key, value in values.items():
-            lines.append(f"dict set kit_sizes {cell} {key} {value / 1000:g}")
+            lines.append(f"dict set kit_sizes {cell} {key} {kit_value(key, value)}")
     lines += [
         "",
         "proc kit_model {kind} {",

@@ -146,6 +146,6 @@ The following table gives the figures of the sign-off run `signoff run signoff/s
 
 The schematics of the pair and the mirror place xschem/devices/nfet_fingers.sym, an n-channel device whose attributes width, length and fingers name keys of the cell's table in sizes/sky130.toml. It prints W as the finger width and the finger count twice, as m (which multiplies the device's current) and as mult (which the kit's mismatch term divides by), so the schematic follows the table as the layout does and simulates like the extracted fingers. A single device of the whole width falls into another bin of the kit's model. With W = 8 µm in place of eight 1 µm fingers the mirror bench printed ratio_error_pct = 8.67 at tt and 1.8 V on the schematic, against 0.117 with m and mult (`signoff sim signoff/sram_sky130.toml mirror --corner tt --schematic --at vdd=1.8`). With m alone the pair's offset sigma rose to 12.05 mV over 40 samples, because one mismatch draw then stands for all fingers. Signoff merges the parallel fingers of the layout before it compares the sizes, and LVS of the pair and the mirror matches with m. The generic xschem/devices/nfet.sym is unchanged, so the bitcell netlist is as before.
 
-Note that build/KIT/kit.tcl holds every entry of the sizes table in µm, counts included (2 fingers read 0.002). The symbol therefore multiplies the count it reads by 1000 before it uses it.
+Note that build/KIT/kit.tcl holds every size of the table in µm and every finger count (a key named fingers or ending in _fingers) as a count, so the symbol reads the count as it is.
 
 The bench figures of the pair (offset) and of the mirror (ratio error) are given with their benches.
