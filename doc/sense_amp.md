@@ -292,3 +292,59 @@ With sa_input_4x the mean is −85.66 mV and the sigma 6.11 mV, so the fault mov
 ## 7 Choice of topology
 
 A StrongARM latch, with an NMOS input pair on the bitlines under the cross-coupled inverters, was tried first at schematic level. At the common mode of a precharged bitline its input devices work with a large gate overdrive, so the input pair gives little gain before the NMOS latch pair turns on, and the NMOS latch pair then reaches the input with more weight than the input pair itself. Exploratory searches took 268 StrongARM sizings with the loads and the SAE edge of section 4, and measured the offset per threshold shift of 218 of them. The NMOS latch pair outweighed the input pair in 215 of these, with a median offset per shift of 1.89 against 1.18. No sizing came below an estimate of 8.35 mV, and the fastest of those under 10 mV took 389 ps at ss_hot and 1.62 V. The latch behind isolation devices carries the split onto its own gates, so only the NMOS latch pair counts, at about its own weight. Those exploratory runs are not committed.
+
+## 8 Sizing after extraction
+
+### 8.1 Method
+
+The sizes of section 3 were chosen on the schematic, which has no junction or wiring capacitance. After extraction they missed the row sa_resolve (section 6.3). The sizes were therefore changed by hand in the [sense_amp] table, and each change was checked on the extracted cell. Each attempt ran the following commands.
+
+1. `python3 -m yertime kit --kit sky130 && python3 -m yertime.xschem --kit sky130 && python3 -m yertime layout --kit sky130 sense_amp`
+2. `signoff run signoff/sram_sky130.toml --only drc,lvs,pex`, which must leave sense_amp clean.
+3. `signoff sim signoff/sram_sky130.toml sa_resolve -j 2`, extracted, at the 15 points of the row.
+4. `signoff sim signoff/sram_sky130.toml sa_offset --corner tt --samples 0 -j 2`, the offset without mismatch, as a screen for the balance of OUT and OUTB.
+5. For the attempts that passed the screen, `signoff sim signoff/sram_sky130.toml sa_offset --corner tt --samples 40 -j 2`, the rows sa_offset_sigma and sa_offset_bound.
+
+The input devices stay at 0.84 µm, two fingers of the least width. The PMOS latch pair cannot go below 2.0 µm, because a finger of 0.75 µm holds too few contact slots for the layout.
+
+### 8.2 Attempts
+
+The following table gives every attempt, run on the working tree of branch resolve on top of commit 4d4e04c. Widths and lengths are in µm, and the height is the extracted cell's area over its width of 11.380 µm. "Offset at tt" is the offset without mismatch for a screen, and mean ± 3 sigma for a run of 40 samples.
+
+| Attempt | latch_n W by L | latch_p W | tail W | Height | Slowest resolve | Offset at tt | Sigma of 40 samples | Result |
+|---------|----------------|-----------|--------|--------|-----------------|--------------|---------------------|--------|
+| before | 5.00 by 0.25 | 2.0 | 3.0 | 9.690 | 312.79 ps, sf_cold 1.62 V | −28.24 to +9.87 mV | 6.35 mV | resolve missed (section 6) |
+| a1 | 6.25 by 0.20 | 2.0 | 6.0 | 10.315 | 280.59 ps, sf_cold 1.62 V | −49.88 to −16.78 mV | 5.52 mV | resolve missed, mean −33 mV |
+| a2 | 5.00 by 0.20 | 2.0 | 6.0 | 10.280 | 286.29 ps, sf_cold 1.62 V | −7.75 mV | | resolve missed |
+| a3 | 5.00 by 0.20 | 2.0 | 10.0 | 12.180 | 290.91 ps, sf_cold 1.62 V | −10.25 mV | | resolve missed |
+| a4 | 5.00 by 0.20 | 1.0 | 6.0 | | | | | no layout, PMOS finger too narrow |
+| a5 | 5.00 by 0.15 | 2.0 | 6.0 | 10.280 | 255.22 ps, sf_cold 1.62 V | −1.75 mV | | resolve missed |
+| a6 | 5.00 by 0.15 | 1.5 | 6.0 | | | | | no layout, PMOS finger too narrow |
+| a7 | 5.00 by 0.15 | 2.0 | 4.0 | 9.690 | 250.87 ps, sf_cold 1.62 V | +1.50 mV | | resolve missed |
+| a8 | 7.00 by 0.15 | 2.0 | 6.0 | 10.690 | 250.30 ps, sf_cold 1.62 V | −37.75 mV | | resolve missed |
+| a9 | 5.00 by 0.15 | 3.0 | 6.0 | 10.655 | no value at sf_cold 1.80 V | +39.75 mV | | OUTB wins at 2 points |
+| a10 | 5.00 by 0.15 | 2.0 | 3.0 | 9.690 | 244.09 ps, sf_cold 1.62 V | −31.15 to +28.34 mV | 9.91 mV | all rows met, sigma above 6 mV |
+| a11 | 5.00 by 0.15 | 2.0 | 2.0 | 9.690 | 265.60 ps, ss_hot 1.62 V | +1.25 mV | | resolve missed |
+| b1 | 7.00 by 0.15 | 2.5 | 3.0 | 10.815 | 234.72 ps, ss_hot 1.62 V | −13.00 mV | | met |
+| b2 | 7.00 by 0.15 | 3.0 | 4.0 | 11.065 | 222.20 ps, sf_cold 1.62 V | +2.00 mV | | met |
+| b3 | 5.00 by 0.18 | 2.0 | 3.0 | 9.690 | 265.16 ps, sf_cold 1.62 V | −2.50 mV | | resolve missed, DRC fails on second metal |
+| b4 | 6.00 by 0.15 | 2.5 | 3.0 | 10.315 | 233.57 ps, ss_hot 1.62 V | +1.50 mV | | met |
+| c1 | 9.00 by 0.15 | 4.0 | 5.0 | 12.565 | 209.76 ps, sf_cold 1.62 V | −15.39 to +23.28 mV | 6.44 mV | all rows met, sigma above 6 mV |
+| c2 | 10.00 by 0.15 | 4.0 | 5.0 | 13.065 | 203.75 ps, ss_hot 1.62 V | −9.00 mV | | met |
+| c3 | 9.00 by 0.15 | 3.5 | 5.0 | 12.315 | 209.60 ps, sf_cold 1.62 V | −11.50 mV | | met |
+| d1 | 7.00 by 0.20 | 3.0 | 4.0 | 11.065 | 253.15 ps, sf_cold 1.62 V | −3.75 mV | | resolve missed |
+| d2 | 8.00 by 0.20 | 3.5 | 5.0 | 11.815 | 246.57 ps, sf_cold 1.62 V | −24.70 to +15.37 mV | 6.68 mV | all rows met, sigma above 6 mV |
+| d3 | 13.00 by 0.15 | 5.5 | 7.0 | 15.315 | 195.29 ps, sf_cold 1.62 V | −27.05 to +8.49 mV | 5.92 mV | all rows met, chosen |
+
+The following findings come from the table.
+
+- A shorter NMOS latch pair helps most. At 5.00 µm and a tail of 3.0 µm, the length of 0.15 µm instead of 0.25 µm takes the slowest point from 312.79 ps to 244.09 ps (a10), but the sigma rises to 9.91 mV.
+- A wider tail does not help beyond the width of the pairs. With the pair at 5.00 µm by 0.15 µm, the tail of 3.0 µm resolves in 244.09 ps, 4.0 µm in 250.87 ps, 6.0 µm in 255.22 ps and 2.0 µm in 265.60 ps.
+- The widths of the two latch pairs must keep their ratio, because the NMOS dummies load OUT and the PMOS dummies and the balance finger load OUTB (section 2.2). An NMOS pair of 7.00 µm beside a PMOS pair of 2.0 µm offsets by −37.75 mV (a8), and a PMOS pair of 3.0 µm beside an NMOS pair of 5.00 µm by +39.75 mV (a9). A ratio of latch_n to latch_p width between 2.25 and 2.8 keeps the offset without mismatch within ±15 mV.
+- Wider pairs at 0.15 µm resolve faster, since the fixed load of 3 fF and the wiring weigh less against the larger devices, and their sigma falls with the gate area.
+
+### 8.3 Chosen sizes
+
+Attempt d3 is kept, because it is the only attempt that meets the design target of 6 mV for the sigma as well as all three rows. Its sizes are latch_n 13.00 µm by 0.15 µm, latch_p 5.5 µm by 0.15 µm, tail 7.0 µm by 0.15 µm and the input devices 0.84 µm by 0.15 µm. The summed gate area is 6.852 µm², against 3.802 µm² before. The cell stays 11.380 µm wide, and it grows from 9.690 µm to 15.315 µm tall, because the NMOS latch fingers are 6.50 µm wide. Attempt c1 would keep 12.565 µm of height at a sigma of 6.44 mV.
+
+Sections 1.2, 2, 3, 5 and 6 give the sizes and the figures of commit 0c252d7, before this change.
