@@ -22,7 +22,7 @@ The following table lists the ports. Their order is the order of the netlist, of
 
 ### 1.2 Devices
 
-The following table gives the devices and the sizes written by the sizing search of section 3 (`python3 -m yertime.sizing.sense_amp --kit sky130 --write`, commit a30415f). Each device is drawn with the generic symbols xschem/devices/nfet.sym and pfet.sym as one finger of the whole width.
+The following table gives the devices and the sizes written by the sizing search of section 3 (`python3 -m yertime.sizing.sense_amp --kit sky130 --write`, commit a30415f). These sizes missed the row sa_resolve after extraction, and section 8 gives the present sizes of sizes/sky130.toml, chosen on the extracted cell. Each device is drawn with the generic symbols xschem/devices/nfet.sym and pfet.sym as one finger of the whole width.
 
 | Device | Type | Drain | Gate | Source | Sizes key | Width | Length |
 |--------|------|-------|------|--------|-----------|-------|--------|
@@ -276,7 +276,7 @@ The following table gives resolve_ps at the 15 corner and supply points of the r
 | sf_cold | 312.79 ps | 262.56 ps | 232.50 ps |
 | fs_hot | 262.43 ps | 233.31 ps | 213.85 ps |
 
-The row sa_resolve is not met. The slowest point is sf_cold at 1.62 V, 312.79 ps against the limit of 250 ps, and 7 of the 15 points lie above the limit. The schematic takes 214.48 ps at that point (section 5.3). It carries no junction capacitance, no dummies and no wiring, all of which the extracted netlist holds. Without the balance finger the point still takes 270.68 ps (section 2.2). The row therefore stands in signoff/pending, and the sizes of section 3 must be searched again with the extracted loads.
+The row sa_resolve is not met. The slowest point is sf_cold at 1.62 V, 312.79 ps against the limit of 250 ps, and 7 of the 15 points lie above the limit. The schematic takes 214.48 ps at that point (section 5.3). It carries no junction capacitance, no dummies and no wiring, all of which the extracted netlist holds. Without the balance finger the point still takes 270.68 ps (section 2.2). The sizes were therefore changed on the extracted cell, and section 8 gives the attempts and the present figures.
 
 ### 6.4 Faults
 
@@ -348,3 +348,52 @@ The following findings come from the table.
 Attempt d3 is kept, because it is the only attempt that meets the design target of 6 mV for the sigma as well as all three rows. Its sizes are latch_n 13.00 µm by 0.15 µm, latch_p 5.5 µm by 0.15 µm, tail 7.0 µm by 0.15 µm and the input devices 0.84 µm by 0.15 µm. The summed gate area is 6.852 µm², against 3.802 µm² before. The cell stays 11.380 µm wide, and it grows from 9.690 µm to 15.315 µm tall, because the NMOS latch fingers are 6.50 µm wide. Attempt c1 would keep 12.565 µm of height at a sigma of 6.44 mV.
 
 Sections 1.2, 2, 3, 5 and 6 give the sizes and the figures of commit 0c252d7, before this change.
+
+### 8.4 Results of the chosen sizes
+
+The figures of this section come from the commands of section 8.1 on commit 52f59eb, with the extracted netlist. The following table gives the layout checks.
+
+| Check | Result |
+|-------|--------|
+| DRC, Magic full rules and KLayout deck | no violation |
+| LVS | 7 devices and 7 ports match |
+| sense_amp.area_um2 | 174.285 µm², 11.380 µm by 15.315 µm |
+| sense_amp.wiring_fF | 34.22 fF |
+| guard_ring check (`python3 -m yertime.checks guard_ring --kit sky130 sense_amp`) | clean |
+
+The following table gives resolve_ps at the 15 points of the row sa_resolve (`signoff sim signoff/sram_sky130.toml sa_resolve -j 2`).
+
+| Corner | 1.62 V | 1.80 V | 1.98 V |
+|--------|--------|--------|--------|
+| tt | 171.56 ps | 149.46 ps | 135.65 ps |
+| ss_hot | 193.44 ps | 171.31 ps | 156.99 ps |
+| ff_cold | 144.79 ps | 126.54 ps | 115.63 ps |
+| sf_cold | 195.29 ps | 163.74 ps | 145.44 ps |
+| fs_hot | 167.29 ps | 149.19 ps | 137.33 ps |
+
+The row sa_resolve is met at all 15 points. The slowest point is sf_cold at 1.62 V, 195.29 ps against the limit of 250 ps.
+
+The following table gives the offset over the 40 mismatch samples (`signoff sim signoff/sram_sky130.toml sa_offset --corner tt --samples 40 -j 2`).
+
+| Figure | Value | Limit |
+|--------|-------|-------|
+| mean | −9.28 mV | |
+| sigma (row sa_offset_sigma) | 5.92 mV | at most 12 mV |
+| mean − 3 sigma (row sa_offset_bound) | −27.05 mV | at least −60 mV |
+| mean + 3 sigma (row sa_offset_bound) | 8.49 mV | at most 60 mV |
+| least and greatest sample | −21.00 mV, 1.50 mV | |
+
+Both offset rows are met, and the sigma meets the design target of 6 mV. Note that the sigma of 40 samples has a standard error of about 11%, so the margin to the target is within the spread of the estimate.
+
+### 8.5 Fault sa_input_4x
+
+tests/faults/sa_input_4x.patch was written again on the new table, with the same first lines, so that it applies to it and sets input_a_width to 3360, four times 840. The following table gives the offset with the fault applied to commit 52f59eb (the commands of section 8.1 after `git apply tests/faults/sa_input_4x.patch`, with 40 samples).
+
+| Figure | Value | Limit |
+|--------|-------|-------|
+| mean | −50.44 mV | |
+| sigma | 5.76 mV | at most 12 mV |
+| mean − 3 sigma | −67.72 mV | at least −60 mV |
+| mean + 3 sigma | −33.16 mV | at most 60 mV |
+
+The row sa_offset_bound still fails with the fault, now on the lower bound only. The margin is smaller than before (−103.99 mV in section 6.4), because the wider latch devices make the added input capacitance a smaller part of the load on OUT.
