@@ -297,7 +297,7 @@ A StrongARM latch, with an NMOS input pair on the bitlines under the cross-coupl
 
 ### 8.1 Method
 
-The sizes of section 3 were chosen on the schematic, which has no junction or wiring capacitance. After extraction they missed the row sa_resolve (section 6.3). The sizes were therefore changed by hand in the [sense_amp] table, and each change was checked on the extracted cell. Each attempt ran the following commands.
+The sizes of section 3 were chosen on the schematic, which has no junction or wiring capacitance. After extraction they missed the row sa_resolve (section 6.3). The sizes were therefore changed one attempt at a time in the [sense_amp] table, outside the search, and each change was checked on the extracted cell. Each attempt ran the following commands.
 
 1. `python3 -m yertime kit --kit sky130 && python3 -m yertime.xschem --kit sky130 && python3 -m yertime layout --kit sky130 sense_amp`
 2. `signoff run signoff/sram_sky130.toml --only drc,lvs,pex`, which must leave sense_amp clean.
