@@ -115,9 +115,9 @@ the open items (yertime architecture, section 6.2) that holds it.
      - Handled for the snm and write_margin benches (section 3 below), for
        the precharge and write_path benches (each cell of the column starts
        from a checked state) and for replica_current (the bitcell must hold
-       Q = 0), and for latch_hold (both latches must hold their loaded state
-       first). The sense-amp benches take the same rule
-       (sram_sky130:spec:sa_offset_sigma).
+       Q = 0), for latch_hold (both latches must hold their loaded state
+       first) and for sa_offset and sa_resolve (no figure when a node strays
+       before SAE or the latch does not resolve).
    * - 7 SAE fires in write cycles
      - demo_rw writing word A and then reading it fired SAE on the write, so
        the read did not move dout and access_ns was lost.
@@ -141,11 +141,12 @@ the open items (yertime architecture, section 6.2) that holds it.
        ``make test`` calls. tests/test_checks.py holds the clean cells, the
        sense-amp case with both ring types, and a ring with a 5 nm gap, a ring
        of the wrong type and a ring that misses one device, which must fail.
-       The fault guard_ring_missing (the ring of current_mirror removed) is
+       The faults guard_ring_missing (the ring of current_mirror removed) and
+       guard_ring_missing_sense_amp (the P-tap ring of sense_amp removed) are
        caught by the check in the sign-off run.
-     - Handled for matched_pair and current_mirror. Open for sense_amp and
-       its fault guard_ring_missing_sense_amp
-       (v0.1-sky130:cell:sense_amp).
+     - Handled for matched_pair, current_mirror and sense_amp, whose P-tap
+       ring holds its NMOS devices and whose N-tap ring holds its PMOS
+       devices.
    * - 9 Bitcell search cannot finish within a session
      - Six sizes on the 5 nm grid at 15 points of 2.4 s each came to
        41 core-hours with only four values per size.
