@@ -7,7 +7,6 @@ import ast
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -15,7 +14,7 @@ from pathlib import Path
 from yertime import kits
 from yertime.cells import bitcell, bitcell_tile
 from yertime.kits import sizes as size_table
-from yertime.sizing.deck import SPICEINIT, log_errors
+from yertime.sizing.deck import log_errors, run_ngspice, write_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -857,22 +856,10 @@ def read_log(text, biases, storage, supply):
 
 
 def simulate(folder, text, biases, storage, supply):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / DECK).write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    try:
-        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=environment, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, timeout=TIME_LIMIT, check=False)
-    except FileNotFoundError:
-        raise BitlineError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BitlineError(f"ngspice ran past {TIME_LIMIT} s in {folder}") from None
-    log = done.stdout.decode(errors="replace")
-    (folder / LOG).write_text(log)
-    if done.returncode != 0:
-        raise BitlineError(f"ngspice exit code {done.returncode} in {folder}")
+    folder = write_deck(folder, DECK, text, fresh=False)
+    returncode, log = run_ngspice(folder, DECK, LOG, TIME_LIMIT, BitlineError)
+    if returncode != 0:
+        raise BitlineError(f"ngspice exit code {returncode} in {folder}")
     return read_log(log, biases, storage, supply)
 
 

@@ -4,9 +4,7 @@
 
 import argparse
 import csv
-import os
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -19,7 +17,7 @@ from yertime.kits import sizes
 from yertime.measure import MeasureError
 from yertime.measure.table import read_traces
 from yertime.sizing import bitline
-from yertime.sizing.deck import SPICEINIT, banner, log_errors, micrometres
+from yertime.sizing.deck import banner, log_errors, micrometres, run_ngspice, write_deck
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -137,24 +135,11 @@ def characterise(kit_name="sky130", case=CASE, folder=FOLDER):
     kit = kits.load(kit_name)
     text = deck_text(kit, sizes.load(kit_name))
     folder, case = Path(folder), Path(case)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / DECK).write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    try:
-        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, env=environment, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, timeout=TIME_LIMIT, check=False)
-    except FileNotFoundError:
-        raise ColumnError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise ColumnError(f"ngspice ran past {TIME_LIMIT} s in {folder}") from None
-    log = done.stdout.decode(errors="replace")
-    (folder / LOG).write_text(log)
+    folder = write_deck(folder, DECK, text)
+    returncode, log = run_ngspice(folder, DECK, LOG, TIME_LIMIT, ColumnError)
     errors = log_errors(log)
-    if done.returncode != 0 or errors:
-        raise ColumnError(f"ngspice failed in {folder}: {'; '.join(errors[:3]) or done.returncode}")
+    if returncode != 0 or errors:
+        raise ColumnError(f"ngspice failed in {folder}: {'; '.join(errors[:3]) or returncode}")
     if not any(line.strip() == DONE for line in log.splitlines()):
         raise ColumnError(f"ngspice stopped before the end of the deck in {folder}")
     case.mkdir(parents=True, exist_ok=True)

@@ -204,32 +204,44 @@ def figures(folder, index, run, strict=True):
     return Figures(**measured)
 
 
-def prepare(folder, text):
+def write_deck(folder, deck, text, fresh=True):
+    # deck and the one-thread settings in a folder of its own
     folder = Path(folder)
-    if folder.exists():
+    if fresh and folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / DECK).write_text(text)
+    (folder / deck).write_text(text)
     return folder
 
 
-def simulate(folder):
+def run_ngspice(folder, deck, log, time_limit, error=None):
+    """Run ngspice on one deck in folder, keep its output in log, and give the exit code and output."""
+    error = error or SizingError
     folder = Path(folder)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     try:
         done = subprocess.run(
-            ["ngspice", "-b", DECK], cwd=folder, env=environment,
+            ["ngspice", "-b", deck], cwd=folder, env=environment,
             stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-            timeout=TIME_LIMIT, check=False)
+            timeout=time_limit, check=False)
     except FileNotFoundError:
-        raise SizingError("ngspice is not on PATH") from None
+        raise error("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
-        raise SizingError(f"ngspice ran past {TIME_LIMIT} s in {folder}") from None
+        raise error(f"ngspice ran past {time_limit} s in {folder}") from None
     text = done.stdout.decode(errors="replace")
-    (folder / LOG).write_text(text)
-    if done.returncode != 0:
-        raise SizingError(f"ngspice exit code {done.returncode} in {folder}")
+    (folder / log).write_text(text)
+    return done.returncode, text
+
+
+def prepare(folder, text):
+    return write_deck(folder, DECK, text)
+
+
+def simulate(folder):
+    code, text = run_ngspice(folder, DECK, LOG, TIME_LIMIT)
+    if code != 0:
+        raise SizingError(f"ngspice exit code {code} in {folder}")
     check_log(text, folder)
     return text
 
