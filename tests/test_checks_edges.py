@@ -14,7 +14,7 @@ import pytest
 
 from yertime import layout
 from yertime.cells import bitcell
-from yertime.checks import CheckError, edge_dummies, layers
+from yertime.checks import CheckError, count, edge_dummies, layers
 from yertime.checks.edge_dummies import Array
 from yertime.kits import sizes, sky130
 from yertime.layout import Box, Cell
@@ -173,7 +173,6 @@ def misplaced(key, found, wanted):
 
 
 def summary(flagged, unchecked=0, clean=0, total=1):
-    count = edge_dummies.count
     return (f"edge_dummies: {count(flagged, 'dummy site')} flagged, {count(unchecked, 'array')} not checked, "
             f"{clean} of {count(total, 'array')} clean")
 

@@ -7,7 +7,7 @@ from typing import NamedTuple
 
 import klayout.db as db
 
-from yertime.checks import CheckError, gds, layers
+from yertime.checks import CheckError, gds, layers, over_cells
 
 NAME = "edge_dummies"
 FLAG = "no dummy beyond the core"
@@ -49,14 +49,6 @@ def kit_arrays(kit_name):
 def listed_cells(kit_name):
     return tuple(kit_arrays(kit_name))
 
-
-def count(number, noun):
-    return f"{number} {noun}{'' if number == 1 else 's'}"
-
-
-# ----------------------------------------------------------------------------
-# Pitch boxes of the instances
-# ----------------------------------------------------------------------------
 
 def pitch_box(layout, name, boundary):
     shapes = gds.own_region(layout, layout.cell(name), boundary)
@@ -178,27 +170,11 @@ def run(names, folder, kit_name):
     except CheckError as error:
         return [f"{NAME}: {error}"], 1
 
-    lines = []
-    flagged, unchecked, clean = 0, 0, 0
-    for name in names:
-        path = Path(folder, f"{name}.gds")
-        try:
-            if name not in arrays:
-                raise CheckError(f"not a listed array of kit '{kit_name}', so its core and dummy cells are "
-                                 f"unknown (listed: {', '.join(arrays)})")
-            layout, cell = gds.read_cell(path, name)
-            flags = check_array(layout, cell, arrays[name], boundary)
-        except CheckError as error:
-            lines.append(f"{name}: {error}")
-            unchecked += 1
-            continue
-        lines += [f"{name}: {flag}" for flag in flags]
-        flagged += len(flags)
-        clean += not flags
+    def read(name):
+        if name not in arrays:
+            raise CheckError(f"not a listed array of kit '{kit_name}', so its core and dummy cells are "
+                             f"unknown (listed: {', '.join(arrays)})")
+        layout, cell = gds.read_cell(Path(folder, f"{name}.gds"), name)
+        return check_array(layout, cell, arrays[name], boundary)
 
-    if clean == len(names):
-        lines.append(f"{NAME}: {count(clean, 'array')} clean")
-        return lines, 0
-    lines.append(f"{NAME}: {count(flagged, 'dummy site')} flagged, {count(unchecked, 'array')} not checked, "
-                 f"{clean} of {count(len(names), 'array')} clean")
-    return lines, 1
+    return over_cells(NAME, names, read, "array", "dummy site")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from yertime.checks import CheckError, gds
+from yertime.checks import CheckError, gds, over_cells
 
 NAME = "guard_ring"
 FLAG = "not enclosed by a closed"
@@ -73,33 +73,13 @@ def check_cell(layout, cell, layers):
     return flags
 
 
-def count(number, noun):
-    return f"{number} {noun}{'' if number == 1 else 's'}"
-
-
 def run(names, folder, layers):
     names = list(dict.fromkeys(names))
     if not names:
         return [f"{NAME}: no cells to check"], 1
 
-    lines = []
-    flagged, unchecked, clean = 0, 0, 0
-    for name in names:
-        path = Path(folder, f"{name}.gds")
-        try:
-            layout, cell = gds.read_cell(path, name)
-            flags = check_cell(layout, cell, layers)
-        except CheckError as error:
-            lines.append(f"{name}: {error}")
-            unchecked += 1
-            continue
-        lines += [f"{name}: {flag}" for flag in flags]
-        flagged += len(flags)
-        clean += not flags
+    def read(name):
+        layout, cell = gds.read_cell(Path(folder, f"{name}.gds"), name)
+        return check_cell(layout, cell, layers)
 
-    if clean == len(names):
-        lines.append(f"{NAME}: {count(clean, 'cell')} clean")
-        return lines, 0
-    lines.append(f"{NAME}: {count(flagged, 'device')} flagged, {count(unchecked, 'cell')} not checked, "
-                 f"{clean} of {count(len(names), 'cell')} clean")
-    return lines, 1
+    return over_cells(NAME, names, read, "cell", "device")
