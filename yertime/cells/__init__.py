@@ -22,6 +22,7 @@ MODULES = {
     "write_driver":      "yertime.cells.write_driver",
     "dout_latch":        "yertime.cells.dout_latch",
     "sense_amp":         "yertime.cells.sense_amp",
+    "bit_slice":         "yertime.cells.bit_slice",
 }
 
 CELLS = {

@@ -41,10 +41,14 @@ LAYERS = {
     "first_metal":        "metal1",
     "first_via":          "via",
     "second_metal":       "metal2",
+    "second_via":         "via2",
+    "third_metal":        "metal3",
+    "third_via":          "via3",
+    "fourth_metal":       "metal4",
 }
 
 # roles that carry labels
-PORT_ROLES = ("local_interconnect", "first_metal", "second_metal")
+PORT_ROLES = ("local_interconnect", "first_metal", "second_metal", "third_metal", "fourth_metal")
 
 # ----------------------------------------------------------------------------
 # Design rules, nm, named as the kit names them
@@ -94,6 +98,18 @@ RULES = {
     "m2.4":         55,   # metal2 enclosure of via
     "m2.5":         85,   # metal2 enclosure of via, one direction
     "m2.6":      67600,   # metal2 area, nm^2
+    "via2.1a + 2 * via2.4": 280,   # Magic via2 tile, cut and border
+    "via2.4a - via2.4":      45,   # metal2 beyond the via2 tile, one direction
+    "met3.4 - via2.4":       25,   # metal3 beyond the via2 tile
+    "met3.1":       300,   # metal3 width
+    "met3.2":       300,   # metal3 spacing
+    "met3.6":    240000,   # metal3 area, nm^2
+    "via3.1 + 2 * via3.4": 320,   # Magic via3 tile, cut and border
+    "via3.5 - via3.4":      30,   # metal3 beyond the via3 tile, one direction
+    "met4.3 - via3.4":       5,   # metal4 beyond the via3 tile
+    "met4.1":       300,   # metal4 width
+    "met4.2":       300,   # metal4 spacing
+    "met4.4a":   240000,   # metal4 area, nm^2
 }
 
 
