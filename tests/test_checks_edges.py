@@ -13,7 +13,7 @@ import klayout.db as db
 import pytest
 
 from yertime import layout
-from yertime.cells import bitcell
+from yertime.cells import bit_slice, bitcell
 from yertime.checks import CheckError, count, edge_dummies, layers
 from yertime.checks.edge_dummies import Array
 from yertime.kits import sizes, sky130
@@ -197,7 +197,9 @@ def test_tiled_array_entry():
     # the corners of tiled_array hold column dummies
     assert edge_dummies.ARRAYS["sky130"]["tiled_array"] == Array(
         core="bitcell", row_dummy=ROW_DUMMY, column_dummy=COLUMN_DUMMY, corner_dummy=COLUMN_DUMMY)
-    assert edge_dummies.listed_cells("sky130") == ("tiled_array",)
+    assert edge_dummies.listed_cells("sky130") == ("tiled_array", "bit_slice")
+    assert edge_dummies.listed_sides(edge_dummies.ARRAYS["sky130"]["tiled_array"]) == (
+        list(edge_dummies.EDGES), list(CORNER_NAMES))
 
 
 def test_unknown_kit_names_the_known_ones(tmp_path):
@@ -510,11 +512,11 @@ def test_turned_instance_fails(tmp_path):
 
 
 def test_array_not_in_the_table_fails(tmp_path):
-    write_array(tmp_path, clean_array(), name="bit_slice")
-    lines, status = check(tmp_path, "bit_slice")
+    write_array(tmp_path, clean_array(), name="demo_array")
+    lines, status = check(tmp_path, "demo_array")
     assert status == 1
-    assert lines == ["bit_slice: not a listed array of kit 'sky130', so its core and dummy cells are unknown "
-                     "(listed: tiled_array)", summary(0, 1)]
+    assert lines == ["demo_array: not a listed array of kit 'sky130', so its core and dummy cells are unknown "
+                     "(listed: tiled_array, bit_slice)", summary(0, 1)]
 
 
 def test_empty_list_fails(tmp_path):
@@ -533,6 +535,251 @@ def test_clean_array_beside_a_bad_one_still_fails(tmp_path, monkeypatch):
         assert missing(("left", 0)).replace("tiled_array", "open_array", 1) in lines
         assert f"absent_array: no GDS file {tmp_path / 'absent_array.gds'}" in lines
         assert lines[-1] == summary(1, 1, 1, 3)
+
+
+# ----------------------------------------------------------------------------
+# Dummies on chosen edges
+# ----------------------------------------------------------------------------
+
+SLICE_ROWS    = bit_slice.ARRAY_ROWS
+SLICE_COLUMNS = bit_slice.ARRAY_COLUMNS
+SLICE_ORIGIN  = (3000, 8000)
+LEVEL_STEP    = (1000, 500)
+COLUMN_CELLS  = 5000
+
+
+def slice_dummies(columns=SLICE_COLUMNS, rows=SLICE_ROWS):
+    """Dummy rows of a clean slice, keyed by (edge, column)."""
+    return {key: value for key, value in dummy_placements(columns, rows).items()
+            if isinstance(key, tuple) and key[0] in ("bottom", "top")}
+
+
+def clean_slice(columns=SLICE_COLUMNS, rows=SLICE_ROWS):
+    return core_placements(columns, rows) + list(slice_dummies(columns, rows).values())
+
+
+def slice_without(*keys):
+    sites = slice_dummies()
+    for key in keys:
+        del sites[key]
+    return core_placements(SLICE_COLUMNS, SLICE_ROWS) + list(sites.values())
+
+
+def write_slice(folder, placements, name="bit_slice", levels=2, placed=None):
+    """GDS of the slice name, its leaves placed levels - 1 instances below it, the core at SLICE_ORIGIN."""
+    target = db.Layout()
+    target.dbu = 0.001
+    top    = target.create_cell(name)
+    leaves = {cell: leaf(target, cell) for cell in OUTLINES}
+
+    # column cells below the array, walked through and ignored
+    column_cells = target.create_cell("column_cells")
+    column_cells.shapes(target.layer(METAL.layer, METAL.datatype)).insert(
+        db.Box(0, 0, SLICE_COLUMNS * WIDTH, COLUMN_CELLS))
+    below = (SLICE_ORIGIN[0], SLICE_ORIGIN[1] - ROW_DUMMY_HEIGHT - COLUMN_CELLS)
+    top.insert(db.CellInstArray(column_cells.cell_index(), db.Trans(*below)))
+
+    # each level below the first one step further, the first placed so that the steps add up to the origin
+    holder = top
+    first  = db.Trans(SLICE_ORIGIN[0] - (levels - 2) * LEVEL_STEP[0], SLICE_ORIGIN[1] - (levels - 2) * LEVEL_STEP[1])
+    for level in range(1, levels):
+        inner = target.create_cell("slice_array" if level == levels - 1 else f"slice_block{level}")
+        shift = (placed or first) if level == 1 else db.Trans(*LEVEL_STEP)
+        holder.insert(db.CellInstArray(inner.cell_index(), shift))
+        holder = inner
+
+    offset = db.Trans(*SLICE_ORIGIN) if levels == 1 else db.Trans()
+    for cell, x, y, flip_x, flip_y in placements:
+        holder.insert(db.CellInstArray(leaves[cell].cell_index(), offset * transformation(OUTLINES[cell], x, y,
+                                                                                         flip_x, flip_y)))
+    path = Path(folder, f"{name}.gds")
+    target.write(str(path))
+    return path
+
+
+def slice_site(key, name="bit_slice"):
+    x0, y0 = SLICE_ORIGIN
+    right, top = SLICE_COLUMNS * WIDTH, SLICE_ROWS * HEIGHT
+    if key in CORNER_NAMES:
+        x = x0 + (0 if key.endswith("left") else right)
+        y = y0 + (0 if key.startswith("lower") else top)
+        return f"{name}: {key} corner at ({um(x)}, {um(y)}) um"
+    edge, number = key
+    if edge in ("bottom", "top"):
+        x, y, kind = x0 + (2 * number + 1) * WIDTH // 2, y0 + (0 if edge == "bottom" else top), "column"
+    else:
+        x, y, kind = x0 + (0 if edge == "left" else right), y0 + (2 * number + 1) * HEIGHT // 2, "row"
+    return f"{name}: {edge} edge, {kind} {number} at ({um(x)}, {um(y)}) um"
+
+
+def slice_missing(key, name="bit_slice"):
+    return f"{slice_site(key, name)} has {edge_dummies.FLAG}"
+
+
+def slice_keys(edge):
+    count_of = SLICE_COLUMNS if edge in ("bottom", "top") else SLICE_ROWS
+    return [(edge, number) for number in range(count_of)]
+
+
+def with_entry(monkeypatch, name, **fields):
+    entry = Array(core="bitcell", row_dummy=ROW_DUMMY, **fields)
+    monkeypatch.setitem(edge_dummies.ARRAYS["sky130"], name, entry)
+
+
+def test_bit_slice_entry():
+    entry = edge_dummies.ARRAYS["sky130"]["bit_slice"]
+    assert entry == Array(core="bitcell", row_dummy=ROW_DUMMY, edges=bit_slice.ARRAY_EDGES)
+    assert entry.edges is bit_slice.ARRAY_EDGES
+    assert edge_dummies.listed_sides(entry) == (["bottom", "top"], [])
+
+
+def test_every_kit_entry_is_well_formed():
+    for arrays in edge_dummies.ARRAYS.values():
+        for entry in arrays.values():
+            assert edge_dummies.listed_sides(entry)[0]
+
+
+@pytest.mark.parametrize("levels", [1, 2, 3])
+def test_clean_slice_passes_at_any_depth(tmp_path, levels):
+    write_slice(tmp_path, clean_slice(), levels=levels)
+    assert check(tmp_path, "bit_slice") == (["edge_dummies: 1 array clean"], 0)
+
+
+@pytest.mark.parametrize("levels", [2, 3])
+@pytest.mark.parametrize("edge", ["bottom", "top"])
+def test_slice_without_a_dummy_row_names_its_edge(tmp_path, edge, levels):
+    write_slice(tmp_path, slice_without(*slice_keys(edge)), levels=levels)
+    lines, status = check(tmp_path, "bit_slice")
+    assert status == 1
+    assert lines == [slice_missing(key) for key in slice_keys(edge)] + [summary(SLICE_COLUMNS)]
+
+
+@pytest.mark.parametrize("edge", ["bottom", "top"])
+def test_mirrored_array_cell_names_the_edge_of_the_slice(tmp_path, edge):
+    # slice_array mirrored in y, so its own bottom row is the top row of the slice
+    placed = db.Trans(db.Trans.M0, SLICE_ORIGIN[0], SLICE_ORIGIN[1] + SLICE_ROWS * HEIGHT)
+    inner  = "top" if edge == "bottom" else "bottom"
+    write_slice(tmp_path, slice_without(*slice_keys(inner)), placed=placed)
+    lines, status = check(tmp_path, "bit_slice")
+    assert status == 1
+    assert lines == [slice_missing(key) for key in slice_keys(edge)] + [summary(SLICE_COLUMNS)]
+
+
+@pytest.mark.parametrize("column", [0, 1])
+@pytest.mark.parametrize("edge", ["bottom", "top"])
+def test_dummy_row_one_cell_short_fails(tmp_path, edge, column):
+    write_slice(tmp_path, slice_without((edge, column)))
+    lines, status = check(tmp_path, "bit_slice")
+    assert status == 1
+    assert lines == [slice_missing((edge, column)), summary(1)]
+
+
+def test_dummy_row_cells_one_grid_step_narrow_fail(tmp_path, monkeypatch):
+    monkeypatch.setitem(OUTLINES, ROW_DUMMY, (0, 0, WIDTH - GRID, ROW_DUMMY_HEIGHT))
+    write_slice(tmp_path, clean_slice())
+    lines, status = check(tmp_path, "bit_slice")
+    assert status == 1
+    keys = slice_keys("bottom") + slice_keys("top")
+    assert lines == [slice_missing(key) for key in keys] + [summary(len(keys))]
+
+
+def test_slice_with_all_four_edges_listed_fails(tmp_path, monkeypatch):
+    with_entry(monkeypatch, "bit_slice", column_dummy=COLUMN_DUMMY, corner_dummy=COLUMN_DUMMY,
+               edges=edge_dummies.EDGES)
+    write_slice(tmp_path, clean_slice())
+    lines, status = check(tmp_path, "bit_slice")
+    assert status == 1
+    keys = slice_keys("left") + slice_keys("right") + list(CORNER_NAMES)
+    assert lines == [slice_missing(key) for key in keys] + [summary(len(keys))]
+
+
+def test_unlisted_edges_take_any_cell(tmp_path, monkeypatch):
+    # a dummy column on the left, a core-size cell of another kind on the right, a row dummy in a corner
+    monkeypatch.setitem(OUTLINES, "neighbour", (0, 0, WIDTH, HEIGHT))
+    right, top = SLICE_COLUMNS * WIDTH, SLICE_ROWS * HEIGHT
+    beside = [(COLUMN_DUMMY, -COLUMN_DUMMY_WIDTH, row * HEIGHT, True, row % 2 == 1) for row in range(SLICE_ROWS)]
+    beside += [("neighbour", right, row * HEIGHT, False, row % 2 == 1) for row in range(SLICE_ROWS)]
+    beside += [(ROW_DUMMY, -WIDTH, top, True, False)]
+    write_slice(tmp_path, clean_slice() + beside)
+    assert check(tmp_path, "bit_slice") == (["edge_dummies: 1 array clean"], 0)
+
+
+def test_entry_given_one_edge_as_a_word(tmp_path, monkeypatch):
+    with_entry(monkeypatch, "bit_slice", edges="top")
+    write_slice(tmp_path, slice_without(*slice_keys("bottom")))
+    assert check(tmp_path, "bit_slice") == (["edge_dummies: 1 array clean"], 0)
+
+    write_slice(tmp_path, slice_without(*slice_keys("top")))
+    lines, status = check(tmp_path, "bit_slice")
+    assert status == 1
+    assert lines == [slice_missing(key) for key in slice_keys("top")] + [summary(SLICE_COLUMNS)]
+
+
+def test_corner_needs_both_of_its_edges_listed(tmp_path, monkeypatch):
+    # tiled_array with its right edge unlisted, so the right corners go unchecked
+    entry = edge_dummies.ARRAYS["sky130"]["tiled_array"]._replace(edges=("bottom", "top", "left"))
+    monkeypatch.setitem(edge_dummies.ARRAYS["sky130"], "tiled_array", entry)
+    assert edge_dummies.listed_sides(entry) == (["bottom", "top", "left"], ["lower left", "upper left"])
+
+    for placements in (clean_array(), without(*side_keys("right"))):
+        write_array(tmp_path, placements)
+        assert check(tmp_path, "tiled_array") == (["edge_dummies: 1 array clean"], 0)
+
+    write_array(tmp_path, without(*side_keys("left")))
+    lines, status = check(tmp_path, "tiled_array")
+    assert status == 1
+    assert lines == [missing(key) for key in side_keys("left")] + [summary(SIZE + 2)]
+
+
+@pytest.mark.parametrize("fields, reason", [
+    ({"edges": ("bottom", "middle")},
+     "its entry in ARRAYS names the unknown edge 'middle' (the edges are bottom, top, left, right)"),
+    ({"edges": ("Top", "sides")},
+     "its entry in ARRAYS names the unknown edges 'Top', 'sides' (the edges are bottom, top, left, right)"),
+    ({"edges": ()},
+     "its entry in ARRAYS lists no edges, so nothing of it would be checked"),
+    ({"edges": ("top", "right")},
+     "its entry in ARRAYS lists the right edge but no column dummy"),
+    ({"edges": ("left", "right"), "corner_dummy": COLUMN_DUMMY},
+     "its entry in ARRAYS lists the left and right edges but no column dummy"),
+    ({"edges": ("top", "left"), "column_dummy": COLUMN_DUMMY},
+     "its entry in ARRAYS lists the upper left corner but no corner dummy"),
+], ids=["unknown", "two_unknown", "none", "no_column_dummy", "two_without_column_dummy", "no_corner_dummy"])
+def test_faulty_entry_is_refused(tmp_path, monkeypatch, fields, reason):
+    with_entry(monkeypatch, "bit_slice", **fields)
+    write_slice(tmp_path, clean_slice())
+    lines, status = check(tmp_path, "bit_slice")
+    assert status == 1
+    assert lines == [f"bit_slice: {reason}", summary(0, 1)]
+
+
+def test_entry_without_row_dummy_is_refused(tmp_path, monkeypatch):
+    monkeypatch.setitem(edge_dummies.ARRAYS["sky130"], "bit_slice", Array(core="bitcell", edges=("bottom",)))
+    write_slice(tmp_path, clean_slice())
+    lines, status = check(tmp_path, "bit_slice")
+    assert status == 1
+    assert lines == ["bit_slice: its entry in ARRAYS lists the bottom edge but no row dummy", summary(0, 1)]
+
+
+def test_missing_slice_gds_fails(tmp_path):
+    lines, status = check(tmp_path, "bit_slice")
+    assert status == 1
+    assert lines == [f"bit_slice: no GDS file {tmp_path / 'bit_slice.gds'}", summary(0, 1)]
+
+
+def test_slice_gds_holding_only_its_array_cell_fails(tmp_path):
+    path = write_slice(tmp_path, clean_slice(), name="slice_array", levels=1)
+    path.rename(tmp_path / "bit_slice.gds")
+    lines, status = check(tmp_path, "bit_slice")
+    assert status == 1
+    assert lines == [f"bit_slice: {tmp_path / 'bit_slice.gds'} holds no cell named bit_slice", summary(0, 1)]
+
+
+def test_slice_without_core_fails(tmp_path):
+    write_slice(tmp_path, list(slice_dummies().values()))
+    lines, status = check(tmp_path, "bit_slice")
+    assert status == 1
+    assert lines == ["bit_slice: holds no bitcell instance", summary(0, 1)]
 
 
 # ----------------------------------------------------------------------------

@@ -7,26 +7,11 @@ from typing import NamedTuple
 
 import klayout.db as db
 
+from yertime.cells import bit_slice
 from yertime.checks import CheckError, gds, layers, over_cells
 
 NAME = "edge_dummies"
 FLAG = "no dummy beyond the core"
-
-
-class Array(NamedTuple):
-    core: str
-    row_dummy: str
-    column_dummy: str
-    corner_dummy: str
-
-
-# core and dummy cells of each array
-ARRAYS = {
-    "sky130": {
-        "tiled_array": Array(core="bitcell", row_dummy="dummy_row_cell",
-                             column_dummy="dummy_column_cell", corner_dummy="dummy_column_cell"),
-    },
-}
 
 EDGES = ("bottom", "top", "left", "right")
 
@@ -35,6 +20,28 @@ CORNERS = {
     "lower right": ("bottom", "right"),
     "upper left":  ("top",    "left"),
     "upper right": ("top",    "right"),
+}
+
+# dummy of each edge
+SIDES = {"row_dummy": ("bottom", "top"), "column_dummy": ("left", "right")}
+
+
+class Array(NamedTuple):
+    core:         str
+    row_dummy:    str | None = None
+    column_dummy: str | None = None
+    corner_dummy: str | None = None
+    edges:        tuple = EDGES
+
+
+# core and dummy cells of each array, and the edges that carry dummies
+ARRAYS = {
+    "sky130": {
+        "tiled_array": Array(core="bitcell", row_dummy="dummy_row_cell",
+                             column_dummy="dummy_column_cell", corner_dummy="dummy_column_cell",
+                             edges=EDGES),
+        "bit_slice":   Array(core="bitcell", row_dummy="dummy_row_cell", edges=bit_slice.ARRAY_EDGES),
+    },
 }
 
 
@@ -59,8 +66,33 @@ def pitch_box(layout, name, boundary):
     return shapes.bbox()
 
 
-def instance_boxes(layout, cell, array, boundary):
-    names   = set(array)
+def listed_sides(array):
+    """Edges and corners of array that must carry dummies, in the order of EDGES and CORNERS."""
+    edges   = (array.edges,) if isinstance(array.edges, str) else tuple(array.edges)
+    unknown = sorted(set(edges) - set(EDGES))
+    if unknown:
+        raise CheckError(f"its entry in ARRAYS names the unknown edge{'s' if len(unknown) > 1 else ''} "
+                         f"{', '.join(map(repr, unknown))} (the edges are {', '.join(EDGES)})")
+    if not edges:
+        raise CheckError("its entry in ARRAYS lists no edges, so nothing of it would be checked")
+    for role, sides in SIDES.items():
+        listed = [edge for edge in sides if edge in edges]
+        if listed and getattr(array, role) is None:
+            raise CheckError(f"its entry in ARRAYS lists the {' and '.join(listed)} "
+                             f"edge{'s' if len(listed) > 1 else ''} but no {role.replace('_', ' ')}")
+    corners = [corner for corner, pair in CORNERS.items() if all(edge in edges for edge in pair)]
+    if corners and array.corner_dummy is None:
+        raise CheckError(f"its entry in ARRAYS lists the {', '.join(corners)} "
+                         f"corner{'s' if len(corners) > 1 else ''} but no corner dummy")
+    return [edge for edge in EDGES if edge in edges], corners
+
+
+def cell_names(array):
+    named = (array.core, array.row_dummy, array.column_dummy, array.corner_dummy)
+    return {name for name in named if name is not None}
+
+
+def instance_boxes(layout, cell, names, boundary):
     found   = gds.placements(layout, cell, names)
     pitches = {name: pitch_box(layout, name, boundary) for name in sorted({name for name, _ in found})}
     boxes   = {name: [] for name in names}
@@ -100,8 +132,8 @@ def along(box, edge):
     return (box.left, box.right) if edge in ("bottom", "top") else (box.bottom, box.top)
 
 
-def edge_sites(core, columns, rows):
-    for edge in EDGES:
+def edge_sites(core, columns, rows, edges):
+    for edge in edges:
         horizontal = edge in ("bottom", "top")
         line       = {"bottom": core.bottom, "top": core.top, "left": core.left, "right": core.right}[edge]
         for number, (low, high) in enumerate(columns if horizontal else rows):
@@ -135,22 +167,25 @@ def corner_fault(boxes, wanted, others, core, edges):
 
 
 def check_array(layout, cell, array, boundary):
-    boxes         = instance_boxes(layout, cell, array, boundary)
-    columns, rows = core_grid(boxes[array.core], array.core)
-    core          = db.Box(columns[0][0], rows[0][0], columns[-1][1], rows[-1][1])
-    dummies       = {array.row_dummy, array.column_dummy, array.corner_dummy}
+    edges, corners = listed_sides(array)
+    names          = cell_names(array)
+    boxes          = instance_boxes(layout, cell, names, boundary)
+    columns, rows  = core_grid(boxes[array.core], array.core)
+    core           = db.Box(columns[0][0], rows[0][0], columns[-1][1], rows[-1][1])
+    dummies        = names - {array.core}
 
     flags = []
-    for label, mark, edge, low, high in edge_sites(core, columns, rows):
-        wanted = array.row_dummy if edge in ("bottom", "top") else array.column_dummy
+    for label, mark, edge, low, high in edge_sites(core, columns, rows, edges):
+        wanted = array.row_dummy if edge in SIDES["row_dummy"] else array.column_dummy
         fault  = edge_fault(boxes, wanted, sorted(dummies - {wanted}), core, edge, low, high)
         if fault:
             flags.append(f"{label} at {gds.location(mark, layout.dbu)} {fault}")
-    for corner, edges in CORNERS.items():
-        x     = core.left if "left" in edges else core.right
-        y     = core.bottom if "bottom" in edges else core.top
+    for corner in corners:
+        pair  = CORNERS[corner]
+        x     = core.left if "left" in pair else core.right
+        y     = core.bottom if "bottom" in pair else core.top
         mark  = db.Box(x, y, x, y)
-        fault = corner_fault(boxes, array.corner_dummy, sorted(dummies - {array.corner_dummy}), core, edges)
+        fault = corner_fault(boxes, array.corner_dummy, sorted(dummies - {array.corner_dummy}), core, pair)
         if fault:
             flags.append(f"{corner} corner at {gds.location(mark, layout.dbu)} {fault}")
     return flags
