@@ -97,40 +97,51 @@ The tests are in tests/test_checks.py. Each builds its GDS at run time into a te
 
 ### 3.1 Rules
 
-An array holds a core of core-cell instances and a ring of dummy instances round it. The check finds the core and flags each place on its edge where the dummy is missing, off its place or of the wrong type. The following rules are enforced:
+An array holds a core of core-cell instances and dummy instances beyond the edges that its entry lists (section 3.4). The check finds the core and flags each place on a listed edge where the dummy is missing, off its place or of the wrong type. The following rules are enforced:
 
-1. Along the bottom and top edges, each core column must have a row dummy beyond the edge. Its pitch box must abut the core and span the whole width of the column.
-2. Along the left and right edges, each core row must have a column dummy beyond the edge. Its pitch box must abut the core and span the whole height of the row.
-3. Each of the four corners must hold the corner dummy of the array. The inner corner of its pitch box must lie on the corner of the core.
-4. A dummy of another type that abuts the core on part of a site fails the site, even where the right dummy is present too. A row dummy on the left edge and a column dummy along the top both fail in this way.
+1. Along a listed bottom or top edge, each core column must have a row dummy beyond the edge. Its pitch box must abut the core and span the whole width of the column.
+2. Along a listed left or right edge, each core row must have a column dummy beyond the edge. Its pitch box must abut the core and span the whole height of the row.
+3. Each corner whose two edges are both listed must hold the corner dummy of the array. The inner corner of its pitch box must lie on the corner of the core.
+4. A dummy of the entry that abuts the core on part of a site of another dummy fails the site, even where the right dummy is present too. A row dummy on the left edge and a column dummy along the top both fail in this way.
 
 A dummy abuts the core when the inner side of its pitch box lies on the edge of the core. A dummy one grid step (5 nm) or one pitch away from the edge, or one grid step into the core, does not abut it and fails, and so does a dummy shifted one grid step along the edge. A dummy that spans two or more columns or rows serves each of them.
 
-For tiled_array the corner dummy is dummy_column_cell, so each dummy column ends in the two corners of its side. A dummy_row_cell in a corner fails.
+For tiled_array all four edges are listed and the corner dummy is dummy_column_cell, so each dummy column ends in the two corners of its side. A dummy_row_cell in a corner fails.
 
-### 3.2 Pitch boxes
+### 3.2 Edges not listed
+
+An edge that the entry does not list is not checked. A dummy is not required beyond it, and a cell of any other kind may sit there, including a core-size cell such as a dummy column or the core of a neighbouring array. Neither is a fault of this check. A corner is checked only when both of its edges are listed, so an entry with only the bottom and top edges checks no corner.
+
+This is what the designer of a slice expects. bit_slice carries a dummy row above and below its core but no dummy column, because slices abut side by side in the demo array and the outer edges of the demo array take the dummy columns. Those dummy columns can only be checked on the demo array itself, as an array with an entry of its own.
+
+Note that a core cell beyond an unlisted edge is not ignored. It joins the core, which must still form a full grid (section 3.3).
+
+### 3.3 Pitch boxes
 
 The drawn shapes of a cell are not its pitch box. The bitcell, for example, has contacts centred on its edges that reach beyond its pitch of 5.690 µm by 0.960 µm. The check therefore reads the boundary box that Magic writes into each cell.
 
 yertime.layout sets the property FIXED_BBOX of each cell to its outline, and Cell.instance refuses a cell without an outline. The GDS style of the sky130A Magic technology writes the FIXED_BBOX of a cell as a box on prBoundary 235/4 (the layer BOUND, made from the cell boundary). The check takes that box from the cell itself, not from its subcells, and maps it through the transformation of each instance and of each level above it. A core or dummy cell that is placed but lacks this box, or holds more than one shape on it, fails the array as not checked. The boundary layer of each kit is given by the table BOUNDARY_LAYERS of yertime/checks/layers.py.
 
-Instances are collected through the whole hierarchy below the array. The search stops at a core or dummy cell, so a dummy built from bitcells adds no core instance. Instances may be flipped and turned by multiples of 90 degrees. Any other rotation fails the array.
+Instances are collected through the whole hierarchy below the array, at any depth. In bit_slice the bitcells and dummy rows are placed in the cell slice_array, which is placed in bit_slice, so they are two levels below the checked cell. The search stops at a core or dummy cell of the entry, so a dummy built from bitcells adds no core instance. Other cells, such as the column cells of a slice, are searched and add nothing. Instances may be flipped and turned by multiples of 90 degrees. Any other rotation fails the array.
 
 The pitch boxes of the core instances must form a full grid of abutting columns and rows. A missing or doubled core instance, or a column or row moved by one grid step, fails the array as not checked, because its edges are then undefined. Column 0 is the leftmost column of the core and row 0 its lowest row.
 
-### 3.3 Inputs
+### 3.4 Inputs
 
-The arrays are listed in the table ARRAYS of yertime/checks/edge_dummies.py, by kit. Each entry names the core cell and the three dummy cells. The following table gives the entries.
+The arrays are listed in the table ARRAYS of yertime/checks/edge_dummies.py, by kit. Each entry names the core cell, the edges that must carry dummies and the dummy cell of each kind that a listed edge or corner needs. The edges of bit_slice are read from ARRAY_EDGES of yertime.cells.bit_slice, the module that draws its array. The following table gives the entries.
 
-| Kit | Array | Core | Row dummy | Column dummy | Corner dummy |
-|-----|-------|------|-----------|--------------|--------------|
-| sky130 | tiled_array | bitcell | dummy_row_cell | dummy_column_cell | dummy_column_cell |
+| Kit | Array | Core | Edges | Corners | Row dummy | Column dummy | Corner dummy |
+|-----|-------|------|-------|---------|-----------|--------------|--------------|
+| sky130 | tiled_array | bitcell | bottom, top, left, right | all four | dummy_row_cell | dummy_column_cell | dummy_column_cell |
+| sky130 | bit_slice | bitcell | bottom, top | none | dummy_row_cell | none | none |
 
-A further array, such as bit_slice or demo_array, is added with one entry, and `make checks` then reads it. An array that is not in the table fails as not checked, because its core and dummy cells are unknown.
+The edge words are bottom, top, left and right. An entry that names another word, lists no edge, or lists an edge or a corner without its dummy cell is refused, and the array counts as not checked. A further array, such as demo_array, is added with one entry, and `make checks` then reads it. An array that is not in the table fails as not checked, because its core and dummy cells are unknown.
 
-### 3.4 Messages
+`make checks` reads every array of the table. The GDS of bit_slice is written only once its layout exists, and until then the check fails on that array with the message of a missing GDS file.
 
-The position in each message is the middle of the site on the edge of the core, or the corner of the core, in µm. Lines come in the order bottom, top, left and right edge, each from column 0 or row 0 upwards, followed by the lower left, lower right, upper left and upper right corners. The fixed phrase of a missing dummy is `no dummy beyond the core`. The following table gives the messages for tiled_array.
+### 3.5 Messages
+
+The position in each message is the middle of the site on the edge of the core, or the corner of the core, in µm, in the coordinates of the checked cell. Lines come in the order bottom, top, left and right edge, each from column 0 or row 0 upwards, followed by the lower left, lower right, upper left and upper right corners. Edges and corners that the entry does not list give no lines. The fixed phrase of a missing dummy is `no dummy beyond the core`. The following table gives the messages for tiled_array. bit_slice gives the bottom and top edge messages only.
 
 | Message | Meaning |
 |---------|---------|
@@ -153,17 +164,23 @@ The following table gives the messages of an array that cannot be checked, in ad
 | `ARRAY: the prBoundary 235/4 shapes of CELL are not one box` | a placed cell has several boundary shapes or a boundary that is not a rectangle |
 | `ARRAY: CELL at (X, Y) um is turned by A degrees, not by a multiple of 90` | an instance at an angle |
 | `ARRAY: not a listed array of kit 'KIT', so its core and dummy cells are unknown (listed: ...)` | the array has no entry in ARRAYS |
+| `ARRAY: its entry in ARRAYS names the unknown edge 'WORD' (the edges are bottom, top, left, right)` | an edge word of the entry is not one of the four |
+| `ARRAY: its entry in ARRAYS lists no edges, so nothing of it would be checked` | the entry lists no edge |
+| `ARRAY: its entry in ARRAYS lists the EDGE edge but no KIND dummy` | a listed edge has no row or column dummy in the entry |
+| `ARRAY: its entry in ARRAYS lists the CORNER corner but no corner dummy` | both edges of a corner are listed and the entry has no corner dummy |
 | `edge_dummies: no arrays to check` | the list is empty |
 | `edge_dummies: no boundary layer for kit 'KIT': the known kits are sky130` | the kit has no entry in BOUNDARY_LAYERS |
 
-### 3.5 Tests
+### 3.6 Tests
 
-The tests are in tests/test_checks_edges.py. Most of them write the array with klayout.db, on a core pitch of 5.690 µm by 0.960 µm with odd columns flipped in x and odd rows in y. The row dummy is 0.600 µm high and the column dummy 1.200 µm wide, and the outline of the column dummy is placed off its origin. Each leaf cell holds a metal box that reaches beyond its pitch box, so that a check reading the drawn shapes fails. Two tests build with yertime.layout and Magic. The following table lists what the tests cover.
+The tests are in tests/test_checks_edges.py. Most of them write the array with klayout.db, on a core pitch of 5.690 µm by 0.960 µm with odd columns flipped in x and odd rows in y. The row dummy is 0.600 µm high and the column dummy 1.200 µm wide, and the outline of the column dummy is placed off its origin. Each leaf cell holds a metal box that reaches beyond its pitch box, so that a check reading the drawn shapes fails. The slice-like arrays have a core of 16 rows by 2 columns (ARRAY_ROWS and ARRAY_COLUMNS of yertime.cells.bit_slice) with a dummy row above and below. Their leaves are placed in a cell slice_array, which is placed in the checked cell bit_slice at (3.000, 8.000) µm beside a cell of metal standing for the column cells. Two tests build with yertime.layout and Magic. The following table lists what the tests cover.
 
 | Test | Catches |
 |------|---------|
 | test_boundary_layer_matches_the_kit | a boundary layer that differs from the kit's KLayout layer properties or from the layer that Magic's GDS style fills from FIXED_BBOX |
-| test_tiled_array_entry | a change of the core, dummy or corner cells of tiled_array |
+| test_tiled_array_entry | a change of the core, dummy or corner cells of tiled_array, of its four edges and corners, or of the list of arrays |
+| test_bit_slice_entry | a change of the core or row dummy of bit_slice, or edges typed again instead of read from ARRAY_EDGES |
+| test_every_kit_entry_is_well_formed | an entry of the table that the check would refuse |
 | test_unknown_kit_names_the_known_ones | a kit without a boundary layer or a list of arrays |
 | test_clean_array_passes | a false flag on the 4 by 4 array with dummies on four sides, with core or dummies written first |
 | test_clean_arrays_of_other_sizes_pass | a false flag on cores of 1 by 1, 3 by 2 and 2 by 3 |
@@ -189,6 +206,17 @@ The tests are in tests/test_checks_edges.py. Most of them write the array with k
 | test_core_that_is_not_a_full_grid_fails | a core with a hole, a gap, an overlap or a doubled instance checked |
 | test_turned_instance_fails | an instance at 45 degrees accepted |
 | test_array_not_in_the_table_fails, test_empty_list_fails | an unknown array or an empty list passed |
+| test_clean_slice_passes_at_any_depth | a false flag on the slice with its leaves one, two or three levels below the checked cell |
+| test_slice_without_a_dummy_row_names_its_edge | a missing bottom or top dummy row taken as present, or named on the wrong edge, at two and three levels |
+| test_mirrored_array_cell_names_the_edge_of_the_slice | an edge named in the coordinates of slice_array instead of those of the slice, when slice_array is mirrored in y |
+| test_dummy_row_one_cell_short_fails | a dummy row one cell short of the core width, in each column of each edge |
+| test_dummy_row_cells_one_grid_step_narrow_fail | row dummies 5 nm narrower than the core column taken as covering it |
+| test_slice_with_all_four_edges_listed_fails | the edges of the entry ignored, so that the slice passes without dummy columns and corners when all four edges are listed |
+| test_unlisted_edges_take_any_cell | a false flag on a dummy column, a core-size cell of another kind or a row dummy in a corner beyond edges that are not listed |
+| test_entry_given_one_edge_as_a_word | an entry whose edges are the single word top misread letter by letter |
+| test_corner_needs_both_of_its_edges_listed | a corner checked although one of its edges is not listed, or a listed corner left unchecked |
+| test_faulty_entry_is_refused, test_entry_without_row_dummy_is_refused | an entry with an unknown edge word, no edges, or a listed edge or corner without its dummy cell taken as valid |
+| test_missing_slice_gds_fails, test_slice_gds_holding_only_its_array_cell_fails, test_slice_without_core_fails | a missing GDS of the slice, a GDS holding slice_array but not bit_slice, or a slice of dummies only passed |
 | test_clean_array_beside_a_bad_one_still_fails | a clean array hiding a flagged and a missing one, in both orders |
 | test_magic_array_is_read | a misread of the instances that Magic writes, for the clean array and with the left dummy column removed |
 | test_built_bitcell_carries_its_pitch_box | a bitcell built by Magic without a boundary box equal to its outline |
