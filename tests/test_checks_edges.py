@@ -18,6 +18,7 @@ from yertime.checks import CheckError, count, edge_dummies, layers
 from yertime.checks.edge_dummies import Array
 from yertime.kits import sizes, sky130
 from yertime.layout import Box, Cell
+from yertime.primitives import tiled_array
 
 ROOT     = Path(__file__).resolve().parents[1]
 BOUNDARY = layers.boundary_layer("sky130")
@@ -813,6 +814,35 @@ def test_magic_array_is_read(tmp_path, complete):
     else:
         assert status == 1
         assert lines == [missing(key) for key in side_keys("left")] + [summary(SIZE + 2)]
+
+
+def magic_slice(edges):
+    # core-size leaves, because the array generator takes dummies of the core pitch only
+    leaves = {}
+    for name in ("bitcell", ROW_DUMMY):
+        leaves[name] = Cell(name)
+        leaves[name].paint("first_metal", Box(-OVERHANG, -OVERHANG, WIDTH, HEIGHT))
+        leaves[name].outline = Box(0, 0, WIDTH, HEIGHT)
+    array = tiled_array.tiled(bit_slice.ARRAY, leaves["bitcell"], SLICE_ROWS, SLICE_COLUMNS, edges,
+                              dummy_row=leaves[ROW_DUMMY])
+    # the core at the origin of the slice tests
+    top    = Cell("bit_slice")
+    bottom = SLICE_ORIGIN[1] - (HEIGHT if "bottom" in edges else 0)
+    top.instance(array, SLICE_ORIGIN[0], bottom)
+    top.outline = Box(SLICE_ORIGIN[0], bottom, SLICE_ORIGIN[0] + array.outline.width, bottom + array.outline.height)
+    return top
+
+
+@pytest.mark.parametrize("edges", [bit_slice.ARRAY_EDGES, ("top",)], ids=["both_rows", "bottom_row_removed"])
+def test_magic_slice_is_read(tmp_path, edges):
+    # slice_array drawn by the array generator and placed in bit_slice
+    gds = layout.build(magic_slice(edges), sky130, tmp_path)
+    lines, status = check(gds.parent, "bit_slice")
+    if set(edges) == {"bottom", "top"}:
+        assert (lines, status) == (["edge_dummies: 1 array clean"], 0)
+    else:
+        assert status == 1
+        assert lines == [slice_missing(key) for key in slice_keys("bottom")] + [summary(SLICE_COLUMNS)]
 
 
 def test_built_bitcell_carries_its_pitch_box(tmp_path):

@@ -173,7 +173,7 @@ The following table gives the messages of an array that cannot be checked, in ad
 
 ### 3.6 Tests
 
-The tests are in tests/test_checks_edges.py. Most of them write the array with klayout.db, on a core pitch of 5.690 µm by 0.960 µm with odd columns flipped in x and odd rows in y. The row dummy is 0.600 µm high and the column dummy 1.200 µm wide, and the outline of the column dummy is placed off its origin. Each leaf cell holds a metal box that reaches beyond its pitch box, so that a check reading the drawn shapes fails. The slice-like arrays have a core of 16 rows by 2 columns (ARRAY_ROWS and ARRAY_COLUMNS of yertime.cells.bit_slice) with a dummy row above and below. Their leaves are placed in a cell slice_array, which is placed in the checked cell bit_slice at (3.000, 8.000) µm beside a cell of metal standing for the column cells. Two tests build with yertime.layout and Magic. The following table lists what the tests cover.
+The tests are in tests/test_checks_edges.py. Most of them write the array with klayout.db, on a core pitch of 5.690 µm by 0.960 µm with odd columns flipped in x and odd rows in y. The row dummy is 0.600 µm high and the column dummy 1.200 µm wide, and the outline of the column dummy is placed off its origin. Each leaf cell holds a metal box that reaches beyond its pitch box, so that a check reading the drawn shapes fails. The slice-like arrays have a core of 16 rows by 2 columns (ARRAY_ROWS and ARRAY_COLUMNS of yertime.cells.bit_slice) with a dummy row above and below. Their leaves are placed in a cell slice_array, which is placed in the checked cell bit_slice at (3.000, 8.000) µm beside a cell of metal standing for the column cells. Three tests build with yertime.layout and Magic. The following table lists what the tests cover.
 
 | Test | Catches |
 |------|---------|
@@ -219,5 +219,6 @@ The tests are in tests/test_checks_edges.py. Most of them write the array with k
 | test_missing_slice_gds_fails, test_slice_gds_holding_only_its_array_cell_fails, test_slice_without_core_fails | a missing GDS of the slice, a GDS holding slice_array but not bit_slice, or a slice of dummies only passed |
 | test_clean_array_beside_a_bad_one_still_fails | a clean array hiding a flagged and a missing one, in both orders |
 | test_magic_array_is_read | a misread of the instances that Magic writes, for the clean array and with the left dummy column removed |
+| test_magic_slice_is_read | a misread of a slice whose slice_array is drawn by the array generator of tiled_array and written by Magic, with both dummy rows and with the bottom one left out |
 | test_built_bitcell_carries_its_pitch_box | a bitcell built by Magic without a boundary box equal to its outline |
 | test_command_exit_codes, test_command_checks_the_listed_arrays_by_default, test_command_line_errors_fail, test_command_without_klayout_fails | wrong exit codes or output of the command |
