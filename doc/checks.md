@@ -110,9 +110,9 @@ For tiled_array all four edges are listed and the corner dummy is dummy_column_c
 
 ### 3.2 Edges not listed
 
-An edge that the entry does not list is not checked. A dummy is not required beyond it, and a cell of any other kind may sit there, including a core-size cell such as a dummy column or the core of a neighbouring array. Neither is a fault of this check. A corner is checked only when both of its edges are listed, so an entry with only the bottom and top edges checks no corner.
+An edge that the entry does not list is not checked. A dummy is not required beyond it, and a cell of another kind may sit there, including a core-size cell (a dummy column, for example). Neither is a fault of this check. A corner is checked only when both of its edges are listed, so an entry with only the bottom and top edges checks no corner.
 
-This is what the designer of a slice expects. bit_slice carries a dummy row above and below its core but no dummy column, because slices abut side by side in the demo array and the outer edges of the demo array take the dummy columns. Those dummy columns can only be checked on the demo array itself, as an array with an entry of its own.
+This is what the designer of a slice expects. bit_slice carries a dummy row above and below its core but no dummy column, because slices abut side by side in demo_array and the outer edges of demo_array take the dummy columns. Those dummy columns can only be checked on demo_array itself, as an array with an entry of its own.
 
 Note that a core cell beyond an unlisted edge is not ignored. It joins the core, which must still form a full grid (section 3.3).
 
@@ -141,7 +141,7 @@ The edge words are bottom, top, left and right. An entry that names another word
 
 ### 3.5 Messages
 
-The position in each message is the middle of the site on the edge of the core, or the corner of the core, in µm, in the coordinates of the checked cell. Lines come in the order bottom, top, left and right edge, each from column 0 or row 0 upwards, followed by the lower left, lower right, upper left and upper right corners. Edges and corners that the entry does not list give no lines. The fixed phrase of a missing dummy is `no dummy beyond the core`. The following table gives the messages for tiled_array. bit_slice gives the bottom and top edge messages only.
+The position in each message is the middle of the site on the edge of the core, or the corner of the core, in µm, in the coordinates of the checked cell. Lines come in the order bottom, top, left and right edge, each from column 0 or row 0 upwards, followed by the lower left, lower right, upper left and upper right corners. Edges and corners that the entry does not list give no lines. The fixed phrase of a missing dummy is `no dummy beyond the core`. The following table gives the messages for tiled_array. Of the site messages, bit_slice can give only the first, on its bottom and top edges, because its entry names one dummy cell.
 
 | Message | Meaning |
 |---------|---------|
