@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from yertime.measure import MeasureError, butterfly, offset, resolve, write
+from yertime.measure import MeasureError, butterfly, offset, resolve, slice_rw, write
 from yertime.measure.curves import supply
 from yertime.measure.table import read_traces
 
@@ -70,7 +70,13 @@ def sa_resolve(folder, vdd):
     return {"resolve_ps": figure(path, "transient", resolve.transient_resolve, path, vdd, scale=1e12)}
 
 
-COMMANDS = {"snm": snm, "write_margin": write_margin, "sa_offset": sa_offset, "sa_resolve": sa_resolve}
+def slice_errors(folder, vdd):
+    wrong, taken = slice_rw.transient_count(folder / slice_rw.TRANSIENT, vdd)
+    return {"wrong_bits": wrong, "samples": taken}
+
+
+COMMANDS = {"snm": snm, "write_margin": write_margin, "sa_offset": sa_offset, "sa_resolve": sa_resolve,
+            "slice_rw": slice_errors}
 
 
 def main(argv=None):
