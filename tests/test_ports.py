@@ -10,11 +10,19 @@ from pathlib import Path
 import pytest
 
 from yertime import cells, layout, xschem
+from yertime.cells import bit_slice, bitcell
 from yertime.kits import sizes, sky130
+from yertime.primitives.tiled_array import port_order
 
 ROOT   = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "sram_sky130.toml"
 NAMES  = cells.cell_names("sky130")
+
+# schematics of cells not registered yet, with their declared order
+UNREGISTERED = {
+    "bit_slice":   bit_slice.PORTS,
+    "slice_array": port_order(bitcell.PORTS, bit_slice.ARRAY_ROWS, bit_slice.ARRAY_COLUMNS),
+}
 
 
 @pytest.fixture(scope="module")
@@ -84,3 +92,13 @@ def test_folded_subckt_lines_are_joined(text, ports):
 @pytest.mark.parametrize("name", NAMES)
 def test_schematic_follows_the_declared_order(name, netlists):
     assert subckt_ports(netlists[name]) == declared(name)
+
+
+@pytest.mark.parametrize("name", sorted(UNREGISTERED))
+def test_unregistered_schematic_follows_the_declared_order(name, tmp_path):
+    kit_tcl = tmp_path / "kit.tcl"
+    kit_tcl.write_text(sizes.kit_tcl("sky130", sizes.load("sky130")))
+    os.environ.setdefault("HOME", str(tmp_path))
+    out = tmp_path / f"{name}.spice"
+    xschem.netlist(ROOT / "xschem" / "cells" / f"{name}.sch", "cell", out, tmp_path / "xschem", kit_tcl)
+    assert subckt_ports(out.read_text()) == UNREGISTERED[name]

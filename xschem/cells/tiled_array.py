@@ -47,7 +47,7 @@ def direction(port):
     return "in" if port.rstrip("0123456789") in ROW_NETS else "inout"
 
 
-def schematic(name, rows, columns, edges):
+def schematic(name="tiled_array", rows=tiled_array.ROWS, columns=tiled_array.COLUMNS, edges=tiled_array.EDGES):
     lines = ["v {xschem version=3.4.7 file_version=1.2", *banner(f"{name}.sch", rows, columns), "}",
              "G {}", "K {}", "V {}", "S {}", "E {}"]
     for number, port in enumerate(port_order(bitcell.PORTS, rows, columns), start=1):
