@@ -288,11 +288,14 @@ def test_broken_transient_prints_nothing(monkeypatch, capsys, tmp_path, case, me
     assert message in err
 
 
-# slice_rw at tt and 1.8 V on the schematic, SAE at a 100 mV split
-def test_recorded_run(monkeypatch, capsys):
-    status, out, err = post(monkeypatch, capsys, "slice_rw", CASES / "tt")
+# Runs at tt and 1.8 V on the schematic, SAE at a 100 mV and a 300 mV split,
+# thinned by thin.py. At 100 mV DOUT keeps its first level, so every read of
+# 1 is wrong twice and five writes hold the wrong level.
+@pytest.mark.parametrize("case, wrong", [("tt", 13), ("tt_split_300mv", 0)])
+def test_recorded_run(monkeypatch, capsys, case, wrong):
+    status, out, err = post(monkeypatch, capsys, "slice_rw", CASES / case)
     assert (status, err) == (0, "")
-    assert out == "wrong_bits = 10.0000\nsamples = 23.0000\n"
+    assert out == f"wrong_bits = {wrong}.0000\nsamples = 23.0000\n"
 
 
 # ----------------------------------------------------------------------------
