@@ -8,14 +8,14 @@ import sys
 from pathlib import Path
 
 from yertime.cells.bit_slice import ARRAY_COLUMNS, ARRAY_ROWS
-from yertime.measure.slice_rw import (ACCESS, EDGE, OPERATIONS, PRECHARGE, SELECT, START, TRACES, TRANSIENT,
-                                      WINDOW, cycle_start, stop_time)
+from yertime.measure.slice_rw import (ACCESS, EDGE, OPERATIONS, PRECHARGE, SELECT, TRACES, TRANSIENT, WINDOW,
+                                      cycle_start, stop_time)
 
-HERE    = Path(__file__).resolve().parent
-CELLS   = HERE.parent / "cells"
-LOAD    = "20f"      # DOUT pin and its wire
-SPLIT   = 0.1        # V between SBL and SBLB that fires SAE
-FIRING  = "15f"      # with 1 kOhm, a 33 ps SAE edge from 10% to 90%
+HERE     = Path(__file__).resolve().parent
+CELLS    = HERE.parent / "cells"
+LOAD     = "20f"     # DOUT pin and its wire
+SPLIT    = 0.1       # V between SBL and SBLB that fires SAE
+FIRING   = "15f"     # with 1 kOhm, a 33 ps SAE edge from 10% to 90%
 MAX_STEP = "10p"
 
 PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", re.MULTILINE)
