@@ -100,9 +100,6 @@ def initial_conditions(operations):
         for column in range(ARRAY_COLUMNS):
             bit = stored(row, column, operations)
             nodes.append((f"xdut.xarray.xcore_r{row}_c{column}", bit))
-    for edge in ("bottom", "top"):
-        for column in range(ARRAY_COLUMNS):
-            nodes.append((f"xdut.xarray.xdummy_{edge}_c{column}.xcell", 0))
 
     # the output latch holds the complement of the first read
     first = next(bit for kind, row, column, bit in operations if kind == "read")
