@@ -50,8 +50,8 @@ def test_unknown_label_layer_fails(tmp_path):
 
 def test_role_without_layer_fails(tmp_path):
     cell = probe()
-    cell.paint("third_metal", Box(0, 0, 300, 300))
-    with pytest.raises(LayoutError, match="'third_metal' has no layer"):
+    cell.paint("fifth_metal", Box(0, 0, 300, 300))
+    with pytest.raises(LayoutError, match="'fifth_metal' has no layer"):
         layout.build(cell, sky130, tmp_path)
 
 

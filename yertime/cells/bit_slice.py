@@ -50,7 +50,7 @@ def vias(kit):
         beyond=((rule["via.5a"] - rule["via.4a"], rule["m2.5"] - rule["m2.4"]),
                 (rule["via2.4a - via2.4"], 0),
                 (rule["via3.5 - via3.4"], 0)),
-        around=((0, 0), (0, rule["met3.4 - via2.4"]), (0, rule["met4.3 - via3.4"])),
+        around=((0, 0), (0, rule["met3.4"]), (0, rule["met4.3 - via3.4"])),
         width=(rule["m1.1"], rule["m2.1"], rule["met3.1"], rule["met4.1"]),
         space=(rule["m1.2"], rule["m2.2"], rule["met3.2"], rule["met4.2"]),
         area=(rule["m1.6"], rule["m2.6"], rule["met3.6"], rule["met4.4a"]))

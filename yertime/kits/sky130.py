@@ -100,7 +100,7 @@ RULES = {
     "m2.6":      67600,   # metal2 area, nm^2
     "via2.1a + 2 * via2.4": 280,   # Magic via2 tile, cut and border
     "via2.4a - via2.4":      45,   # metal2 beyond the via2 tile, one direction
-    "met3.4 - via2.4":       25,   # metal3 beyond the via2 tile
+    "met3.4":       25,   # metal3 beyond the via2 tile, as Magic counts it
     "met3.1":       300,   # metal3 width
     "met3.2":       300,   # metal3 spacing
     "met3.6":    240000,   # metal3 area, nm^2
