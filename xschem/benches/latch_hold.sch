@@ -23,18 +23,20 @@ C {vsource.sym} 0 480 0 0 {name=Vsae value="pwl(0 \{vdd\} \{load\} \{vdd\} \{loa
 C {lab_pin.sym} 0 450 0 1 {name=l21 lab=sae}
 C {gnd.sym} 0 510 0 0 {name=l22 lab=0}
 C {cells/dout_latch.sym} 300 0 0 0 {name=xtrue}
-C {lab_pin.sym} 220 -20 0 0 {name=l7 lab=sa_out}
-C {lab_pin.sym} 220 20 0 0 {name=l8 lab=sa_outb}
-C {lab_pin.sym} 380 -20 0 1 {name=l9 lab=dout_true}
+C {lab_pin.sym} 220 -40 0 0 {name=l7 lab=sa_out}
+C {lab_pin.sym} 220 0 0 0 {name=l8 lab=sa_outb}
+C {lab_pin.sym} 220 40 0 0 {name=l23 lab=sae}
+C {lab_pin.sym} 380 -40 0 1 {name=l9 lab=dout_true}
 C {lab_pin.sym} 300 -80 0 1 {name=l10 lab=vdd}
 C {gnd.sym} 300 80 0 0 {name=l11 lab=0}
 C {capa.sym} 460 10 0 0 {name=Ctrue value=20f}
 C {lab_pin.sym} 460 -20 0 1 {name=l12 lab=dout_true}
 C {gnd.sym} 460 40 0 0 {name=l13 lab=0}
 C {cells/dout_latch.sym} 300 240 0 0 {name=xreverse}
-C {lab_pin.sym} 220 220 0 0 {name=l14 lab=sa_outb}
-C {lab_pin.sym} 220 260 0 0 {name=l15 lab=sa_out}
-C {lab_pin.sym} 380 220 0 1 {name=l16 lab=dout_reverse}
+C {lab_pin.sym} 220 200 0 0 {name=l14 lab=sa_outb}
+C {lab_pin.sym} 220 240 0 0 {name=l15 lab=sa_out}
+C {lab_pin.sym} 220 280 0 0 {name=l24 lab=sae}
+C {lab_pin.sym} 380 200 0 1 {name=l16 lab=dout_reverse}
 C {lab_pin.sym} 300 160 0 1 {name=l17 lab=vdd}
 C {gnd.sym} 300 320 0 0 {name=l18 lab=0}
 C {capa.sym} 460 250 0 0 {name=Creverse value=20f}

@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ----------------------------------------------------------------------------
-* dout_latch.sym : NAND set/reset latch of the sense-amp outputs
+* dout_latch.sym : SAE-gated OAI21 latch of the sense-amp outputs
 * ----------------------------------------------------------------------------
 }
 G {}
@@ -11,21 +11,24 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -20 -60 -20 {}
-L 4 -80 20 -60 20 {}
-L 4 60 -20 80 -20 {}
+L 4 -80 -40 -60 -40 {}
+L 4 -80 0 -60 0 {}
+L 4 -80 40 -60 40 {}
+L 4 60 -40 80 -40 {}
 L 4 0 -80 0 -60 {}
 L 4 0 60 0 80 {}
 B 4 -60 -60 60 60 {}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=OUT dir=in}
-B 5 -82.5 17.5 -77.5 22.5 {name=OUTB dir=in}
-B 5 77.5 -22.5 82.5 -17.5 {name=DOUT dir=out}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=OUT dir=in}
+B 5 -82.5 -2.5 -77.5 2.5 {name=OUTB dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=SAE dir=in}
+B 5 77.5 -42.5 82.5 -37.5 {name=DOUT dir=out}
 B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
 B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
-T {@symname} 0 -10 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 10 0 0 0.2 0.2 {hcenter=true}
-T {OUT} -55 -27.5 0 0 0.15 0.15 {}
-T {OUTB} -55 12.5 0 0 0.15 0.15 {}
-T {DOUT} 55 -27.5 0 1 0.15 0.15 {}
+T {@symname} 0 -20 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 20 0 0 0.2 0.2 {hcenter=true}
+T {OUT} -55 -47.5 0 0 0.15 0.15 {}
+T {OUTB} -55 -7.5 0 0 0.15 0.15 {}
+T {SAE} -55 32.5 0 0 0.15 0.15 {}
+T {DOUT} 55 -47.5 0 1 0.15 0.15 {}
 T {VDD} 5 -55 0 0 0.15 0.15 {}
 T {VSS} 5 45 0 0 0.15 0.15 {}

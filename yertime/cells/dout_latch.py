@@ -1,63 +1,87 @@
 # ----------------------------------------------------------------------------
-# dout_latch.py : NAND set/reset latch of the sense-amp outputs
+# dout_latch.py : SAE-gated OAI21 latch of the sense-amp outputs
 # ----------------------------------------------------------------------------
 
-from dataclasses import dataclass
+from dataclasses import dataclass, fields, is_dataclass, replace
 
 from yertime.cells import bitcell
 from yertime.layout import Box, Cell, LayoutError
 from yertime.layout import device
 from yertime.layout.device import row, up
 
-PORTS   = ("OUT", "OUTB", "DOUT", "VDD", "VSS")
+PORTS   = ("OUT", "OUTB", "SAE", "DOUT", "VDD", "VSS")
 COLUMNS = 2      # bitcell columns spanned
 RAIL    = 480    # height of each supply rail
 
-# Each gate is a NAND2 of the sense-amp output (input) and a latch node
-# (feedback). The balance gate copies the driver's load onto OUT, so that
-# both sense-amp outputs see the same gates.
-#          name       size      input   feedback  output
-GATES = (("balance", "driver", "OUT",  "Q",      "DOUTB"),
-         ("reset",   "latch",  "OUT",  "Q",      "QB"),
-         ("set",     "latch",  "OUTB", "QB",     "Q"),
-         ("drive",   "driver", "OUTB", "QB",     "DOUT"))
+# Each gate is an OAI21: its output falls when the feedback is high and
+# either the input or SAE_B is high. Columns from the left; a mirrored
+# column has its input link on its right.
+#          name       size      input   feedback  output   mirrored
+GATES = (("reset",   "latch",  "OUT",  "Q",      "QB",    True),
+         ("balance", "driver", "OUT",  "Q",      "DOUTB", False),
+         ("drive",   "driver", "OUTB", "DOUTB",  "DOUT",  True),
+         ("set",     "latch",  "OUTB", "QB",     "Q",     False))
 LABELS  = ("Q", "QB", "DOUTB")
 
-# finger order of every device: input, then feedback
-ORDER   = "IF"
-N_ENDS  = {"I": "bottom", "F": "top"}
-P_ENDS  = {"I": "top", "F": "bottom"}
+# second-metal tracks of the channel, bottom to top
+TRACKS  = ("SAE_B", "SAE", "Q", "QB", "DOUTB", "SAE_B")
+
+# Finger order of the main devices: input, then enable. The NMOS pair shares
+# the stack diffusion between them; the PMOS pair is the series chain from
+# the output to VDD. The feedback device of each row stands apart, so that
+# its width can differ from the pair's.
+MAIN    = "IE"
+N_ENDS  = {"I": "bottom", "E": "top"}
+P_ENDS  = {"I": "top", "E": "bottom"}
 
 
 @dataclass(frozen=True)
-class Gate:
+class Column:
     name: str
     input: str
     feedback: str
     output: str
     nmos: device.Device
+    nmos_feedback: device.Device
     pmos: device.Device
+    pmos_feedback: device.Device
+    link: Box
     riser: Box
+    enable_strip: Box
     feedback_strip: Box
-    input_link: Box
     input_bars: tuple
     ground_riser: Box
-    supply_riser: Box
+    supply_risers: tuple
+    wires: tuple
+
+    def devices(self):
+        return (self.nmos, self.nmos_feedback, self.pmos, self.pmos_feedback)
 
     def metal(self):
-        return (self.riser, self.feedback_strip, self.input_link, *self.input_bars,
-                self.ground_riser, self.supply_riser)
+        return (self.link, self.riser, self.enable_strip, self.feedback_strip, *self.input_bars,
+                self.ground_riser, *self.supply_risers)
+
+
+@dataclass(frozen=True)
+class Inverter:
+    nmos: device.Device
+    pmos: device.Device
+    gate_strip: Box
+    ground_riser: Box
+    supply_riser: Box
+    wires: tuple
 
 
 @dataclass(frozen=True)
 class Plan:
     width: int
     height: int
-    gates: tuple
+    columns: tuple
+    inverter: Inverter
     via_half: int
     pad_half: int
-    track_y: dict
-    join_y: int
+    link_x: dict
+    track_y: tuple
     input_y: int
     vias: tuple
     wires: tuple
@@ -70,14 +94,19 @@ class Plan:
     outline: Box
 
 
-def devices(kit, table, size, output_via):
-    # Join the PMOS's two supply diffusions on a track, and bring its
-    # output diffusion to second metal, because a gate bar blocks both.
-    nmos = device.plan(kit, "nfet", table[f"{size}_pull_down_width"], table[f"{size}_pull_down_length"],
-                       ORDER, N_ENDS, joins=((0,),) if output_via else ())
-    pmos = device.plan(kit, "pfet", table[f"{size}_pull_up_width"], table[f"{size}_pull_up_length"],
-                       ORDER, P_ENDS, joins=((1,), (0, 2)))
-    return nmos, pmos
+def mirrored(value, axis):
+    """Mirror every box of a plan about the line x = axis."""
+    if isinstance(value, Box):
+        return value.mirror_x(axis)
+    if isinstance(value, tuple):
+        return tuple(mirrored(item, axis) for item in value)
+    if is_dataclass(value):
+        return replace(value, **{item.name: mirrored(getattr(value, item.name), axis) for item in fields(value)})
+    return value
+
+
+def moved(value, dx, dy):
+    return device.moved(value, dx, dy)
 
 
 def centre_x(box):
@@ -86,6 +115,44 @@ def centre_x(box):
 
 def centre_y(box):
     return (box.bottom + box.top) // 2
+
+
+def sized(table, key):
+    return table[f"{key}_width"], table[f"{key}_length"]
+
+
+def gate_devices(kit, table, size_name):
+    """Main pair and feedback device of each row, each at its diffusion's lower left."""
+    nmos = device.plan(kit, "nfet", *sized(table, f"{size_name}_pull_down"), MAIN, N_ENDS,
+                       joins=((1,), (0, 2)))
+    nmos_feedback = device.plan(kit, "nfet", *sized(table, f"{size_name}_pull_down"), "F", {"F": "top"},
+                                joins=((0,),))
+    pmos = device.plan(kit, "pfet", *sized(table, f"{size_name}_pull_up"), MAIN, P_ENDS, joins=((0,),))
+    pmos_feedback = device.plan(kit, "pfet", *sized(table, f"{size_name}_feedback_up"), "F", {"F": "bottom"},
+                                joins=((1,),))
+    return nmos, nmos_feedback, pmos, pmos_feedback
+
+
+def inverter_devices(kit, table):
+    nmos = device.plan(kit, "nfet", *sized(table, "inverter_pull_down"), "G", {"G": "top"}, joins=((0,),))
+    pmos = device.plan(kit, "pfet", *sized(table, "inverter_pull_up"), "G", {"G": "bottom"}, joins=((0,),))
+    return nmos, pmos
+
+
+def metal_range(plan, role="first_metal"):
+    boxes = [box for layer, box in plan.shapes if layer == role]
+    return min(box.bottom for box in boxes), max(box.top for box in boxes)
+
+
+def poly_range(plan):
+    boxes = [box for layer, box in plan.shapes if layer == "poly"]
+    return min(box.bottom for box in boxes), max(box.top for box in boxes)
+
+
+def bar_contacts(plan, side):
+    """Lowest and highest edge of the poly-contact metal of the bars at one side."""
+    bars = [bar for bar in plan.gates if bar.end == side]
+    return min(bar.local.bottom for bar in bars), max(bar.local.top for bar in bars)
 
 
 def tap_strip(kit, left, right, y, tap):
@@ -104,6 +171,75 @@ def tap_strip(kit, left, right, y, tap):
     return tuple(shapes), y + tap_half
 
 
+def column(kit, planned, name, input_net, feedback, output, nmos_top, pmos_bottom, supply_top,
+           link_bottom, link_top, via_half, pad_half):
+    """One gate with its input link centred on x = 0 and its devices to the right."""
+    rule = kit.RULES
+    grid = kit.GRID
+    m1_space = rule["m1.2"]
+    nmos, nmos_feedback, pmos, pmos_feedback = planned
+    link = Box(-via_half, link_bottom, via_half, link_top)
+
+    # main pairs beside the link, feedback devices a diffusion space further
+    left = link.right + m1_space - nmos.straps[0].metal.left
+    left += -left % grid
+    apart = left + nmos.diffusion.right + rule["diff/tap.3"]
+    nmos = nmos.moved(left, nmos_top - nmos.width)
+    nmos_feedback = nmos_feedback.moved(apart, nmos_top - nmos_feedback.width)
+    pmos = pmos.moved(left, pmos_bottom)
+    pmos_feedback = pmos_feedback.moved(apart, pmos_bottom)
+
+    # output: the first straps of both pairs joined across the channel
+    low, high = nmos.straps[0].metal, pmos.straps[0].metal
+    riser = Box(low.left, low.bottom, low.right, high.top)
+
+    # enable and feedback bars joined across the channel
+    strips = []
+    for lower, upper, finger in ((nmos.gate("E", "top"), pmos.gate("E", "bottom"), nmos.fingers[1]),
+                                 (nmos_feedback.gate("F", "top"), pmos_feedback.gate("F", "bottom"),
+                                  nmos_feedback.fingers[0])):
+        x = centre_x(finger)
+        strips.append(Box(x - via_half, lower.metal.bottom, x + via_half, upper.metal.top))
+    enable_strip, feedback_strip = strips
+
+    # input bars out to the link
+    input_bars = tuple(Box(link.left, bar.metal.bottom, bar.metal.right, bar.metal.top)
+                       for bar in (nmos.gate("I", "bottom"), pmos.gate("I", "top")))
+
+    # supply diffusions to the rails
+    ground = nmos_feedback.straps[1].metal
+    ground_riser = Box(ground.left, 0, ground.right, ground.top)
+    supply_risers = tuple(Box(strap.metal.left, strap.metal.bottom, strap.metal.right, supply_top)
+                          for strap in (pmos.straps[2], pmos_feedback.straps[0]))
+
+    # stack diffusions on second metal; PMOS outputs joined on second metal
+    wire = rule["m2.1"] // 2
+    stack_y = centre_y(nmos.tracks[0])
+    stack = Box(centre_x(nmos.straps[1].metal) - pad_half, stack_y - wire,
+                centre_x(nmos_feedback.straps[0].metal) + pad_half, stack_y + wire)
+    chain_y = centre_y(pmos.tracks[0])
+    hold_x, hold_y = centre_x(pmos_feedback.straps[1].metal), centre_y(pmos_feedback.tracks[0])
+    chain = Box(centre_x(pmos.straps[0].metal) - pad_half, chain_y - wire, hold_x + wire, chain_y + wire)
+    drop = Box(hold_x - wire, min(chain_y, hold_y) - wire, hold_x + wire, max(chain_y, hold_y) + wire)
+
+    for bar, other in ((nmos.gate("I", "bottom").metal, ground_riser),
+                       (pmos.gate("I", "top").metal, supply_risers[0])):
+        if bar.right + m1_space > other.left:
+            raise LayoutError(f"dout_latch: the input bar of gate {name} meets a supply riser")
+    return Column(name=name, input=input_net, feedback=feedback, output=output, nmos=nmos,
+                  nmos_feedback=nmos_feedback, pmos=pmos, pmos_feedback=pmos_feedback, link=link, riser=riser,
+                  enable_strip=enable_strip, feedback_strip=feedback_strip, input_bars=input_bars,
+                  ground_riser=ground_riser, supply_risers=supply_risers, wires=(stack, chain, drop))
+
+
+def extent(column_plan):
+    """Left and right edge of a column's diffusion and first metal."""
+    boxes = [box for part in column_plan.devices() for layer, box in part.shapes
+             if layer in ("ndiff", "pdiff", "first_metal", "local_interconnect", "poly")]
+    boxes += list(column_plan.metal())
+    return min(box.left for box in boxes), max(box.right for box in boxes)
+
+
 def plan(kit, sizes):
     rule = kit.RULES
     grid = kit.GRID
@@ -113,10 +249,12 @@ def plan(kit, sizes):
     via_end = rule["via.5a"] - rule["via.4a"]
     pad_half = rule["via.1a_a"] // 2 + rule["m2.5"]
     mcon_half = rule["mcon.1"] // 2
-    m1_space, m2_space = rule["m1.2"], rule["m2.2"]
-    track_pitch = 2 * via_half + m2_space
-    outputs = [name for name, _, _, _, output in GATES if output == "DOUT"]
-    planned = [devices(kit, table, size, name in outputs) for name, size, _, _, _ in GATES]
+    m1_space = rule["m1.2"]
+    track_pitch = 2 * via_half + rule["m2.2"]
+    planned = {name: gate_devices(kit, table, size_name) for name, size_name, *_ in GATES}
+    inverter_nmos, inverter_pmos = inverter_devices(kit, table)
+    nmos_all = [part for parts in planned.values() for part in parts[:2]] + [inverter_nmos]
+    pmos_all = [part for parts in planned.values() for part in parts[2:]] + [inverter_pmos]
 
     # substrate taps under the ground rail
     edge = max(rule["diff/tap.10"], up(rule["diff/tap.3"] // 2, grid))
@@ -124,123 +262,130 @@ def plan(kit, sizes):
     ground_taps, tap_top = tap_strip(kit, edge, width - edge, RAIL // 2, "ptap")
 
     # NMOS row, diffusions aligned at the top
-    nmos_top = max(max(RAIL + m1_space - nmos.gate("I", "bottom").metal.bottom,
-                       tap_top + rule["poly.4"] - nmos.gate("I", "bottom").poly.bottom) + nmos.width
-                   for nmos, _ in planned)
-    nmos_top = up(nmos_top, grid)
+    nmos_top = up(max(max(RAIL + m1_space - metal_range(part)[0], tap_top + rule["poly.4"] - poly_range(part)[0])
+                      + part.width for part in nmos_all), grid)
 
-    # channel: two latch tracks, then the output joins, clear of the bar contacts
-    bar_contact_top = max(centre_y(nmos.gate("F", "top").local) - nmos.width for nmos, _ in planned) + mcon_half
-    q_y = up(nmos_top + bar_contact_top + grid + via_half, grid)
-    track_y = {"Q": q_y, "QB": q_y + track_pitch}
-    join_y = track_y["QB"] + track_pitch
+    # channel tracks, every via clear of the bar contacts
+    first = max(bar_contacts(part, "top")[1] - part.width for part in nmos_all)
+    track_0 = up(nmos_top + first + grid + via_half, grid)
+    track_y = tuple(track_0 + index * track_pitch for index in range(len(TRACKS)))
 
     # PMOS row, diffusions aligned at the bottom
-    pmos_bottom = max(max(track_y["QB"] + via_half + grid + mcon_half - centre_y(pmos.gate("F", "bottom").local),
-                          join_y + via_half + via_end + m1_space - pmos.straps[0].metal.bottom,
-                          nmos_top + nmos.gate("F", "top").poly.top - nmos.width + rule["poly.2"]
-                          - pmos.gate("F", "bottom").poly.bottom,
-                          nmos_top + rule["diff/tap.9"] - pmos.well.bottom)
-                      for nmos, pmos in planned)
-    pmos_bottom = up(pmos_bottom, grid)
+    nmos_poly_top = max(poly_range(part)[1] - part.width for part in nmos_all)
+    pmos_bottom = up(max(max(track_y[-1] + via_half + grid - bar_contacts(part, "bottom")[0],
+                             nmos_top + nmos_poly_top + rule["poly.2"] - poly_range(part)[0],
+                             nmos_top + rule["diff/tap.9"] - part.well.bottom)
+                         for part in pmos_all), grid)
 
-    # input joins over the PMOS row, then the supply rail and well taps
-    input_y = pmos_bottom + max(centre_y(pmos.gate("I", "top").local) for _, pmos in planned)
-    supply_bottom = up(max(max(input_y + via_half + via_end, pmos_bottom + pmos.gate("I", "top").metal.top)
-                           for _, pmos in planned) + m1_space, grid)
+    # input pins above the tallest input bar, then the supply rail
+    input_y = pmos_bottom + max(centre_y(pmos.gate("I", "top").metal) for *_, pmos, _ in planned.values())
+    link_top = input_y + via_half + via_end
+    link_bottom = nmos_top + min(nmos.gate("I", "bottom").metal.bottom - nmos.width
+                                 for nmos, *_ in planned.values())
+    pmos_metal_top = max(metal_range(part)[1] for part in pmos_all)
+    supply_bottom = up(max(link_top, pmos_bottom + pmos_metal_top) + m1_space, grid)
     supply_rail = Box(0, supply_bottom, width, supply_bottom + RAIL)
     supply_taps, well_tap_top = tap_strip(kit, edge, width - edge, supply_bottom + RAIL // 2, "ntap")
     height = up(max(well_tap_top + rule["diff/tap.10"], supply_rail.top), grid)
 
-    # gates, one to each quarter of the width
-    pitch = width // len(GATES)
-    gates, vias = [], []
-    for index, ((name, _, input_net, feedback, output), (nmos, pmos)) in enumerate(zip(GATES, planned)):
-        shift = centre_x(nmos.fingers[1]) - centre_x(pmos.fingers[1])
-        link_right = min(nmos.straps[0].metal.left, pmos.straps[0].metal.left + shift) - m1_space
-        span_left = link_right - 2 * via_half
-        span = max(nmos.outline.right, pmos.outline.right + shift) - span_left
-        x = index * pitch + (pitch - span) // 2 - span_left
-        x -= x % grid
-        if span + m1_space > pitch:
-            raise LayoutError(f"dout_latch: gate {name} is {span} nm wide, more than a quarter "
-                              f"of the {width} nm cell")
-        nmos = nmos.moved(x, nmos_top - nmos.width)
-        pmos = pmos.moved(x + shift, pmos_bottom)
-        link_right += x
+    # columns in local place, each input link centred on x = 0
+    local = {}
+    for name, size_name, input_net, feedback, output, mirror in GATES:
+        built = column(kit, planned[name], name, input_net, feedback, output, nmos_top, pmos_bottom,
+                       supply_rail.top, link_bottom, link_top, via_half, pad_half)
+        local[name] = mirrored(built, 0) if mirror else built
 
-        # output diffusion up to the join, then over to the PMOS output
-        strap = nmos.straps[0].metal
-        riser = Box(strap.left, strap.bottom, strap.right, join_y + via_half + via_end)
-        bar = nmos.gate("F", "top").metal
-        if riser.right + m1_space > bar.left or riser.width < 2 * via_half:
-            raise LayoutError(f"dout_latch: the output riser of gate {name} meets its feedback bar")
+    # The left pair mirrors the right pair about the centre, and the
+    # inverter sits between them.
+    centre = width // 2
+    centre -= centre % grid
+    inner = -extent(local["drive"])[0]
+    outer = extent(local["set"])[1]
+    half_inverter = (inverter_nmos.diffusion.right + 2 * rule["diff/tap.3"]) // 2
+    lowest = centre + half_inverter + inner
+    highest = width - edge - outer
+    if lowest > highest:
+        raise LayoutError(f"dout_latch: the gates and the inverter need {2 * (half_inverter + inner + outer + edge)} "
+                          f"nm, more than the {width} nm cell")
+    right_link = (lowest + highest) // 2
+    right_link -= right_link % grid
+    link_x = {"OUTB": right_link, "OUT": 2 * centre - right_link}
+    columns = []
+    for name, size_name, input_net, feedback, output, mirror in GATES:
+        columns.append(moved(local[name], link_x[input_net], 0))
 
-        # feedback bars of both devices joined across the channel
-        finger = centre_x(nmos.fingers[1])
-        strip = Box(finger - via_half, bar.bottom, finger + via_half, pmos.gate("F", "bottom").metal.top)
+    # inverter at the centre, its output on second metal to both SAE_B tracks
+    inverter_x = centre - inverter_nmos.diffusion.right // 2
+    inverter_x -= inverter_x % grid
+    inverter_nmos = inverter_nmos.moved(inverter_x, nmos_top - inverter_nmos.width)
+    inverter_pmos = inverter_pmos.moved(inverter_x, pmos_bottom)
+    finger = centre_x(inverter_nmos.fingers[0])
+    gate_strip = Box(finger - via_half, inverter_nmos.gate("G", "top").metal.bottom,
+                     finger + via_half, inverter_pmos.gate("G", "bottom").metal.top)
+    ground = inverter_nmos.straps[1].metal
+    supply = inverter_pmos.straps[1].metal
+    wire = rule["m2.1"] // 2
+    low_x = centre_x(inverter_nmos.straps[0].metal)
+    high_x = centre_x(inverter_pmos.straps[0].metal)
+    inverter = Inverter(
+        nmos=inverter_nmos, pmos=inverter_pmos, gate_strip=gate_strip,
+        ground_riser=Box(ground.left, 0, ground.right, ground.top),
+        supply_riser=Box(supply.left, supply.bottom, supply.right, supply_rail.top),
+        wires=(Box(low_x - wire, centre_y(inverter_nmos.tracks[0]) - wire, low_x + wire, track_y[0] + wire),
+               Box(high_x - wire, track_y[-1] - wire, high_x + wire, centre_y(inverter_pmos.tracks[0]) + wire)))
 
-        # input bars joined beside the devices, up to the input join
-        link = Box(link_right - 2 * via_half, nmos.gate("I", "bottom").metal.bottom,
-                   link_right, input_y + via_half + via_end)
-        input_bars = tuple(Box(link.left, bar.bottom, bar.right, bar.top)
-                           for bar in (nmos.gate("I", "bottom").metal, pmos.gate("I", "top").metal))
+    # channel vias: outputs on their riser, feedback and enable on their strips
+    taps = {net: [] for net in TRACKS}
+    for part in columns:
+        if part.output in taps:
+            taps[part.output].append(centre_x(part.riser))
+        taps[part.feedback].append(centre_x(part.feedback_strip))
+        taps["SAE_B"].append(centre_x(part.enable_strip))
+    taps["SAE"].append(centre_x(gate_strip))
+    vias, wires = [], []
+    for net, y in zip(TRACKS, track_y):
+        xs = taps[net] + ([low_x, high_x] if net == "SAE_B" else [])
+        vias += [(x, y) for x in taps[net]]
+        if net == "SAE":
+            left, right = 0, width
+        else:
+            left, right = min(xs) - pad_half, max(xs) + pad_half
+        wires.append(Box(left, y - wire, right, y + wire))
 
-        # supply diffusions to the rails
-        ground = nmos.straps[2].metal
-        supply = pmos.straps[2].metal
-        ground_riser = Box(ground.left, ground_rail.bottom, ground.right, ground.top)
-        supply_riser = Box(supply.left, supply.bottom, supply.right, supply_rail.top)
-        for bar_box, riser_box in ((nmos.gate("I", "bottom").metal, ground_riser),
-                                   (pmos.gate("I", "top").metal, supply_riser)):
-            if bar_box.right + m1_space > riser_box.left:
-                raise LayoutError(f"dout_latch: the input bar of gate {name} meets a supply riser")
-
-        gates.append(Gate(name=name, input=input_net, feedback=feedback, output=output, nmos=nmos, pmos=pmos,
-                          riser=riser, feedback_strip=strip, input_link=link, input_bars=input_bars,
-                          ground_riser=ground_riser, supply_riser=supply_riser))
-        vias.append((centre_x(riser), join_y))
-        vias.append((centre_x(link), input_y))
-
-    # second metal: output joins, latch tracks, input joins
-    wires = []
-    for gate in gates:
-        output_x = centre_x(gate.pmos.straps[1].metal)
-        riser_x = centre_x(gate.riser)
-        wires.append(Box(min(riser_x, output_x) - via_half, join_y - via_half,
-                         max(riser_x, output_x) + via_half, join_y + via_half))
-        wires.append(Box(output_x - via_half, join_y - via_half,
-                         output_x + via_half, centre_y(gate.pmos.tracks[0]) + via_half))
-    for net, y in track_y.items():
-        taps = [centre_x(gate.feedback_strip) for gate in gates if gate.feedback == net]
-        taps += [centre_x(gate.riser) for gate in gates if gate.output == net]
-        vias += [(x, y) for x in taps]
-        wires.append(Box(min(taps) - pad_half, y - rule["m2.1"] // 2, max(taps) + pad_half, y + rule["m2.1"] // 2))
+    # input pins up to the top edge
     ports = []
-    for net, side in (("OUT", min), ("OUTB", max)):
-        links = [centre_x(gate.input_link) for gate in gates if gate.input == net]
-        wires.append(Box(min(links) - via_half, input_y - via_half, max(links) + via_half, input_y + via_half))
-        stub = Box(side(links) - via_half, input_y - via_half, side(links) + via_half, height)
+    for net in ("OUT", "OUTB"):
+        x = link_x[net]
+        vias.append((x, input_y))
+        stub = Box(x - via_half, input_y - via_half, x + via_half, height)
         wires.append(stub)
         ports.append((net, "second_metal", Box(stub.left, height - 2 * via_half, stub.right, height), "signal"))
+    sae_y = track_y[TRACKS.index("SAE")]
+    ports.append(("SAE", "second_metal", Box(0, sae_y - wire, width, sae_y + wire), "signal"))
 
-    # driver output down to the cell's bottom edge
-    driver = next(gate for gate in gates if gate.output == "DOUT")
+    # driver output down to the bottom edge, from the far output diffusion
+    driver = next(part for part in columns if part.output == "DOUT")
     output_x = centre_x(driver.nmos.straps[0].metal)
-    stub = Box(output_x - via_half, 0, output_x + via_half, centre_y(driver.nmos.tracks[0]) + via_half)
+    stub = Box(output_x - via_half, 0, output_x + via_half, centre_y(driver.nmos.tracks[1]) + via_half)
     wires.append(stub)
     ports += [("DOUT", "second_metal", Box(stub.left, 0, stub.right, 2 * via_half), "signal"),
               ("VDD", "first_metal", supply_rail, "power"),
               ("VSS", "first_metal", ground_rail, "ground")]
-    labels = tuple((gate.output, "first_metal", gate.riser) for gate in gates if gate.output in LABELS)
+    labels = tuple((part.output, "first_metal", part.riser) for part in columns if part.output in LABELS)
+    labels += (("SAE_B", "first_metal", next(part.enable_strip for part in columns)),)
 
     wires += [Box(x - pad_half, y - via_half, x + pad_half, y + via_half) for x, y in vias]
+    for part in columns:
+        wires += list(part.wires)
+    wires += list(inverter.wires)
 
-    well = Box(0, min(gate.pmos.well.bottom for gate in gates), width, height)
-    return Plan(width=width, height=height, gates=tuple(gates), via_half=via_half, pad_half=pad_half,
-                track_y=track_y, join_y=join_y, input_y=input_y, vias=tuple(vias), wires=tuple(wires),
-                ground_rail=ground_rail, supply_rail=supply_rail, taps=ground_taps + supply_taps, well=well,
-                ports=tuple(ports), labels=labels, outline=Box(0, 0, width, height))
+    well = Box(0, min(part.well.bottom for part in (*(c.pmos for c in columns), *(c.pmos_feedback for c in columns),
+                                                     inverter_pmos)), width, height)
+    return Plan(width=width, height=height, columns=tuple(columns), inverter=inverter, via_half=via_half,
+                pad_half=pad_half, link_x=link_x, track_y=track_y, input_y=input_y, vias=tuple(vias),
+                wires=tuple(wires), ground_rail=ground_rail, supply_rail=supply_rail,
+                taps=ground_taps + supply_taps, well=well, ports=tuple(ports), labels=labels,
+                outline=Box(0, 0, width, height))
 
 
 def layout(kit, sizes):
@@ -252,11 +397,16 @@ def layout(kit, sizes):
     for box in (p.ground_rail, p.supply_rail):
         cell.paint("first_metal", box)
 
-    for gate in p.gates:
-        gate.nmos.paint(cell)
-        gate.pmos.paint(cell)
-        for box in gate.metal():
+    for part in p.columns:
+        for planned in part.devices():
+            planned.paint(cell)
+        for box in part.metal():
             cell.paint("first_metal", box)
+    inverter = p.inverter
+    for planned in (inverter.nmos, inverter.pmos):
+        planned.paint(cell)
+    for box in (inverter.gate_strip, inverter.ground_riser, inverter.supply_riser):
+        cell.paint("first_metal", box)
 
     for x, y in p.vias:
         cell.paint("first_via", Box(x - p.via_half, y - p.via_half, x + p.via_half, y + p.via_half))
