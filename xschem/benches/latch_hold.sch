@@ -13,13 +13,13 @@ T {write-throughs pull one output to 0 V with SAE low; xtrue loads 0, reads 1 th
 C {vsource.sym} 0 0 0 0 {name=Vdd value="\{vdd\}"}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vdd}
 C {gnd.sym} 0 30 0 0 {name=l2 lab=0}
-C {vsource.sym} 0 160 0 0 {name=Vout value="pwl(0 0 \{load + edge\} 0 \{load + 2 * edge\} \{vdd\} \{write_2\} \{vdd\} \{write_2 + edge\} 0 \{write_2 + edge + write\} 0 \{write_2 + 2 * edge + write\} \{vdd\} \{fall_2\} \{vdd\} \{fall_2 + edge\} 0 \{close_2 + edge\} 0 \{close_2 + 2 * edge\} \{vdd\})"}
+C {vsource.sym} 0 160 0 0 {name=Vout value="pwl(0 0 \{load + edge\} 0 \{load + 2 * edge\} \{vdd\} \{write_2\} \{vdd\} \{write_2 + edge\} 0 \{write_2 + edge + write\} 0 \{write_2 + 2 * edge + write\} \{vdd\} \{fall_2\} \{vdd\} \{fall_2 + edge\} 0 \{fall_2 + 2 * edge + resolve\} 0 \{fall_2 + 3 * edge + resolve\} \{vdd\})"}
 C {lab_pin.sym} 0 130 0 1 {name=l3 lab=sa_out}
 C {gnd.sym} 0 190 0 0 {name=l4 lab=0}
-C {vsource.sym} 0 320 0 0 {name=Voutb value="pwl(0 \{vdd\} \{write_1\} \{vdd\} \{write_1 + edge\} 0 \{write_1 + edge + write\} 0 \{write_1 + 2 * edge + write\} \{vdd\} \{fall_1\} \{vdd\} \{fall_1 + edge\} 0 \{close_1 + edge\} 0 \{close_1 + 2 * edge\} \{vdd\} \{write_3\} \{vdd\} \{write_3 + edge\} 0 \{write_3 + edge + write\} 0 \{write_3 + 2 * edge + write\} \{vdd\})"}
+C {vsource.sym} 0 320 0 0 {name=Voutb value="pwl(0 \{vdd\} \{write_1\} \{vdd\} \{write_1 + edge\} 0 \{write_1 + edge + write\} 0 \{write_1 + 2 * edge + write\} \{vdd\} \{fall_1\} \{vdd\} \{fall_1 + edge\} 0 \{fall_1 + 2 * edge + resolve\} 0 \{fall_1 + 3 * edge + resolve\} \{vdd\} \{write_3\} \{vdd\} \{write_3 + edge\} 0 \{write_3 + edge + write\} 0 \{write_3 + 2 * edge + write\} \{vdd\})"}
 C {lab_pin.sym} 0 290 0 1 {name=l5 lab=sa_outb}
 C {gnd.sym} 0 350 0 0 {name=l6 lab=0}
-C {vsource.sym} 0 480 0 0 {name=Vsae value="pwl(0 \{vdd\} \{load\} \{vdd\} \{load + edge\} 0 \{read_1\} 0 \{read_1 + edge\} \{vdd\} \{close_1\} \{vdd\} \{close_1 + edge\} 0 \{read_2\} 0 \{read_2 + edge\} \{vdd\} \{close_2\} \{vdd\} \{close_2 + edge\} 0)"}
+C {vsource.sym} 0 480 0 0 {name=Vsae value="pwl(0 \{vdd\} \{load\} \{vdd\} \{load + edge\} 0 \{read_1\} 0 \{read_1 + edge\} \{vdd\} \{fall_1 + edge + resolve\} \{vdd\} \{fall_1 + 2 * edge + resolve\} 0 \{read_2\} 0 \{read_2 + edge\} \{vdd\} \{fall_2 + edge + resolve\} \{vdd\} \{fall_2 + 2 * edge + resolve\} 0)"}
 C {lab_pin.sym} 0 450 0 1 {name=l21 lab=sae}
 C {gnd.sym} 0 510 0 0 {name=l22 lab=0}
 C {cells/dout_latch.sym} 300 0 0 0 {name=xtrue}
@@ -52,26 +52,24 @@ C {code_shown.sym} 0 620 0 0 {name=commands only_toplevel=true value="
 .param pause   = 2u
 .param load    = 0.5n
 
-* events: write-through, read (SAE rise, output fall, SAE fall), settle
+* events: write-through, then read (SAE rise, output fall) and settle
 .param write_1 = 2n
 .param read_1  = \{write_1 + 2 * edge + write + settle\}
 .param fall_1  = \{read_1 + sense\}
-.param close_1 = \{fall_1 + edge + resolve\}
-.param write_2 = \{close_1 + 2 * edge + settle\}
+.param write_2 = \{fall_1 + 3 * edge + resolve + settle\}
 .param read_2  = \{write_2 + 2 * edge + write + pause\}
 .param fall_2  = \{read_2 + sense\}
-.param close_2 = \{fall_2 + edge + resolve\}
-.param write_3 = \{close_2 + 2 * edge + settle\}
+.param write_3 = \{fall_2 + 3 * edge + resolve + settle\}
 .param stop    = \{write_3 + 2 * edge + write + pause\}
 
 * samples: held load, after each write-through and read, end of each pause
 .csparam vdd_value = \{vdd\}
 .csparam sample_0  = \{write_1 - settle / 2\}
 .csparam sample_1  = \{write_1 + 2 * edge + write + settle / 2\}
-.csparam sample_2  = \{close_1 + 2 * edge + settle / 2\}
+.csparam sample_2  = \{fall_1 + 3 * edge + resolve + settle / 2\}
 .csparam sample_3  = \{write_2 + 2 * edge + write + settle / 2\}
 .csparam sample_4  = \{read_2\}
-.csparam sample_5  = \{close_2 + 2 * edge + settle / 2\}
+.csparam sample_5  = \{fall_2 + 3 * edge + resolve + settle / 2\}
 .csparam sample_6  = \{write_3 + 2 * edge + write + settle / 2\}
 .csparam sample_7  = \{stop - settle / 2\}
 
