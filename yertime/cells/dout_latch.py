@@ -248,7 +248,6 @@ def plan(kit, sizes):
     via_half = rule["via.1a + 2 * via.4a"] // 2
     via_end = rule["via.5a"] - rule["via.4a"]
     pad_half = rule["via.1a_a"] // 2 + rule["m2.5"]
-    mcon_half = rule["mcon.1"] // 2
     m1_space = rule["m1.2"]
     track_pitch = 2 * via_half + rule["m2.2"]
     planned = {name: gate_devices(kit, table, size_name) for name, size_name, *_ in GATES}
