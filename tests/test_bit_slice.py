@@ -230,3 +230,42 @@ def test_output_routes_do_not_cross(plan):
         for other in near["OUTB"]:
             assert box.right <= other.left or other.right <= box.left or box.top <= other.bottom \
                 or other.top <= box.bottom
+
+
+# ----------------------------------------------------------------------------
+# SAE tap
+# ----------------------------------------------------------------------------
+
+def blocker(x, y):
+    # a part holding one second-metal shape near (x, y) and a line to tap
+    cell = Cell("part", paints=[("second_metal", Box(x - 100, y + 300, x + 100, y + 500)),
+                                ("second_metal", Box(0, y - 70, 20000, y + 70))],
+                outline=Box(0, 0, 20000, 2 * y))
+    return bit_slice.Place("part", cell, 0, 0)
+
+
+def test_sae_tap_skips_a_blocked_place(v):
+    place = blocker(1000, 1000)
+    line_box = Box(0, 930, 20000, 1070)
+    found = bit_slice.clear_x(range(1000, 3000, 5), [(place, line_box, 1, 1000)], v, sky130.GRID)
+    assert found is not None and found > 1000
+    pad_box = bit_slice.pad(bit_slice.stack(v, sky130.GRID, found, 1000, 1, 3), "second_metal")
+    assert pad_box.left - 1100 >= v.space[1] or pad_box.top <= 1300 - v.space[1]
+    assert bit_slice.clear_x(range(found - 5, found - 4, 5), [(place, line_box, 1, 1000)], v, sky130.GRID) is None
+
+
+def test_sae_tap_with_no_room_is_none(v):
+    place = blocker(1000, 1000)
+    line_box = Box(0, 930, 20000, 1070)
+    assert bit_slice.clear_x(range(900, 1100, 5), [(place, line_box, 1, 1000)], v, sky130.GRID) is None
+
+
+def test_sae_reaches_the_latch(plan):
+    places = {place.name: place for place in plan.places}
+    latch_line = places["latch"].port("SAE")[1]
+    sa_line = places["sa"].port("SAE")[1]
+    low, high = (latch_line.bottom + latch_line.top) // 2, (sa_line.bottom + sa_line.top) // 2
+    jogs = [box for box in shapes(plan, "fourth_metal")
+            if box.bottom + box.width // 2 == low and box.top - box.width // 2 == high]
+    assert len(jogs) == 1
+    assert latch_line.left <= jogs[0].left and jogs[0].right <= latch_line.right

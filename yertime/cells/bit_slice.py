@@ -107,6 +107,29 @@ def bend(role, start, end, width):
     return line(role, start, corner, width) + line(role, corner, end, width)
 
 
+def apart(box, other, space):
+    return (box.left >= other.right + space or other.left >= box.right + space
+            or box.bottom >= other.top + space or other.bottom >= box.top + space)
+
+
+def clear_x(candidates, taps, v, grid):
+    """First x where a via stack onto each (place, line, level, y) keeps the
+    spacing of every metal of its part, the line itself aside."""
+    for x in candidates:
+        fits = True
+        for place, line_box, low, y in taps:
+            for role, box in stack(v, grid, x, y, low, 3):
+                if role not in METALS[:2]:
+                    continue
+                others = [place.moved(shape) for shape in place.cell.shapes(role)]
+                if not all(apart(box, other, v.space[METALS.index(role)]) for other in others
+                           if apart(other, line_box, 0) or role != METALS[low]):
+                    fits = False
+        if fits:
+            return x
+    return None
+
+
 def centre_x(box):
     return (box.left + box.right) // 2
 
@@ -257,20 +280,25 @@ def plan(kit, sizes):
         shapes += bend("third_metal", start, end, route_width)
         labels.append((name, "third_metal", centred(end[0], start[1], route_width, route_width)))
 
-    # SAE of the sense amp down to the latch's SAE line, beside the output routes
+    # SAE of the sense amp down to the latch's SAE line, at the first place
+    # from the left edge where both via stacks clear the wiring of the parts
     _, sae_line = sa_place.port("SAE")
+    sae_role = port_boxes(sa, "SAE")[0][0]
+    latch_role, latch_line = latch_place.port("SAE")
     out_xs = [centre_x(latch_place.port(name, "second_metal")[1]) for name in ("OUT", "OUTB")]
+    sae_width = even(v.tile[2] + 2 * v.around[2][1], grid)
     sae_pad = pad(stack(v, grid, 0, 0, 0, 3), "third_metal").width // 2
-    sae_x = min(out_xs) - route_width // 2 - v.space[2] - sae_pad
-    sae_x -= sae_x % grid
-    sae_y = centre_y(sae_line)
-    shapes += stack(v, grid, sae_x, sae_y, level(port_boxes(sa, "SAE")[0][0]), 3)
-    latch_sae = latch_place.ports("SAE")
-    if latch_sae:
-        role, box = latch_sae[0]
-        shapes += stack(v, grid, sae_x, centre_y(box), level(role), 3)
-        shapes += line("fourth_metal", (sae_x, centre_y(box)), (sae_x, sae_y), v.tile[2] + 2 * v.around[2][1])
-    ports.append(("SAE", port_boxes(sa, "SAE")[0][0], sa_place.moved(port_boxes(sa, "SAE")[0][1]), "signal"))
+    first = sae_width // 2 + v.space[3] // 2
+    last = min(out_xs) - route_width // 2 - v.space[2] - sae_pad
+    sae_x = clear_x(range(first - first % grid, last, grid), [
+        (sa_place, sae_line, level(sae_role), centre_y(sae_line)),
+        (latch_place, latch_line, level(latch_role), centre_y(latch_line))], v, grid)
+    if sae_x is None:
+        raise LayoutError("bit_slice: no room for the SAE via stacks left of the output routes")
+    shapes += stack(v, grid, sae_x, centre_y(sae_line), level(sae_role), 3)
+    shapes += stack(v, grid, sae_x, centre_y(latch_line), level(latch_role), 3)
+    shapes += line("fourth_metal", (sae_x, centre_y(latch_line)), (sae_x, centre_y(sae_line)), sae_width)
+    ports.append(("SAE", sae_role, sae_line, "signal"))
 
     # DIN down to the bottom edge on fourth metal
     _, din = driver.port("DIN")
