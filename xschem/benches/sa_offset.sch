@@ -8,7 +8,7 @@ K {}
 V {}
 S {}
 E {}
-T {higher input at VDD, lower input a split below; 3 fF output load} 220 -220 0 0 0.3 0.3 {}
+T {higher input at VDD, lower input a split below; 16 fF output load, the input of the output latch} 220 -220 0 0 0.3 0.3 {}
 C {vsource.sym} 0 0 0 0 {name=Vdd value="\{vdd\}"}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vdd}
 C {gnd.sym} 0 30 0 0 {name=l2 lab=0}
@@ -29,10 +29,10 @@ C {lab_pin.sym} 600 -40 0 1 {name=l12 lab=out}
 C {lab_pin.sym} 600 0 0 1 {name=l13 lab=outb}
 C {lab_pin.sym} 520 -80 0 1 {name=l14 lab=vdd}
 C {gnd.sym} 520 80 0 0 {name=l15 lab=0}
-C {capa.sym} 700 30 0 0 {name=Cout value=3f}
+C {capa.sym} 700 30 0 0 {name=Cout value=16f}
 C {lab_pin.sym} 700 0 0 1 {name=l16 lab=out}
 C {gnd.sym} 700 60 0 0 {name=l17 lab=0}
-C {capa.sym} 800 30 0 0 {name=Coutb value=3f}
+C {capa.sym} 800 30 0 0 {name=Coutb value=16f}
 C {lab_pin.sym} 800 0 0 1 {name=l18 lab=outb}
 C {gnd.sym} 800 60 0 0 {name=l19 lab=0}
 C {code_shown.sym} 0 160 0 0 {name=commands only_toplevel=true value="

@@ -1,6 +1,6 @@
 v {xschem version=3.4.7 file_version=1.2
 * ----------------------------------------------------------------------------
-* sense_amp.sym : cross-coupled latch sense amp, isolated inputs
+* sense_amp.sym : StrongARM latch sense amp, gate inputs
 * ----------------------------------------------------------------------------
 }
 G {}

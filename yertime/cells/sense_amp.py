@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# sense_amp.py : latch sense amp in common centroid, two rings
+# sense_amp.py : StrongARM latch sense amp, pairs in common centroid
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass, fields, is_dataclass, replace
@@ -10,25 +10,26 @@ from yertime.layout import device
 from yertime.layout.device import bounding, down, up
 from yertime.primitives import guard_ring, matched_pair
 
-PORTS   = ("BL", "BLB", "SAE", "OUT", "OUTB", "VDD", "VSS")
-FINGERS = 2    # fingers of each device
+PORTS  = ("BL", "BLB", "SAE", "OUT", "OUTB", "VDD", "VSS")
+LABELS = ("X", "Y", "TAIL")
 
-# nets of the two latch pairs, by the names of matched_pair
-LATCH_N = {"DA": "OUT", "DB": "OUTB", "GA": "OUTB", "GB": "OUT", "S": "TAIL"}
-LATCH_P = {"DA": "OUTB", "DB": "OUT", "GA": "OUT", "GB": "OUTB", "S": "VDD"}
+# fingers of each device of a pair, half of them in each outer segment
+FINGERS = 4
 
-# input pair A BB A, its diffusion broken between the devices: device,
-# finger order, dummies and the net of each diffusion from the left
-INPUT = (("input_a", "A",  (1, 0), ("BL", "BL", "OUT")),
-         ("input_b", "BB", (0, 0), ("OUTB", "BLB", "OUTB")),
-         ("input_a", "A",  (0, 1), ("OUT", "BL", "BL")))
+# nets of the PMOS latch pair, by the names of matched_pair
+LATCH_P = {"DA": "OUT", "DB": "OUTB", "GA": "OUTB", "GB": "OUT", "S": "VDD"}
 
-# tail: two fingers around a shared drain
-TAIL = ("VSS", "TAIL", "VSS")
+# Keep the OUT and OUTB pins clear for a via2 pad of the level above, and
+# the supply rails clear where the level above drops its via stacks.
+PIN_PAD     = (280, 370)
+PIN_SPACE   = 140
+STACK_X     = {"VDD": 5210, "VSS": 6470}
+STACK_CLEAR = 300
 
-# Keep first metal of a latch node 1 um from SAE metal beside it, because
-# 0.1 fF from SAE to one latch node alone offsets the latch by 16 mV.
-SAE_SPACE = 1000
+# VSS rail and the lowest second metal above the bottom edge, where the
+# output latch below keeps its VDD rail and its pins
+VSS_BOTTOM  = 145
+LOWEST_WIRE = 615
 
 
 def flipped(value, axis):
@@ -42,12 +43,8 @@ def flipped(value, axis):
     return value
 
 
-def finger_width(table, name, grid):
-    width = table[f"{name}_width"]
-    if width % (FINGERS * grid):
-        raise LayoutError(f"sense_amp: {name}_width {width} nm does not split into {FINGERS} fingers "
-                          f"on the {grid} nm grid")
-    return width // FINGERS
+def centre_x(box):
+    return (box.left + box.right) // 2
 
 
 def centre_y(box):
@@ -58,18 +55,33 @@ def shifted(shapes, dx, dy):
     return [(role, box.moved(dx, dy)) for role, box in shapes]
 
 
+def finger_width(table, name, fingers, grid):
+    width = table[f"{name}_width"]
+    if width % (fingers * grid):
+        raise LayoutError(f"sense_amp: {name}_width {width} nm does not split into {fingers} fingers "
+                          f"on the {grid} nm grid")
+    return width // fingers
+
+
+def least_pitch(kit, length):
+    rule = kit.RULES
+    return length + 2 * rule["licon.11"] + rule["licon.1"]
+
+
 class Wiring:
-    """Shapes of the routing: wires on second metal and stacked vias."""
+    """Shapes of the routing: wires on second metal and first vias."""
 
     def __init__(self, kit):
         rule = kit.RULES
         self.via_half = rule["via.1a + 2 * via.4a"] // 2
         self.via_end = rule["via.5a"] - rule["via.4a"]
         self.wire_half = rule["m2.1"] // 2
+        self.pad_half = self.via_half + self.via_end
         self.shapes = []
 
     def add(self, role, box):
         self.shapes.append((role, box))
+        return box
 
     def via(self, x, y, first="y", second="y"):
         """A via whose first-metal and second-metal pads reach on in x or in y."""
@@ -80,8 +92,8 @@ class Wiring:
             self.add(role, Box(tile.left - grow_x, tile.bottom - grow_y, tile.right + grow_x, tile.top + grow_y))
 
     def on_bar(self, x, bar, side):
-        """A via on a gate bar, flush with the bar's edge on the side of its
-        fingers and reaching out on the other, at the height it returns."""
+        """A via on a gate bar, flush with the bar's edge towards its fingers
+        and reaching out on the other, at the height it returns."""
         if side == "top":
             y = bar.metal.bottom + self.via_half
         else:
@@ -89,17 +101,13 @@ class Wiring:
         self.via(x, y, first="x")
         return y
 
-    def vertical(self, x, low, high):
-        box = Box(x - self.wire_half, min(low, high) - self.wire_half, x + self.wire_half,
-                  max(low, high) + self.wire_half)
-        self.add("second_metal", box)
-        return box
+    def vertical(self, x, low, high, role="second_metal", half=None):
+        half = self.wire_half if half is None else half
+        return self.add(role, Box(x - half, min(low, high) - half, x + half, max(low, high) + half))
 
-    def horizontal(self, y, low, high):
-        box = Box(min(low, high) - self.wire_half, y - self.wire_half, max(low, high) + self.wire_half,
-                  y + self.wire_half)
-        self.add("second_metal", box)
-        return box
+    def horizontal(self, y, low, high, role="second_metal", half=None):
+        half = self.wire_half if half is None else half
+        return self.add(role, Box(min(low, high) - half, y - half, max(low, high) + half, y + half))
 
 
 def opening(kit, outlines, shapes, margin):
@@ -113,16 +121,60 @@ def opening(kit, outlines, shapes, margin):
     return Box(down(frame.left, grid), down(frame.bottom, grid), up(frame.right, grid), up(frame.top, grid))
 
 
+# ----------------------------------------------------------------------------
+# Segments
+# ----------------------------------------------------------------------------
+# A pair whose devices share no diffusion net is drawn as three segments,
+# half of device A, all of device B and the other half of A, so that both
+# centroids meet in the middle. Each segment lists the net of each strap.
+
+@dataclass(frozen=True)
+class Segment:
+    name:   str
+    device: device.Device
+    nets:   tuple      # net of each strap, left to right
+
+    def moved(self, dx, dy):
+        return Segment(self.name, self.device.moved(dx, dy), self.nets)
+
+    def straps(self, net):
+        return [strap for strap, name in zip(self.device.straps, self.nets) if name == net]
+
+
+def alternating(first, second, fingers):
+    """Strap nets of fingers sharing diffusions, from first."""
+    return tuple(first if index % 2 == 0 else second for index in range(fingers + 1))
+
+
+def segment(kit, name, kind, width, length, fingers, nets, end, pitch=None, joins=(), slots=None):
+    letter = "G"
+    placed = device.plan(kit, kind, width, length, letter * fingers, {letter: end},
+                         joins=tuple(tuple(index for index, net in enumerate(nets) if net == joined)
+                                     for joined in joins),
+                         pitch=pitch, slots=slots)
+    return Segment(name, placed, nets)
+
+
+def in_a_row(segments, clear, start=0):
+    """Segments left to right at the diffusion spacing, bottoms at y = 0."""
+    placed, x = [], start
+    for part in segments:
+        moved = part.moved(x - part.device.diffusion.left, -part.device.diffusion.bottom)
+        placed.append(moved)
+        x = moved.device.diffusion.right + clear
+    return placed
+
+
 @dataclass(frozen=True)
 class Plan:
     width:      int
     height:     int
     bitline_x:  tuple     # BL, BLB
-    latch_n:    device.Device
+    tails:      tuple     # left and right tail finger
+    inputs:     tuple     # half of input_blb, input_bl, other half of input_blb
+    latch_n:    tuple     # half of latch_n_a, latch_n_b, other half of latch_n_a
     latch_p:    device.Device
-    tail:       device.Device
-    balance:    device.Device
-    inputs:     tuple     # left, middle and right part of the input pair
+    resets:     dict      # reset device by the net it pulls up
     ptap_ring:  guard_ring.Ring
     ntap_ring:  guard_ring.Ring
     well:       Box
@@ -132,268 +184,352 @@ class Plan:
     outline:    Box
 
 
+def check_table(table):
+    for name in ("input_bl", "input_blb", "latch_n", "latch_p", "tail", "reset_output", "reset_inner"):
+        for key in ("width", "length"):
+            if f"{name}_{key}" not in table:
+                raise LayoutError(f"sense_amp: the sizes table lacks {name}_{key}")
+
+
 def plan(kit, sizes):
     rule = kit.RULES
     grid = kit.GRID
     table = sizes["sense_amp"]
+    check_table(table)
     column = bitcell.plan(kit, sizes)
     width = 2 * column.width
+    centre = width // 2
     bitline_x = (column.access_centre, column.width - column.access_centre)
     clear = rule["diff/tap.3"]
-    pmos_wires, nmos_wires = Wiring(kit), Wiring(kit)
-    via_half, via_end, wire_half = pmos_wires.via_half, pmos_wires.via_end, pmos_wires.wire_half
-    pad_half = via_half + via_end
-    pitch = 2 * via_half + rule["m2.2"]
+    if FINGERS % 4:
+        raise LayoutError(f"sense_amp: {FINGERS} fingers a device do not halve into segments of even count")
+    half = FINGERS // 2
 
-    # half spacings to the cell edges
-    edge_diffusion = rule["diff/tap.3"] // 2
-    edge_metal = rule["m1.2"] // 2
-    edge_well = rule["nwell.2a"] // 2
-
-    # Keep wiring inside a ring the metal spacing from a via pad centred on
-    # the ring, which is wider than the ring's metal.
+    nmos, pmos, wires = Wiring(kit), Wiring(kit), Wiring(kit)
+    via_half, pad_half, wire_half = nmos.via_half, nmos.pad_half, nmos.wire_half
+    m1_space, m2_space = rule["m1.2"], rule["m2.2"]
+    lane = 2 * pad_half + m2_space          # centres of two second-metal pads side by side
     tap_half = (rule["licon.1"] + 2 * rule["licon.5a"]) // 2
     ring_metal_half = rule["mcon.1"] // 2 + rule["met1.4"]
-    margin = rule["m1.2"] + via_half - tap_half
+    margin = m1_space + via_half - tap_half
 
     # ------------------------------------------------------------------------
-    # Devices
+    # Lanes beside the rows: BL and BLB outside, SAE, then X and Y
     # ------------------------------------------------------------------------
-    latch_n = matched_pair.pair(kit, "nfet", finger_width(table, "latch_n", grid), table["latch_n_length"], FINGERS)
-    latch_p = matched_pair.pair(kit, "pfet", finger_width(table, "latch_p", grid), table["latch_p_length"], FINGERS)
-    tail = device.plan(kit, "nfet", finger_width(table, "tail", grid), table["tail_length"], "G" * FINGERS,
-                       {"G": "top"}, joins=((TAIL.index("TAIL"),),))
-
-    # Put one more PMOS finger of the pair's size on OUTB, because the end
-    # dummies and end diffusions of the NMOS pair load OUT more than those of
-    # the PMOS pair load OUTB, which offsets the extracted latch by 50 mV.
-    balance = device.plan(kit, "pfet", finger_width(table, "latch_p", grid), table["latch_p_length"], "G",
-                          {"G": "top"})
-    inputs = []
-    x = 0
-    for name, order, dummies, _ in INPUT:
-        segment = device.plan(kit, "pfet", finger_width(table, name, grid), table[f"{name}_length"],
-                              order, {order[0]: "bottom"}, dummies=dummies, dummy_end="top")
-        inputs.append(segment.moved(x, 0))
-        x += segment.diffusion.width + clear
-    middle_input, right_input = inputs[1:]
+    lanes = {"BL": m2_space // 2 + pad_half}
+    lanes["SAE_LEFT"] = lanes["BL"] + lane
+    lanes["X"] = lanes["SAE_LEFT"] + lane
+    lanes = {name: up(x, grid) for name, x in lanes.items()}
+    lanes.update({"BLB": width - lanes["BL"], "SAE_RIGHT": width - lanes["SAE_LEFT"], "Y": width - lanes["X"]})
 
     # ------------------------------------------------------------------------
-    # PMOS row: input pair, PMOS latch pair, balance finger
+    # PMOS latch pair, turned over: OUTB bar below, OUT bar above
     # ------------------------------------------------------------------------
-    # gate bars of the input pair on one strip
-    bars = [segment.gates[0].metal for segment in inputs]
-    strip = Box(bars[0].left, min(bar.bottom for bar in bars), bars[-1].right, bars[0].top)
-    pmos_wires.add("first_metal", strip)
+    latch_p = matched_pair.pair(kit, "pfet", finger_width(table, "latch_p", FINGERS, grid),
+                                table["latch_p_length"], FINGERS)
+    pair = flipped(latch_p.device, latch_p.device.diffusion.height // 2)
+    pair_nets = [LATCH_P[net] for net in latch_p.nets]
+    tracks = {LATCH_P[net]: track for net, track in zip(latch_p.shared, pair.tracks)}
+    if sorted(tracks, key=lambda net: centre_y(tracks[net])) != ["OUTB", "VDD", "OUT"]:
+        raise LayoutError("sense_amp: the PMOS pair's tracks do not run OUTB, VDD, OUT from the bottom")
+    pair_middle = (pair.straps[0].x + pair.straps[-1].x) // 2
+    pair = pair.moved(centre - pair_middle, -pair.diffusion.bottom)
+    tracks = {LATCH_P[net]: track for net, track in zip(latch_p.shared, pair.tracks)}
+    bottom_bar = pair.gate("A", matched_pair.ENDS["A"])
+    top_bar = pair.gate("B", matched_pair.ENDS["B"])
 
-    # Turn the PMOS pair over, so that its gate bar on OUT faces the NMOS
-    # row and its drain track on OUTB runs above its source track.
-    rise_out = strip.right + SAE_SPACE + pad_half
-    pmos_pair = flipped(latch_p.device, latch_p.device.diffusion.height // 2)
-    pair_left = max(right_input.diffusion.right + clear,
-                    rise_out + pad_half + rule["m2.2"] + pmos_pair.diffusion.left - pmos_pair.tracks[0].left)
-    pmos_pair = pmos_pair.moved(up(pair_left, grid), 0)
-    pmos_nets = [LATCH_P[net] for net in latch_p.nets]
-    pmos_out_bar = pmos_pair.gate("A", matched_pair.ENDS["A"])
-    pmos_outb_bar = pmos_pair.gate("B", matched_pair.ENDS["B"])
-    pmos_outb_track = pmos_pair.tracks[latch_p.shared.index("DA")]
-    pmos_supply_track = pmos_pair.tracks[latch_p.shared.index("S")]
-    out_drain = pmos_pair.straps[pmos_nets.index("OUT")]
-
-    # risers: OUTB on the inner end diffusion, OUT and VDD down from the pair
-    rise_outb = pmos_pair.straps[pmos_nets.index("OUTB") + 1].x
-    drop_out = pmos_out_bar.metal.right - pad_half
-    drop_supply = pmos_pair.straps[pmos_nets.index("VDD")].x
-
-    # PMOS pair: OUT drain to its bar, OUTB track to its bar
-    pmos_wires.add("first_metal", Box(out_drain.metal.left, pmos_out_bar.metal.bottom,
-                                      out_drain.metal.right, out_drain.metal.top))
-    y = pmos_wires.on_bar(out_drain.x, pmos_outb_bar, "top")
-    pmos_wires.vertical(out_drain.x, centre_y(pmos_outb_track), y)
-
-    # balance finger: gate and both diffusions on the OUTB bar of the pair
-    balance = balance.moved(pmos_pair.diffusion.right + clear, pmos_pair.diffusion.bottom)
-    balance_bar = balance.gates[0]
-    first, last = balance.straps[0].metal, balance.straps[-1].metal
-    pmos_wires.add("first_metal", Box(first.left, first.top - via_end, last.right, balance_bar.metal.top))
-    link_bottom = min(balance_bar.metal.bottom, pmos_outb_bar.metal.bottom)
-    link_top = max(balance_bar.metal.top, pmos_outb_bar.metal.top)
-    pmos_wires.add("first_metal", Box(pmos_outb_bar.metal.right, link_bottom, first.left, link_top))
-
-    # lines above the input pair: OUT, OUTB, BL, then the BLB via
-    strap_top = max(strap.metal.top for segment in inputs for strap in segment.straps)
-    line = {"OUT": strap_top + via_half}
-    line["OUTB"] = line["OUT"] + pitch
-    line["BL"] = line["OUTB"] + pitch
-    line["BLB"] = line["BL"] + pitch
-    taps = {net: [] for net in line}
-    for segment, (_, _, _, nets) in zip(inputs, INPUT):
-        for index, (strap, net) in enumerate(zip(segment.straps, nets)):
-            # inner BL diffusion, joined through the dummy's gate bar
-            if net == "BL" and index == 1:
-                continue
-            pmos_wires.add("first_metal", Box(strap.metal.left, strap.metal.top - via_end,
-                                              strap.metal.right, line[net] + pad_half))
-            pmos_wires.via(strap.x, line[net], first="y", second="x")
-            taps[net].append(strap.x)
-        for bar in segment.dummy_gates:
-            inner = segment.straps[1].local
-            pmos_wires.add("local_interconnect",
-                           Box(inner.left, inner.top - rule["li.5"], inner.right, bar.local.top))
-
-    # OUT from the PMOS bar to its line, OUTB from the track to its line
-    pmos_wires.add("first_metal", Box(rise_out - pad_half, pmos_out_bar.metal.bottom,
-                                      pmos_out_bar.metal.left, pmos_out_bar.metal.top))
-    y = pmos_wires.on_bar(rise_out, pmos_out_bar, "bottom")
-    pmos_wires.vertical(rise_out, y, line["OUT"])
-    pmos_wires.horizontal(line["OUT"], min(taps["OUT"]), rise_out)
-    pmos_wires.vertical(rise_outb, centre_y(pmos_outb_track), line["OUTB"])
-    pmos_wires.horizontal(line["OUTB"], min(taps["OUTB"]), rise_outb)
-    pmos_wires.horizontal(line["BL"], min(taps["BL"]), max(taps["BL"]))
-
-    # SAE from the strip, OUT towards the NMOS row
-    sae_input_x = middle_input.straps[1].x
-    sae_input_y = pmos_wires.on_bar(sae_input_x, middle_input.gates[0], "bottom")
-    out_via_y = pmos_wires.on_bar(drop_out, pmos_out_bar, "bottom")
-    pmos_opening = opening(kit, [segment.outline for segment in inputs] + [pmos_pair.outline, balance.outline],
-                           pmos_wires.shapes, margin)
+    # OUT rises beside the OUTB and VDD tracks, VDD drops at its outer straps
+    inner = [strap.x for strap, net in zip(pair.straps, pair_nets) if net in ("OUTB", "VDD")]
+    out_x = [strap.x for strap, net in zip(pair.straps, pair_nets) if net == "OUT"]
+    out_risers = (max(x for x in out_x if x < min(inner)), min(x for x in out_x if x > max(inner)))
+    vdd_x = [strap.x for strap, net in zip(pair.straps, pair_nets) if net == "VDD"]
+    supply_drops = (min(vdd_x), max(vdd_x))
+    outb_x = centre
+    if pair_nets[len(pair_nets) // 2] != "OUT" or pair.straps[len(pair_nets) // 2].x != centre:
+        raise LayoutError("sense_amp: the middle strap of the PMOS pair is not on OUT")
 
     # ------------------------------------------------------------------------
-    # NMOS row: tail and NMOS latch pair, under the PMOS row
+    # NMOS rows: tails and input pair, the NMOS latch pair above
     # ------------------------------------------------------------------------
-    nmos_nets = [LATCH_N[net] for net in latch_n.nets]
-    unplaced = latch_n.device
-    unplaced_out_track = unplaced.tracks[latch_n.shared.index("DA")]
-    unplaced_tail_track = unplaced.tracks[latch_n.shared.index("S")]
-    unplaced_outb_bar = unplaced.gate("A", matched_pair.ENDS["A"])
+    pitch = up(max(least_pitch(kit, table[key])
+                   for key in ("input_bl_length", "input_blb_length", "latch_n_length")), 2 * grid)
+    blb_width = finger_width(table, "input_blb", FINGERS, grid)
+    bl_width = finger_width(table, "input_bl", FINGERS, grid)
+    tail_width = finger_width(table, "tail", 2, grid)
+    input_a = alternating("TAIL", "X", half)
+    input_b = alternating("TAIL", "Y", FINGERS)
+    row_input = in_a_row([
+        segment(kit, "tail_left", "nfet", tail_width, table["tail_length"], 1, ("VSS", "TAIL"), "bottom"),
+        segment(kit, "input_blb_left", "nfet", blb_width, table["input_blb_length"], half, input_a, "bottom",
+                pitch, joins=("TAIL",)),
+        segment(kit, "input_bl", "nfet", bl_width, table["input_bl_length"], FINGERS, input_b, "bottom",
+                pitch, joins=("TAIL", "Y")),
+        segment(kit, "input_blb_right", "nfet", blb_width, table["input_blb_length"], half, input_a, "bottom",
+                pitch, joins=("TAIL",)),
+        segment(kit, "tail_right", "nfet", tail_width, table["tail_length"], 1, ("TAIL", "VSS"), "bottom"),
+    ], clear)
+    middle = row_input[2].device.straps[FINGERS // 2].x
+    row_input = [part.moved(centre - middle, 0) for part in row_input]
+    tail_left, blb_left, bl_input, blb_right, tail_right = row_input
 
-    # OUTB lands on the pair's bar, OUT on its drain track beyond the source track
-    lowest = max(rise_outb + pad_half - unplaced_outb_bar.metal.right,
-                 drop_out + wire_half - unplaced_out_track.right)
-    highest = min(rise_outb - pad_half - unplaced_outb_bar.metal.left,
-                  drop_out - wire_half - rule["m2.2"] - unplaced_tail_track.right)
-    if lowest > highest:
-        raise LayoutError("sense_amp: the NMOS pair cannot meet both risers of the PMOS row")
-    nmos_pair = unplaced.moved(up(lowest, grid), 0)
-    nmos_out_track = nmos_pair.tracks[latch_n.shared.index("DA")]
-    nmos_tail_track = nmos_pair.tracks[latch_n.shared.index("S")]
-    nmos_outb_bar = nmos_pair.gate("A", matched_pair.ENDS["A"])
-    nmos_out_bar = nmos_pair.gate("B", matched_pair.ENDS["B"])
-    outb_drain = nmos_pair.straps[nmos_nets.index("OUTB")]
+    latch_a = alternating("OUT", "X", half)
+    latch_b = alternating("OUTB", "Y", FINGERS)
+    row_latch = in_a_row([
+        segment(kit, "latch_n_a_left", "nfet", finger_width(table, "latch_n", FINGERS, grid),
+                table["latch_n_length"], half, latch_a, "top", pitch, joins=("X", "OUT"), slots=(1, 2)),
+        segment(kit, "latch_n_b", "nfet", finger_width(table, "latch_n", FINGERS, grid),
+                table["latch_n_length"], FINGERS, latch_b, "bottom", pitch, joins=("Y",), slots=(0,)),
+        segment(kit, "latch_n_a_right", "nfet", finger_width(table, "latch_n", FINGERS, grid),
+                table["latch_n_length"], half, latch_a, "top", pitch, joins=("X", "OUT"), slots=(1, 2)),
+    ], clear, blb_left.device.diffusion.left)
+    for upper, lower in zip(row_latch, row_input[1:4]):
+        if [strap.x for strap in upper.device.straps] != [strap.x for strap in lower.device.straps]:
+            raise LayoutError("sense_amp: the latch pair's straps do not stand over the input pair's")
 
-    # tail on the left, its drain pad level with the source track
-    tail = tail.moved(nmos_pair.diffusion.left - clear - tail.diffusion.width,
-                      centre_y(nmos_tail_track) - centre_y(tail.tracks[0]))
-    tail_space = tail.gates[0].metal.right + SAE_SPACE - nmos_pair.straps[0].metal.left
-    tail = tail.moved(-up(max(0, tail_space), grid), 0)
-    bridge = nmos_wires.horizontal(centre_y(nmos_tail_track), tail.tracks[0].left,
-                                   nmos_tail_track.left + 2 * wire_half)
+    # Lift the latch row clear of the input row and of the links under it.
+    input_top = max(max(part.device.outline.top for part in row_input),
+                    max(strap.metal.top for part in row_input for strap in part.device.straps))
+    latch_bottom = min(part.device.outline.bottom for part in row_latch)
+    row_latch = [part.moved(0, up(input_top + m1_space + 2 * pad_half - latch_bottom, grid))
+                 for part in row_latch]
+    latch_left, latch_b_part, latch_right = row_latch
 
-    # NMOS pair: OUTB drain to its bar, OUT track to its bar
-    nmos_wires.add("first_metal", Box(outb_drain.metal.left, outb_drain.metal.bottom,
-                                      outb_drain.metal.right, nmos_outb_bar.metal.top))
-    y = nmos_wires.on_bar(outb_drain.x, nmos_out_bar, "bottom")
-    nmos_wires.vertical(outb_drain.x, y, centre_y(nmos_out_track))
+    # X straight up on first metal, Y through jumpers between the tracks
+    for lower, upper in ((blb_left, latch_left), (blb_right, latch_right)):
+        for low, high in zip(lower.straps("X"), upper.straps("X")):
+            nmos.add("first_metal", Box(low.metal.left, low.metal.bottom, low.metal.right, high.metal.top))
+    y_low, y_high = bl_input.device.tracks[1], latch_b_part.device.tracks[0]
+    for strap in latch_b_part.straps("Y"):
+        nmos.vertical(strap.x, centre_y(y_low), centre_y(y_high))
 
-    # OUTB riser on the pair, SAE on the tail bar
-    outb_via_y = nmos_wires.on_bar(rise_outb, nmos_outb_bar, "top")
-    tail_bar = tail.gates[0]
-    sae_tail_x = tail_bar.metal.left + pad_half
-    sae_tail_y = nmos_wires.on_bar(sae_tail_x, tail_bar, "top")
-    nmos_opening = opening(kit, [tail.outline, nmos_pair.outline], nmos_wires.shapes, margin)
+    # TAIL across the breaks of the input row
+    for left, right in zip(row_input, row_input[1:]):
+        a, b = left.device.straps[-1], right.device.straps[0]
+        low = max(a.metal.bottom, b.metal.bottom)
+        nmos.add("first_metal", Box(a.metal.left, low, b.metal.right, low + 2 * ring_metal_half))
+
+    # OUT and X lines across the latch row, out to the risers and the X lane
+    out_track = latch_left.device.tracks[1]
+    x_track = latch_left.device.tracks[0]
+    out_ends = [strap.x for part in (latch_left, latch_right) for strap in part.straps("OUT")] + list(out_risers)
+    nmos.horizontal(centre_y(out_track), min(out_ends), max(out_ends))
+    x_ends = [strap.x for part in (latch_left, latch_right) for strap in part.straps("X")]
+    nmos.horizontal(centre_y(x_track), lanes["X"], max(x_ends))
+    y_ends = [strap.x for strap in latch_b_part.straps("Y")]
+    nmos.horizontal(centre_y(y_high), min(y_ends), lanes["Y"])
+    if lanes["X"] + pad_half + m2_space > min(out_ends) - pad_half:
+        raise LayoutError("sense_amp: the X lane meets the OUT line")
+
+    # OUT onto the bar of latch_n_b from the inner OUT straps of latch_n_a
+    b_bar = latch_b_part.device.gates[0].metal
+    for strap in (latch_left.device.straps[-1], latch_right.device.straps[0]):
+        nmos.add("first_metal", Box(strap.metal.left, b_bar.bottom, strap.metal.right, strap.metal.top))
+        nmos.add("first_metal", Box(min(strap.metal.right, b_bar.right), b_bar.bottom,
+                                    max(strap.metal.left, b_bar.left), b_bar.top))
+
+    # OUTB: straps of latch_n_b up to a first-metal line over the A bars
+    a_bars = [part.device.gates[0] for part in (latch_left, latch_right)]
+    outb_y = max(bar.metal.top for bar in a_bars) + m1_space + ring_metal_half
+    outb_line = nmos.horizontal(outb_y, a_bars[0].metal.left, a_bars[1].metal.right, role="first_metal",
+                                half=ring_metal_half)
+    for strap in latch_b_part.straps("OUTB"):
+        nmos.add("first_metal", Box(strap.metal.left, strap.metal.bottom, strap.metal.right, outb_line.top))
+    for bar in a_bars:
+        for x in (bar.metal.left + ring_metal_half, bar.metal.right - ring_metal_half):
+            nmos.vertical(x, centre_y(bar.metal), outb_y, role="first_metal", half=ring_metal_half)
+    nmos.via(outb_x, outb_y, first="x")
 
     # ------------------------------------------------------------------------
-    # Rings stacked from the bottom edge, SAE line between them
+    # Gates of the input row: SAE, BLB and BL under it
     # ------------------------------------------------------------------------
-    ptap_ring = guard_ring.plan(kit, nmos_opening, "ptap")
-    nmos_dy = max(edge_diffusion - ptap_ring.outline.bottom, edge_metal - ptap_ring.metal[0].bottom)
-    ptap_ring = ptap_ring.moved(0, nmos_dy)
-    sae_bottom = ptap_ring.metal[2].top + rule["m1.2"]
+    bars = {part.name: part.device.gates[0] for part in row_input}
+    via_bottom = min(bar.metal.top for bar in bars.values()) - 2 * via_half - nmos.via_end
+    sae_y = via_bottom - m2_space - wire_half
+    low_y = sae_y - 2 * wire_half - m2_space
+    for name, lane_name in (("tail_left", "SAE_LEFT"), ("tail_right", "SAE_RIGHT")):
+        bar = bars[name]
+        x = down(centre_x(bar.metal), grid)
+        y = nmos.on_bar(x, bar, "bottom")
+        nmos.vertical(x, y, sae_y)
+        nmos.horizontal(sae_y, x, lanes[lane_name])
+    blb_ends = []
+    for name in ("input_blb_left", "input_blb_right"):
+        bar = bars[name]
+        x = down(centre_x(bar.metal), grid)
+        nmos.vertical(x, centre_y(bar.metal), low_y, role="first_metal", half=ring_metal_half)
+        blb_ends.append(x)
+    nmos.horizontal(low_y, blb_ends[0], blb_ends[1], role="first_metal", half=ring_metal_half)
+    nmos.via(blb_ends[1], low_y, first="x", second="x")
+    nmos.horizontal(low_y, blb_ends[1], lanes["BLB"])
+    bl_bar = bars["input_bl"]
+    bl_x = down(centre_x(bl_bar.metal), grid)
+    y = nmos.on_bar(bl_x, bl_bar, "bottom")
+    nmos.vertical(bl_x, y, low_y)
+    nmos.horizontal(low_y, bl_x, lanes["BL"])
+    if bl_x + pad_half + m2_space > blb_ends[1] - pad_half:
+        raise LayoutError("sense_amp: the BL line meets the BLB via")
+
+    # ------------------------------------------------------------------------
+    # P-tap ring from the bottom edge, VSS on its bottom side
+    # ------------------------------------------------------------------------
+    # Extend the opening down, so that the ring's bottom side lies on the VSS rail.
+    nmos_parts = row_input + row_latch
+    inside = opening(kit, [part.device.outline for part in nmos_parts], nmos.shapes, margin)
+    rail_opening = VSS_BOTTOM + ring_metal_half + tap_half
+    nmos_dy = up(max(rail_opening - inside.bottom, LOWEST_WIRE + wire_half - low_y), grid)
+    ptap_ring = guard_ring.plan(kit, Box(inside.left, rail_opening, inside.right, inside.top + nmos_dy), "ptap")
+    if ptap_ring.metal[0].bottom != VSS_BOTTOM:
+        raise LayoutError(f"sense_amp: the VSS rail starts at {ptap_ring.metal[0].bottom} nm, not {VSS_BOTTOM} nm")
+    nmos_shapes = shifted(nmos.shapes, 0, nmos_dy)
+    row_input = [part.moved(0, nmos_dy) for part in row_input]
+    row_latch = [part.moved(0, nmos_dy) for part in row_latch]
+    tail_left, blb_left, bl_input, blb_right, tail_right = row_input
+    latch_left, latch_b_part, latch_right = row_latch
+    sae_y, low_y, outb_y = sae_y + nmos_dy, low_y + nmos_dy, outb_y + nmos_dy
+    out_track = out_track.moved(0, nmos_dy)
+    x_track = x_track.moved(0, nmos_dy)
+    y_track = y_high.moved(0, nmos_dy)
+    tail_track = bl_input.device.tracks[0]
+
+    # tail sources onto the ring's sides
+    left_side, right_side = ptap_ring.metal[3], ptap_ring.metal[1]
+    low = tail_left.device.straps[0].metal.bottom
+    nmos_shapes.append(("first_metal", Box(left_side.left, low, tail_left.device.straps[0].metal.right,
+                                           low + 2 * ring_metal_half)))
+    nmos_shapes.append(("first_metal", Box(tail_right.device.straps[-1].metal.left, low, right_side.right,
+                                           low + 2 * ring_metal_half)))
+
+    # ------------------------------------------------------------------------
+    # SAE line over the P-tap ring, N-tap ring above it
+    # ------------------------------------------------------------------------
+    sae_bottom = ptap_ring.metal[2].top + m1_space
     sae_top = sae_bottom + 2 * pad_half
-    ntap_ring = guard_ring.plan(kit, pmos_opening, "ntap")
-    pmos_dy = sae_top + rule["m1.2"] + via_half - ring_metal_half - ntap_ring.metal[0].bottom
-    ntap_ring = ntap_ring.moved(0, pmos_dy)
-    supply = ntap_ring.metal[2]
-    stub_y = supply.top + rule["m1.2"] + pad_half
-    height = up(max(stub_y + pad_half, ntap_ring.well.top + edge_well), grid)
+    sae_line = Box(0, sae_bottom, width, sae_top)
+    sae_centre = centre_y(sae_line)
 
-    # both rings centred across the two columns
-    left = min(ptap_ring.outline.left, ntap_ring.outline.left)
-    right = max(ptap_ring.outline.right, ntap_ring.outline.right)
-    if right - left > width:
-        raise LayoutError(f"sense_amp: the rings span {right - left} nm, more than the two columns, {width} nm")
-    dx = down((width - (right - left)) // 2 - left, grid)
-    ptap_ring, ntap_ring = ptap_ring.moved(dx, 0), ntap_ring.moved(dx, 0)
-    nmos_pair, tail = nmos_pair.moved(dx, nmos_dy), tail.moved(dx, nmos_dy)
-    pmos_pair, balance = pmos_pair.moved(dx, pmos_dy), balance.moved(dx, pmos_dy)
-    inputs = tuple(segment.moved(dx, pmos_dy) for segment in inputs)
-    bridge = bridge.moved(dx, nmos_dy)
+    # resets: drains under the risers, sources inward, tops level
+    reset_plans = {}
+    for net, key, drain_x, inward in (("X", "reset_inner", lanes["X"], 1),
+                                      ("OUT", "reset_output", out_risers[0], 1),
+                                      ("OUTB", "reset_output", outb_x, 1),
+                                      ("Y", "reset_inner", lanes["Y"], -1)):
+        nets = (net, "VDD") if inward > 0 else ("VDD", net)
+        part = segment(kit, f"reset_{net.lower()}", "pfet", table[f"{key}_width"], table[f"{key}_length"], 1,
+                       nets, "top", joins=(net,))
+        drain = part.straps(net)[0]
+        reset_plans[net] = part.moved(drain_x - drain.x, -part.device.diffusion.top)
+    reset_bars = [part.device.gates[0] for part in reset_plans.values()]
+    reset_line = Box(min(bar.metal.left for bar in reset_bars), min(bar.metal.bottom for bar in reset_bars),
+                     max(bar.metal.right for bar in reset_bars), max(bar.metal.top for bar in reset_bars))
+    pmos.add("first_metal", reset_line)
+
+    # pair above the reset line
+    pair_lift = up(max(reset_line.top, max(part.device.outline.top for part in reset_plans.values()))
+                   + 2 * m1_space - pair.outline.bottom, grid)
+    pair = pair.moved(0, pair_lift)
+    tracks = {LATCH_P[net]: track for net, track in zip(latch_p.shared, pair.tracks)}
+    bottom_bar = pair.gate("A", matched_pair.ENDS["A"])
+    top_bar = pair.gate("B", matched_pair.ENDS["B"])
+
+    # OUT from its track onto the top bar
+    y = pmos.on_bar(centre, top_bar, "top")
+    pmos.vertical(centre, centre_y(tracks["OUT"]), y)
+
+    ntap_opening = opening(kit, [part.device.outline for part in reset_plans.values()] + [pair.outline],
+                           pmos.shapes, margin)
+    ntap_ring = guard_ring.plan(kit, ntap_opening, "ntap")
+    pmos_dy = up(sae_top + m1_space + via_half - ring_metal_half - ntap_ring.metal[0].bottom, grid)
+    pmos_dy = max(pmos_dy, up(ptap_ring.outline.top + rule["diff/tap.11"] - ntap_ring.well.bottom, grid))
+    ntap_ring = ntap_ring.moved(0, pmos_dy)
+    pmos_shapes = shifted(pmos.shapes, 0, pmos_dy)
+    pair = pair.moved(0, pmos_dy)
+    reset_plans = {net: part.moved(0, pmos_dy) for net, part in reset_plans.items()}
+    tracks = {LATCH_P[net]: track for net, track in zip(latch_p.shared, pair.tracks)}
+    bottom_bar = pair.gate("A", matched_pair.ENDS["A"])
+    reset_line = reset_line.moved(0, pmos_dy)
+    vdd_rail = ntap_ring.metal[2]
+    ring_bottom = ntap_ring.metal[0]
+
+    # reset sources down to the ring
+    for part in reset_plans.values():
+        for strap in part.straps("VDD"):
+            pmos_shapes.append(("first_metal", Box(strap.metal.left, ring_bottom.top - ring_metal_half,
+                                                   strap.metal.right, strap.metal.top)))
+
+    # ------------------------------------------------------------------------
+    # Wires between the rows and to the top edge
+    # ------------------------------------------------------------------------
+    stub_y = vdd_rail.top + m1_space + pad_half
+    height = up(max(stub_y + pad_half, ntap_ring.well.top + rule["nwell.2a"] // 2), grid)
+    vss_rail = Box(0, ptap_ring.metal[0].bottom, width, ptap_ring.metal[0].top)
+    vdd_line = Box(0, vdd_rail.bottom, width, vdd_rail.top)
+    for rail in (vss_rail, vdd_line, sae_line):
+        wires.add("first_metal", rail)
+
+    # SAE lanes up to the SAE line, SAE from the line to the reset bars
+    for name in ("SAE_LEFT", "SAE_RIGHT"):
+        wires.vertical(lanes[name], sae_y, sae_centre)
+        wires.via(lanes[name], sae_centre)
+    jumper_xs = (up((lanes["X"] + out_risers[0]) // 2, grid), width - up((lanes["X"] + out_risers[0]) // 2, grid))
+    for x in jumper_xs:
+        wires.via(x, sae_centre)
+        y = centre_y(reset_line)
+        wires.via(x, y, first="x")
+        wires.vertical(x, sae_centre, y)
+
+    # risers: X and Y lanes, OUT and OUTB
+    wires.vertical(lanes["X"], centre_y(x_track), centre_y(reset_plans["X"].device.tracks[0]))
+    wires.vertical(lanes["Y"], centre_y(y_track), centre_y(reset_plans["Y"].device.tracks[0]))
+    riser = {}
+    for x in out_risers:
+        riser[x] = wires.vertical(x, centre_y(out_track), centre_y(tracks["OUT"]))
+    y = wires.on_bar(outb_x, bottom_bar, "bottom")
+    riser[outb_x] = wires.vertical(outb_x, outb_y, centre_y(tracks["OUTB"]))
+
+    # VDD from the pair's outer source straps down to the ring
+    for x in supply_drops:
+        wires.via(x, centre_y(ring_bottom), first="x")
+        wires.vertical(x, centre_y(ring_bottom), centre_y(tracks["VDD"]))
+
+    # BL and BLB lanes up to the stubs on the top edge
+    for name, x in zip(("BL", "BLB"), bitline_x):
+        wires.vertical(lanes[name], low_y, stub_y)
+        wires.horizontal(stub_y, lanes[name], x)
+        wires.via(x, stub_y)
+    stubs = []
+    for x in bitline_x:
+        stub = Box(x - column.metal_half, stub_y - pad_half, x + column.metal_half, height)
+        wires.add("first_metal", stub)
+        stubs.append(stub)
 
     # well across the cell, merging with the neighbours' wells
     well = Box(0, ntap_ring.well.bottom, width, ntap_ring.well.top)
     shapes = [("nwell", well)] + list(ptap_ring.shapes) + list(ntap_ring.shapes)
-    for placed in (nmos_pair, tail, pmos_pair, balance) + inputs:
-        shapes += placed.shapes
-    shapes += shifted(nmos_wires.shapes, dx, nmos_dy) + shifted(pmos_wires.shapes, dx, pmos_dy)
+    for part in row_input + row_latch + list(reset_plans.values()):
+        shapes += part.device.shapes
+    shapes += pair.shapes
+    shapes += nmos_shapes + pmos_shapes + wires.shapes
 
-    # ------------------------------------------------------------------------
-    # Wiring between the rows and to the edges
-    # ------------------------------------------------------------------------
-    wires = Wiring(kit)
-    vss = Box(0, ptap_ring.metal[0].bottom, width, ptap_ring.metal[0].top)
-    vdd = Box(0, supply.bottom, width, supply.top)
-    sae = Box(0, sae_bottom, width, sae_top)
-    for rail in (vss, vdd, sae):
-        wires.add("first_metal", rail)
+    # ports: pins of OUT and OUTB on the risers across the SAE line
+    def pin(x):
+        box = riser[x]
+        return Box(box.left, sae_bottom, box.right, sae_top)
 
-    # tail sources down to the ring
-    for strap, net in zip(tail.straps, TAIL):
-        if net == "VSS":
-            wires.add("first_metal", Box(strap.metal.left, vss.bottom, strap.metal.right, strap.metal.top))
-
-    # SAE from its line to the tail bar and the input strip
-    sae_y = centre_y(sae)
-    wires.via(sae_tail_x + dx, sae_y)
-    wires.vertical(sae_tail_x + dx, sae_y, sae_tail_y + nmos_dy)
-    wires.via(sae_input_x + dx, sae_y)
-    wires.vertical(sae_input_x + dx, sae_y, sae_input_y + pmos_dy)
-
-    # OUT and OUTB across the gap, VDD from the PMOS sources to the ring
-    out_wire = wires.vertical(drop_out + dx, out_via_y + pmos_dy, centre_y(nmos_out_track) + nmos_dy)
-    outb_wire = wires.vertical(rise_outb + dx, outb_via_y + nmos_dy, centre_y(pmos_outb_track) + pmos_dy)
-    ring_bottom = centre_y(ntap_ring.metal[0])
-    wires.via(drop_supply + dx, ring_bottom, first="x")
-    wires.vertical(drop_supply + dx, ring_bottom, centre_y(pmos_supply_track) + pmos_dy)
-
-    # BL and BLB from their lines to the stubs on the top edge
-    bl_x, blb_x = bitline_x
-    blb_tap = middle_input.straps[1].x + dx
-    if (bl_x + pad_half + rule["m2.2"] > min(blb_tap, blb_x) - pad_half
-            and bl_x - pad_half - rule["m2.2"] < max(blb_tap, blb_x) + pad_half):
-        raise LayoutError("sense_amp: the BL riser crosses the BLB line")
-    wires.horizontal(line["BL"] + pmos_dy, bl_x, min(taps["BL"]) + dx)
-    wires.vertical(bl_x, line["BL"] + pmos_dy, stub_y)
-    wires.horizontal(line["BLB"] + pmos_dy, blb_tap, blb_x)
-    wires.vertical(blb_x, line["BLB"] + pmos_dy, stub_y)
-    stubs = []
-    for x in bitline_x:
-        wires.via(x, stub_y)
-        stub = Box(x - column.metal_half, stub_y - pad_half, x + column.metal_half, height)
-        wires.add("first_metal", stub)
-        stubs.append(stub)
-    shapes += wires.shapes
-
-    # ports on the stubs, the rails and the risers across the SAE line
     ports = (("BL", "first_metal", stubs[0], "signal"),
              ("BLB", "first_metal", stubs[1], "signal"),
-             ("SAE", "first_metal", sae, "signal"),
-             ("OUT", "second_metal", Box(out_wire.left, sae.bottom, out_wire.right, sae.top), "signal"),
-             ("OUTB", "second_metal", Box(outb_wire.left, sae.bottom, outb_wire.right, sae.top), "signal"),
-             ("VDD", "first_metal", vdd, "power"),
-             ("VSS", "first_metal", vss, "ground"))
-    labels = (("TAIL", "second_metal", bridge),)
-    return Plan(width=width, height=height, bitline_x=bitline_x, latch_n=nmos_pair, latch_p=pmos_pair, tail=tail,
-                balance=balance, inputs=inputs, ptap_ring=ptap_ring, ntap_ring=ntap_ring, well=well,
+             ("SAE", "first_metal", sae_line, "signal"),
+             ("OUT", "second_metal", pin(out_risers[1]), "signal"),
+             ("OUTB", "second_metal", pin(outb_x), "signal"),
+             ("VDD", "first_metal", vdd_line, "power"),
+             ("VSS", "first_metal", vss_rail, "ground"))
+    labels = (("X", "second_metal", Box(lanes["X"] - wire_half, centre_y(x_track) - wire_half,
+                                          lanes["X"] + wire_half, centre_y(x_track) + wire_half)),
+              ("Y", "second_metal", Box(lanes["Y"] - wire_half, centre_y(y_track) - wire_half,
+                                          lanes["Y"] + wire_half, centre_y(y_track) + wire_half)),
+              ("TAIL", "second_metal", tail_track))
+    return Plan(width=width, height=height, bitline_x=bitline_x, tails=(tail_left, tail_right),
+                inputs=(blb_left, bl_input, blb_right), latch_n=(latch_left, latch_b_part, latch_right),
+                latch_p=pair, resets=reset_plans, ptap_ring=ptap_ring, ntap_ring=ntap_ring, well=well,
                 shapes=tuple(shapes), ports=ports, labels=labels, outline=Box(0, 0, width, height))
 
 

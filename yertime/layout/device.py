@@ -118,15 +118,16 @@ def check_size(kit, name, value, least):
 
 
 def plan(kit, kind, width, length, order="G", ends=None, dummies=(0, 0), dummy_end="bottom", joins=(),
-         pitch=None):
+         pitch=None, slots=None):
     """Plan a device at its diffusion's lower left corner.
 
     order names the gate of each finger left to right, one letter a gate;
     ends gives the end of each gate's bar; dummies counts the dummy fingers
     at the left and right, whose gates are tied to the outer diffusion;
     joins lists the straps that each second-metal track joins, straps
-    numbered 0 to the finger count from the left; pitch sets the strap
-    pitch, by default the least.
+    numbered 0 to the finger count from the left; slots gives the contact
+    slot of each track, counted from the bottom, by default the lowest in
+    order; pitch sets the strap pitch, by default the least.
     """
     if kind not in KINDS:
         raise LayoutError(f"device kind {kind!r} is none of {', '.join(KINDS)}")
@@ -177,10 +178,15 @@ def plan(kit, kind, width, length, order="G", ends=None, dummies=(0, 0), dummy_e
     mcon = rule["mcon.1"]
     mcon_half = mcon // 2
     slot_y = row(local_bottom, local_top, mcon, rule["ct.2"], grid)
-    if len(slot_y) < len(joins) + 1:
+    slots = tuple(range(len(joins))) if slots is None else tuple(slots)
+    if len(slots) != len(joins) or len(set(slots)) != len(slots):
+        raise LayoutError(f"slots {slots!r} must name one distinct slot for each of {len(joins)} tracks")
+    if len(slot_y) < max(slots, default=-1) + 1 or len(slot_y) < len(joins) + 1:
         raise LayoutError(f"a finger {width} nm wide holds {len(slot_y)} contact slots, "
-                          f"{len(joins)} tracks and a local contact need {len(joins) + 1}")
-    track_y, local_contact_y = slot_y[:len(joins)], slot_y[len(joins):]
+                          f"tracks in slots {', '.join(map(str, slots)) or 'none'} and a local contact "
+                          f"need {max(max(slots, default=-1) + 1, len(joins) + 1)}")
+    track_y = [slot_y[slot] for slot in slots]
+    local_contact_y = [y for index, y in enumerate(slot_y) if index not in slots]
 
     # first metal straps
     via_half = rule["via.1a + 2 * via.4a"] // 2

@@ -18,7 +18,7 @@ SEARCH    = 1
 CONFIRM   = 2
 
 # fractions of VDD
-TRACKING  = 0.05    # most distance of a latch node from its bitline before SAE
+RESET     = 0.05    # most distance of an output from VDD before SAE
 HELD_HIGH = 0.8     # least voltage of the high output once resolved
 HELD_LOW  = 0.2     # most voltage of the low output once resolved
 
@@ -38,11 +38,11 @@ def bitline_levels(split, vdd):
 
 
 def check_start(split, out, outb, vdd):
-    bl, blb = bitline_levels(split, vdd)
-    if abs(out - bl) > TRACKING * vdd or abs(outb - blb) > TRACKING * vdd:
+    # both outputs reset to VDD
+    if abs(out - vdd) > RESET * vdd or abs(outb - vdd) > RESET * vdd:
         raise MeasureError(
             f"split {millivolts(split)}: before SAE OUT = {out:.4g} V and OUTB = {outb:.4g} V, "
-            f"expected the bitline levels {bl:.4g} V and {blb:.4g} V within {TRACKING} VDD")
+            f"expected both at VDD, {vdd:.4g} V, within {RESET} VDD")
 
 
 def decision(split, out, outb, vdd):

@@ -6,7 +6,7 @@ import numpy
 
 from yertime.measure import MeasureError
 from yertime.measure.curves import curves, supply
-from yertime.measure.offset import HELD_HIGH, HELD_LOW, TRACKING
+from yertime.measure.offset import HELD_HIGH, HELD_LOW, RESET
 from yertime.measure.table import read_traces
 
 # the bench's transient and its traces
@@ -32,16 +32,16 @@ def first_rise(time, values, level, start=0):
     return float(time[before] + fraction * (time[after] - time[before]))
 
 
-def check_reset(sae, bl, blb, out, outb, vdd):
-    # outputs on the bitlines while SAE is low
+def check_reset(sae, out, outb, vdd):
+    # both outputs at VDD while SAE is low
     if sae[0] > ENABLE_LOW * vdd:
         raise MeasureError(f"SAE starts at {sae[0]:.4g} V, expected {ENABLE_LOW} VDD or less")
     rising = numpy.flatnonzero(sae > ENABLE_LOW * vdd)
     end = rising[0] if len(rising) else len(sae)
-    drift = max(numpy.max(numpy.abs(out[:end] - bl[:end])), numpy.max(numpy.abs(outb[:end] - blb[:end])))
-    if drift > TRACKING * vdd:
+    drift = max(numpy.max(numpy.abs(out[:end] - vdd)), numpy.max(numpy.abs(outb[:end] - vdd)))
+    if drift > RESET * vdd:
         raise MeasureError(
-            f"before SAE the outputs stray {drift:.4g} V from the bitlines, expected {TRACKING} VDD or less")
+            f"before SAE the outputs stray {drift:.4g} V from VDD, expected {RESET} VDD or less")
 
 
 def resolve_time(time, sae, bl, blb, out, outb, vdd):
@@ -50,7 +50,7 @@ def resolve_time(time, sae, bl, blb, out, outb, vdd):
     time, sae, bl, blb, out, outb = curves(time=time, sae=sae, bl=bl, blb=blb, out=out, outb=outb)
     if not numpy.all(numpy.diff(time) > 0):
         raise MeasureError("time is not strictly ascending")
-    check_reset(sae, bl, blb, out, outb, vdd)
+    check_reset(sae, out, outb, vdd)
     if bl[0] == blb[0]:
         raise MeasureError("BL and BLB start equal, so no output is expected to win")
     sign = 1.0 if bl[0] > blb[0] else -1.0

@@ -1,14 +1,12 @@
 # ----------------------------------------------------------------------------
-# sense_amp.py : sense-amp sizing by Pelgrom estimate and resolve time
+# sense_amp.py : StrongARM offset estimate and schematic resolve time
 # ----------------------------------------------------------------------------
 
 import argparse
 import functools
-import itertools
 import math
 import re
 import sys
-import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -17,29 +15,29 @@ from pathlib import Path
 from yertime import kits, xschem
 from yertime.kits import sizes as sizes_table
 from yertime.measure import MeasureError, offset, resolve
-from yertime.sizing import limits, pelgrom, record
+from yertime.sizing import limits, pelgrom
 from yertime.sizing.deck import DONE, WORKERS, SizingError, banner, micrometres, prepare, simulate
 
-ROOT    = Path(__file__).resolve().parents[2]
-CELL    = "sense_amp"
-COMMAND = "python3 -m yertime.sizing.sense_amp --kit {kit}"
+ROOT = Path(__file__).resolve().parents[2]
+CELL = "sense_amp"
 
-SIZE_KEYS = ("input_a_width", "input_a_length", "input_b_width", "input_b_length",
+SIZE_KEYS = ("input_bl_width", "input_bl_length", "input_blb_width", "input_blb_length",
              "latch_n_width", "latch_n_length", "latch_p_width", "latch_p_length",
+             "reset_output_width", "reset_output_length", "reset_inner_width", "reset_inner_length",
              "tail_width", "tail_length")
 
-# rows that set the targets, and the share of each that the design may use
-SIGMA_ROW     = "sa_offset_sigma"
-RESOLVE_ROW   = "sa_resolve"
-SIGMA_SHARE   = 0.5
-RESOLVE_GUARD = 0.9
+# the row whose points the resolve time is run at
+RESOLVE_ROW = "sa_resolve"
 
 # benches and the data file each writes
 OFFSET_BENCH  = ("sa_offset", offset.RECORD)
 RESOLVE_BENCH = ("sa_resolve", resolve.TRANSIENT)
 
 # matched pairs, by the width key of the device whose threshold is shifted
-PAIRS = {"input": "input_a_width", "latch_n": "latch_n_width", "latch_p": "latch_p_width"}
+PAIRS = {"input": "input_bl_width", "latch_n": "latch_n_width", "latch_p": "latch_p_width"}
+
+# the two devices of the input pair
+INPUTS = ("input_bl", "input_blb")
 
 # threshold shift that finds each pair's share of the offset, V
 SHIFT = 0.02
@@ -47,116 +45,6 @@ SHIFT = 0.02
 # Shift the threshold on the inner device m<model>, because the kit wraps
 # each device in a subcircuit of the model's name.
 SHIFTED = "@m.xdut.x{instance}.m{model}[delvto]"
-
-# searched sizes, nm
-LATCH_N_WIDTHS  = range(2500, 7001, 250)
-LATCH_N_LENGTHS = (200, 250, 300)
-LATCH_P_WIDTHS  = (1000, 1500, 2000, 3000)
-TAIL_WIDTHS     = (2000, 3000, 4000)
-
-SHORT_LIST = 4    # candidates confirmed at a time
-
-# fingers of each device of a pair, the fewest that common centroid allows
-PAIR_FINGERS = 2
-
-
-# ----------------------------------------------------------------------------
-# Targets
-# ----------------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Targets:
-    sigma_mv:    float    # design target of the offset sigma
-    samples:     int      # mismatch samples that the sign-off judges
-    resolve_ps:  float    # most resolve time at any point
-    points:      tuple    # corner and supply points of the resolve row
-
-    @property
-    def estimate_mv(self):
-        # Hold the estimate one standard error of a sample sigma below the
-        # target, because the sign-off judges the sigma of a few samples.
-        return self.sigma_mv / (1 + 1 / math.sqrt(2 * (self.samples - 1)))
-
-
-def spec_row(path, name, key):
-    try:
-        table = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path}: {error}") from None
-    rows = [row for row in table.get("spec", []) if row.get("name") == name]
-    if len(rows) != 1 or key not in rows[0]:
-        raise SizingError(f"{path}: no single row {name} with a {key}")
-    return rows[0]
-
-
-def load_targets(kit_name, limits_file=None, config_file=None):
-    limits_file = Path(limits_file) if limits_file else limits.limits_path(kit_name)
-    config_file = Path(config_file) if config_file else ROOT / "signoff" / f"sram_{kit_name}.toml"
-    try:
-        corners = limits.load(kit_name, limits_file).corners
-    except limits.SpecificationError as error:
-        raise SizingError(str(error)) from None
-    sigma = spec_row(limits_file, SIGMA_ROW, "max")
-    row = spec_row(config_file, RESOLVE_ROW, "max")
-    try:
-        points = limits.row_points(row, corners, config_file)
-    except limits.SpecificationError as error:
-        raise SizingError(str(error)) from None
-    if not isinstance(sigma.get("samples"), int) or sigma["samples"] < 2:
-        raise SizingError(f"{limits_file}: row {SIGMA_ROW} gives no count of samples")
-    return Targets(SIGMA_SHARE * float(sigma["max"]), sigma["samples"], RESOLVE_GUARD * float(row["max"]), points)
-
-
-# ----------------------------------------------------------------------------
-# Candidates
-# ----------------------------------------------------------------------------
-
-@dataclass(frozen=True, order=True)
-class Candidate:
-    latch_n_width:  int
-    latch_n_length: int
-    latch_p_width:  int
-    tail_width:     int
-
-    def sizes(self, kit):
-        # Keep the input pair at its least size, because it only passes the bitlines before SAE.
-        input_width, least_length = PAIR_FINGERS * kit.DEVICE_MIN_WIDTH, kit.DEVICE_MIN_LENGTH
-        return {
-            "input_a_width":  input_width,
-            "input_a_length": least_length,
-            "input_b_width":  input_width,
-            "input_b_length": least_length,
-            "latch_n_width":  self.latch_n_width,
-            "latch_n_length": self.latch_n_length,
-            "latch_p_width":  self.latch_p_width,
-            "latch_p_length": least_length,
-            "tail_width":     self.tail_width,
-            "tail_length":    least_length,
-        }
-
-    def label(self):
-        return (f"latch_n {self.latch_n_width}/{self.latch_n_length}, latch_p {self.latch_p_width}, "
-                f"tail {self.tail_width}")
-
-
-def candidates(kit):
-    pair_width = PAIR_FINGERS * kit.DEVICE_MIN_WIDTH
-    for values, least in ((LATCH_N_WIDTHS, pair_width), (LATCH_N_LENGTHS, kit.DEVICE_MIN_LENGTH),
-                          (LATCH_P_WIDTHS, pair_width), (TAIL_WIDTHS, kit.DEVICE_MIN_WIDTH)):
-        if min(values) < least or any(value % kit.GRID for value in values):
-            raise SizingError(f"grid {tuple(values)} breaks the kit minimum {least} nm or the {kit.GRID} nm grid")
-    return [Candidate(*values) for values in
-            itertools.product(LATCH_N_WIDTHS, LATCH_N_LENGTHS, LATCH_P_WIDTHS, TAIL_WIDTHS)]
-
-
-def pilot_candidates(kit):
-    # latch_n at the corners of its grid and the centre of every size
-    middle = [values[len(values) // 2] for values in
-              (LATCH_N_WIDTHS, LATCH_N_LENGTHS, LATCH_P_WIDTHS, TAIL_WIDTHS)]
-    ends = [Candidate(width, length, middle[2], middle[3])
-            for width in (LATCH_N_WIDTHS[0], LATCH_N_WIDTHS[-1])
-            for length in (LATCH_N_LENGTHS[0], LATCH_N_LENGTHS[-1])]
-    return ends + [Candidate(*middle)]
 
 
 # ----------------------------------------------------------------------------
@@ -252,6 +140,24 @@ def netlists(kit_name, build):
     except (xschem.XschemError, sizes_table.SizesError) as error:
         raise SizingError(f"no sense-amp netlist: {error}") from None
     return cell, devices(cell.read_text(), cell), benches
+
+
+def resolve_points(kit_name, limits_file=None, config_file=None):
+    """Corner and supply points of the row sa_resolve."""
+    limits_file = Path(limits_file) if limits_file else limits.limits_path(kit_name)
+    config_file = Path(config_file) if config_file else ROOT / "signoff" / f"sram_{kit_name}.toml"
+    try:
+        corners = limits.load(kit_name, limits_file).corners
+        table = tomllib.loads(config_file.read_text())
+    except (limits.SpecificationError, OSError, ValueError) as error:
+        raise SizingError(f"{config_file}: {error}") from None
+    rows = [row for row in table.get("spec", []) if row.get("name") == RESOLVE_ROW]
+    if len(rows) != 1:
+        raise SizingError(f"{config_file}: no single row {RESOLVE_ROW}")
+    try:
+        return limits.row_points(rows[0], corners, config_file)
+    except limits.SpecificationError as error:
+        raise SizingError(str(error)) from None
 
 
 # ----------------------------------------------------------------------------
@@ -384,6 +290,17 @@ def threshold_sigma_mv(model, width_nm, length_nm, library):
     return 1000 * abs(spread)
 
 
+def input_pair(sizes, model, library, fingers=1):
+    """Pelgrom estimate of the input pair, each device drawn as fingers of equal width."""
+    sigmas = []
+    for name in INPUTS:
+        width, length = sizes[f"{name}_width"], sizes[f"{name}_length"]
+        if width % fingers:
+            raise SizingError(f"{name}_width {width} nm does not split into {fingers} fingers")
+        sigmas.append(pelgrom.estimate(model, width // fingers, length, fingers, library).device_sigma_mv)
+    return math.sqrt(sum(sigma ** 2 for sigma in sigmas))
+
+
 @dataclass(frozen=True)
 class Share:
     pair:            str
@@ -409,13 +326,8 @@ def pair_shares(sizes, cell_devices, sensitivities, library):
     return tuple(shares)
 
 
-# ----------------------------------------------------------------------------
-# Search
-# ----------------------------------------------------------------------------
-
 @dataclass
 class Outcome:
-    candidate:     Candidate
     sizes:         dict
     area:          float
     sensitivities: dict = field(default_factory=dict)   # pair: offset per shift
@@ -437,79 +349,56 @@ class Outcome:
         return point, self.resolve[point]
 
 
-def meets(result, targets, points=None):
-    points = targets.points if points is None else points
-    if result.sigma_mv > targets.estimate_mv:
-        return False
-    return all(isinstance(result.resolve.get(point), float) and 1e12 * result.resolve[point] <= targets.resolve_ps
-               for point in points)
-
-
-def rank(result):
-    # Round the area, because float noise could otherwise break a tie between equal cells.
-    return (round(result.area, 6), result.candidate)
-
-
-def choose(results, targets):
-    passing = [result for result in results if meets(result, targets)]
-    return min(passing, key=rank) if passing else None
-
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
 
 @dataclass
-class Search:
-    kit:           object
-    targets:       Targets
-    netlist:       Path
-    devices:       tuple
-    benches:       dict
-    library:       str
-    build:         Path
-    pilot:         list    = None
-    worst:         object  = None    # the screening point
-    sensitivities: dict    = None    # least of the pilot, pair: offset per shift
-    estimated:     int     = 0
-    screened:      list    = None
-    short_list:    list    = field(default_factory=list)
-    chosen:        Outcome = None
-    total:         int     = 0
-    times:         dict    = field(default_factory=dict)
+class Setup:
+    kit:     object
+    netlist: Path
+    devices: tuple
+    benches: dict
+    library: str
+    build:   Path
 
 
-def outcome(search, candidate):
-    sizes = candidate.sizes(search.kit)
-    return Outcome(candidate, sizes, area_um2(sizes, search.devices))
+def setup(kit_name, build):
+    kit = kits.load(kit_name)
+    netlist, cell_devices, benches = netlists(kit_name, build)
+    return Setup(kit, netlist, cell_devices, benches, str(kit.model_library()), Path(build).resolve())
 
 
-def folder_of(search, phase, name):
-    return search.build / "sizing" / search.kit.NAME / CELL / phase / name
+def folder_of(found, phase, name):
+    return found.build / "sizing" / found.kit.NAME / CELL / phase / name
 
 
-def typical_corner(search):
-    for point in search.targets.points:
+def typical_corner(points):
+    for point in points:
         if point.corner.process == "tt":
             return point.corner
     raise SizingError(f"the row {RESOLVE_ROW} holds no typical corner for the offset runs")
 
 
-def sensitivity_job(search, phase, results):
+def sensitivity_job(found, phase, results, corner):
     # each pair's device a shifted in turn, at the typical corner and supply
     runs = []
     for result in results:
         for pair in PAIRS:
-            device = shifted_device(search.devices, pair)
-            runs.append(Run(result.sizes, search.kit.SUPPLY,
+            device = shifted_device(found.devices, pair)
+            runs.append(Run(result.sizes, found.kit.SUPPLY,
                             SHIFTED.format(instance=device.instance, model=device.model)))
-    return Job(folder_of(search, phase, "offset"), typical_corner(search), tuple(runs),
-               search.benches[OFFSET_BENCH[0]], offset.record_flip)
+    return Job(folder_of(found, phase, "offset"), corner, tuple(runs),
+               found.benches[OFFSET_BENCH[0]], offset.record_flip)
 
 
-def resolve_jobs(search, phase, results, points):
+def resolve_jobs(found, phase, results, points):
     # one deck a corner
     jobs = []
     for corner in dict.fromkeys(point.corner for point in points):
         supplies = [point.supply for point in points if point.corner == corner]
         runs = tuple(Run(result.sizes, supply) for result in results for supply in supplies)
-        jobs.append(Job(folder_of(search, phase, corner.name), corner, runs, search.benches[RESOLVE_BENCH[0]],
+        jobs.append(Job(folder_of(found, phase, corner.name), corner, runs, found.benches[RESOLVE_BENCH[0]],
                         resolve.transient_resolve))
     return jobs
 
@@ -522,7 +411,7 @@ def store_resolve(results, job, values):
             result.resolve[limits.Point(job.corner, supply)] = next(values)
 
 
-def store_sensitivities(search, results, flips):
+def store_sensitivities(found, results, flips):
     flips = iter(flips)
     for result in results:
         for pair in PAIRS:
@@ -530,122 +419,35 @@ def store_sensitivities(search, results, flips):
             if not isinstance(flip, float):
                 raise SizingError(f"{result.sizes}: offset run of the pair {pair}: {flip}")
             result.sensitivities[pair] = flip / SHIFT
-        result.shares = pair_shares(result.sizes, search.devices, result.sensitivities, search.library)
+        result.shares = pair_shares(result.sizes, found.devices, result.sensitivities, found.library)
 
 
-def simulate_outcomes(search, phase, results, points):
-    offset_job = sensitivity_job(search, phase, results)
-    corner_jobs = resolve_jobs(search, phase, results, points)
-    flips, *corner_figures = run_jobs([offset_job, *corner_jobs], search.netlist, search.library)
-    store_sensitivities(search, results, flips)
-    for job, values in zip(corner_jobs, corner_figures):
+def evaluate(found, tables, points, phase="table", estimate=True, timing=True):
+    """Offset shares at tt and resolve times at points of each sizes table."""
+    results = [Outcome(dict(table), area_um2(table, found.devices)) for table in tables]
+    jobs = []
+    if estimate:
+        jobs.append(sensitivity_job(found, phase, results, typical_corner(points)))
+    corner_jobs = resolve_jobs(found, phase, results, points) if timing else []
+    figures = run_jobs(jobs + corner_jobs, found.netlist, found.library)
+    if estimate:
+        store_sensitivities(found, results, figures.pop(0))
+    for job, values in zip(corner_jobs, figures):
         store_resolve(results, job, values)
-
-
-def worst_point(results, targets):
-    # most pilot failures first, then the slowest time
-    def severity(point):
-        values = [result.resolve.get(point) for result in results]
-        times = [value for value in values if isinstance(value, float)]
-        failures = sum(1 for value in values if not isinstance(value, float) or 1e12 * value > targets.resolve_ps)
-        return (failures, max(times, default=math.inf))
-    return max(targets.points, key=severity)
-
-
-def run_search(kit_name, build="build", log=print):
-    kit = kits.load(kit_name)
-    targets = load_targets(kit_name)
-    netlist, cell_devices, benches = netlists(kit_name, build)
-    search = Search(kit, targets, netlist, cell_devices, benches, str(kit.model_library()), Path(build).resolve())
-    started = time.monotonic()
-
-    # pilot: sensitivities and every resolve point
-    clock = time.monotonic()
-    search.pilot = [outcome(search, candidate) for candidate in pilot_candidates(kit)]
-    simulate_outcomes(search, "pilot", search.pilot, targets.points)
-    search.worst = worst_point(search.pilot, targets)
-    search.sensitivities = {pair: min(abs(result.sensitivities[pair]) for result in search.pilot)
-                            for pair in PAIRS}
-    search.times["pilot"] = time.monotonic() - clock
-    log(f"screening point: {search.worst.label()}; pilot offset per shift "
-        + ", ".join(f"{pair} {value:.3f}" for pair, value in search.sensitivities.items()))
-
-    # Estimate every candidate with the least pilot sensitivities, so that the
-    # screen drops no candidate that its own sensitivities would keep.
-    grid = [outcome(search, candidate) for candidate in candidates(kit)]
-    search.total = len(grid)
-    for result in grid:
-        result.shares = pair_shares(result.sizes, cell_devices, search.sensitivities, search.library)
-    estimated = sorted((result for result in grid if result.sigma_mv <= targets.estimate_mv), key=rank)
-    search.estimated = len(estimated)
-    log(f"estimate: {len(estimated)} of {len(grid)} candidates at {targets.estimate_mv:.2f} mV or less")
-    if not estimated:
-        raise SizingError("no candidate meets the offset estimate")
-
-    # resolve time at the screening point
-    clock = time.monotonic()
-    halves = [half for half in (estimated[0::2], estimated[1::2]) if half]
-    jobs = [resolve_jobs(search, f"screen_{index}", half, (search.worst,))[0] for index, half in enumerate(halves)]
-    for half, job, values in zip(halves, jobs, run_jobs(jobs, search.netlist, search.library)):
-        store_resolve(half, job, values)
-    search.screened = [result for result in estimated if meets(result, targets, (search.worst,))]
-    search.times["screen"] = time.monotonic() - clock
-    log(f"screen: {len(search.screened)} of {len(estimated)} candidates resolve within "
-        f"{targets.resolve_ps:g} ps at {search.worst.label()}")
-    if not search.screened:
-        raise SizingError("no candidate resolves in time at the screening point")
-
-    # confirm in order of area, with their own sensitivities, at every point
-    clock = time.monotonic()
-    for batch, first in enumerate(range(0, len(search.screened), SHORT_LIST)):
-        short = [outcome(search, result.candidate) for result in search.screened[first:first + SHORT_LIST]]
-        simulate_outcomes(search, f"confirm_{batch}", short, targets.points)
-        search.short_list += short
-        search.chosen = choose(search.short_list, targets)
-        if search.chosen:
-            break
-    search.times["confirm"] = time.monotonic() - clock
-    search.times["total"] = time.monotonic() - started
-    if search.chosen is None:
-        raise SizingError("no screened candidate meets the estimate and the resolve time at every point")
-    return search
-
-
-def estimate_table(kit_name, build="build", table=None):
-    """Offset estimate of the sizes table's sense amp, each pair's sensitivity simulated at tt."""
-    kit = kits.load(kit_name)
-    values = table or sizes_table.load(kit.NAME)[CELL]
-    netlist, cell_devices, benches = netlists(kit_name, build)
-    search = Search(kit, load_targets(kit_name), netlist, cell_devices, benches, str(kit.model_library()),
-                    Path(build).resolve())
-    result = Outcome(None, dict(values), area_um2(values, cell_devices))
-    job = sensitivity_job(search, "estimate", [result])
-    store_sensitivities(search, [result], run_jobs([job], netlist, search.library)[0])
-    return result
+    return results
 
 
 # ----------------------------------------------------------------------------
-# Report and sizes file
+# Report
 # ----------------------------------------------------------------------------
 
-def short_list_lines(search):
-    targets = search.targets
-    lines = [
-        f"short list, smallest area first (required: estimate {targets.estimate_mv:.2f} mV, "
-        f"resolve {targets.resolve_ps:g} ps)",
-        f"{'latch_n W/L':>12} {'latch_p W':>9} {'tail W':>6} {'area um2':>8} {'estimate mV':>11} "
-        f"{'slowest ps':>10}  {'at':<15} result",
+def pelgrom_lines(found, table, fingers):
+    model = found.kit.DEVICES["nfet"]
+    return [
+        f"input pair by Pelgrom, one finger a device: {input_pair(table, model, found.library):.3f} mV",
+        f"input pair by Pelgrom, {fingers} fingers a device: "
+        f"{input_pair(table, model, found.library, fingers):.3f} mV",
     ]
-    for result in sorted(search.short_list, key=rank):
-        point, value = result.slowest()
-        slowest = f"{1e12 * value:10.1f}  {point.label():<15}" if isinstance(value, float) else \
-            f"{'failed':>10}  {str(value)[:40]}"
-        verdict = "chosen" if result is search.chosen else ("meets" if meets(result, targets) else "fails")
-        candidate = result.candidate
-        lines.append(
-            f"{candidate.latch_n_width:>6}/{candidate.latch_n_length:<5} {candidate.latch_p_width:9d} "
-            f"{candidate.tail_width:6d} {result.area:8.3f} {result.sigma_mv:11.2f} {slowest} {verdict}")
-    return lines
 
 
 def estimate_lines(result):
@@ -657,82 +459,37 @@ def estimate_lines(result):
     return lines
 
 
-def notes(search):
-    chosen, targets = search.chosen, search.targets
-    point, value = chosen.slowest()
-    return [
-        f"Chosen from {search.total} candidates, {search.estimated} within the estimate.",
-        f"Offset estimate {chosen.sigma_mv:.2f} mV, at most {targets.estimate_mv:.2f} mV for a target of "
-        f"{targets.sigma_mv:g} mV over {targets.samples} samples.",
-        f"Slowest resolve {1e12 * value:.1f} ps at {point.label()}, guard {targets.resolve_ps:g} ps.",
-        f"Gate area {chosen.area:.3f} um2.",
-        f"Search time {search.times['total']:.0f} s, {WORKERS} ngspice processes at a time.",
-    ]
-
-
-def table_lines(values, note_lines, command):
-    width = max(len(key) for key in SIZE_KEYS)
-    lines = [f"[{CELL}]", f"# Written by {command}."]
-    lines += [f"# {note}" for note in note_lines]
-    lines += [f"{key:<{width}} = {int(values[key])}" for key in SIZE_KEYS]
+def resolve_lines(result):
+    lines = []
+    for point, value in result.resolve.items():
+        shown = f"{1e12 * value:.2f} ps" if isinstance(value, float) else f"failed: {value}"
+        lines.append(f"resolve at {point.label()}: {shown}")
     return lines
 
 
-def sizes_text(old_text, values, note_lines, command):
-    # the sense-amp table replaced, every other line kept
-    for key in SIZE_KEYS:
-        if not isinstance(values.get(key), int) or values[key] <= 0:
-            raise SizingError(f"{CELL} {key} = {values.get(key)!r} is not a positive whole number of nm")
-    preamble, tables = record.split_tables(old_text)
-    lines, placed = list(preamble), False
-    for name, table in tables:
-        body, after = record.trailing_comments(table)
-        if name == CELL:
-            body, placed = table_lines(values, note_lines, command), True
-        lines += body + after
-    if not placed:
-        lines += [""] + table_lines(values, note_lines, command)
-    text = "\n".join(lines).rstrip("\n") + "\n"
-    tomllib.loads(text)
-    return text
-
-
-def write_sizes(kit_name, values, note_lines, command, path=None):
-    path = Path(path) if path else sizes_table.sizes_path(kit_name)
-    path.write_text(sizes_text(path.read_text() if path.exists() else "", values, note_lines, command))
-    table = sizes_table.load(kit_name, path)
-    if {key: table[CELL][key] for key in SIZE_KEYS} != {key: values[key] for key in SIZE_KEYS}:
-        raise SizingError(f"{path}: the written sizes do not read back")
-    return path
-
-
 def main(argv=None):
+    from yertime.cells.sense_amp import FINGERS
     parser = argparse.ArgumentParser(prog="python3 -m yertime.sizing.sense_amp",
-                                     description="size the sense amp by offset estimate and resolve time")
+                                     description="offset estimate and schematic resolve time of the sense amp")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--build", default="build")
-    parser.add_argument("--write", action="store_true", help=f"write the chosen [{CELL}] table")
-    parser.add_argument("--estimate", action="store_true", help=f"only the estimate of the present [{CELL}] table")
+    parser.add_argument("--estimate", action="store_true", help="only the offset estimate at tt")
     arguments = parser.parse_args(argv)
     try:
-        if arguments.estimate:
-            for line in estimate_lines(estimate_table(arguments.kit, arguments.build)):
-                print(line)
-            return 0
-        found = run_search(arguments.kit, arguments.build)
-    except (kits.UnknownKit, SizingError, MeasureError, pelgrom.MismatchError, RuntimeError) as error:
+        table = sizes_table.load(arguments.kit)[CELL]
+        points = resolve_points(arguments.kit)
+        found = setup(arguments.kit, arguments.build)
+        for line in pelgrom_lines(found, table, FINGERS):
+            print(line)
+        result, = evaluate(found, [table], points, timing=not arguments.estimate)
+    except (kits.UnknownKit, sizes_table.SizesError, SizingError, MeasureError, pelgrom.MismatchError,
+            RuntimeError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for line in short_list_lines(found):
+    for line in estimate_lines(result) + resolve_lines(result):
         print(line)
-    print(f"chosen: {found.chosen.candidate.label()}, nm")
-    for line in estimate_lines(found.chosen) + notes(found):
-        print(line)
-    print("phase times: " + ", ".join(f"{name} {seconds:.0f} s" for name, seconds in found.times.items()))
-    if arguments.write:
-        path = write_sizes(arguments.kit, found.chosen.sizes, notes(found), COMMAND.format(kit=arguments.kit))
-        print(f"wrote {path}")
-    return 0
+    failed = [value for value in result.resolve.values() if not isinstance(value, float)]
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
