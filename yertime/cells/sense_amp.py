@@ -8,7 +8,7 @@ from yertime.cells import bitcell
 from yertime.layout import Box, Cell, LayoutError, centred
 from yertime.layout import device
 from yertime.layout.device import bounding, down, up
-from yertime.primitives import guard_ring, matched_pair
+from yertime.primitives import guard_ring
 
 PORTS  = ("BL", "BLB", "SAE", "OUT", "OUTB", "VDD", "VSS")
 LABELS = ("X", "Y", "TAIL")
@@ -16,8 +16,11 @@ LABELS = ("X", "Y", "TAIL")
 # fingers of each device of a pair, half of them in each outer segment
 FINGERS = 4
 
-# nets of the PMOS latch pair, by the names of matched_pair
-LATCH_P = {"DA": "OUT", "DB": "OUTB", "GA": "OUTB", "GB": "OUT", "S": "VDD"}
+# PMOS latch pair: drain of each device, the end of its gate bar, and its
+# tracks from the bottom
+LATCH_P_DRAIN  = {"A": "OUT", "B": "OUTB"}
+LATCH_P_ENDS   = {"A": "bottom", "B": "top"}
+LATCH_P_TRACKS = ("OUTB", "VDD", "OUT")
 
 # Keep the OUT and OUTB pins clear for a via2 pad of the level above, and
 # the supply rails clear where the level above drops its via stacks.
@@ -173,7 +176,7 @@ class Plan:
     tails:      tuple     # left and right tail finger
     inputs:     tuple     # half of input_blb, input_bl, other half of input_blb
     latch_n:    tuple     # half of latch_n_a, latch_n_b, other half of latch_n_a
-    latch_p:    device.Device
+    latch_p:    tuple     # segments of one finger of each PMOS latch device
     resets:     dict      # reset device by the net it pulls up
     ptap_ring:  guard_ring.Ring
     ntap_ring:  guard_ring.Ring
@@ -223,30 +226,28 @@ def plan(kit, sizes):
     lanes.update({"BLB": width - lanes["BL"], "SAE_RIGHT": width - lanes["SAE_LEFT"], "Y": width - lanes["X"]})
 
     # ------------------------------------------------------------------------
-    # PMOS latch pair, turned over: OUTB bar below, OUT bar above
+    # PMOS latch pair: segments of one A and one B finger around VDD
     # ------------------------------------------------------------------------
-    latch_p = matched_pair.pair(kit, "pfet", finger_width(table, "latch_p", FINGERS, grid),
-                                table["latch_p_length"], FINGERS)
-    pair = flipped(latch_p.device, latch_p.device.diffusion.height // 2)
-    pair_nets = [LATCH_P[net] for net in latch_p.nets]
-    tracks = {LATCH_P[net]: track for net, track in zip(latch_p.shared, pair.tracks)}
-    if sorted(tracks, key=lambda net: centre_y(tracks[net])) != ["OUTB", "VDD", "OUT"]:
-        raise LayoutError("sense_amp: the PMOS pair's tracks do not run OUTB, VDD, OUT from the bottom")
-    pair_middle = (pair.straps[0].x + pair.straps[-1].x) // 2
-    pair = pair.moved(centre - pair_middle, -pair.diffusion.bottom)
-    tracks = {LATCH_P[net]: track for net, track in zip(latch_p.shared, pair.tracks)}
-    bottom_bar = pair.gate("A", matched_pair.ENDS["A"])
-    top_bar = pair.gate("B", matched_pair.ENDS["B"])
-
-    # OUT rises beside the OUTB and VDD tracks, VDD drops at its outer straps
-    inner = [strap.x for strap, net in zip(pair.straps, pair_nets) if net in ("OUTB", "VDD")]
-    out_x = [strap.x for strap, net in zip(pair.straps, pair_nets) if net == "OUT"]
-    out_risers = (max(x for x in out_x if x < min(inner)), min(x for x in out_x if x > max(inner)))
-    vdd_x = [strap.x for strap, net in zip(pair.straps, pair_nets) if net == "VDD"]
-    supply_drops = (min(vdd_x), max(vdd_x))
+    # Give every segment a drain at each end, so that OUT and OUTB carry the
+    # same diffusions; dummies on one drain would load it by several fF.
+    p_width = finger_width(table, "latch_p", FINGERS, grid)
+    p_parts = []
+    for index in range(FINGERS):
+        order = "AB" if index % 2 == 0 else "BA"
+        nets = (LATCH_P_DRAIN[order[0]], "VDD", LATCH_P_DRAIN[order[1]])
+        placed = device.plan(kit, "pfet", p_width, table["latch_p_length"], order, LATCH_P_ENDS,
+                             joins=tuple((nets.index(net),) for net in LATCH_P_TRACKS),
+                             slots=tuple(range(len(LATCH_P_TRACKS))))
+        p_parts.append(Segment(f"latch_p_{index}", placed, nets))
+    p_parts = in_a_row(p_parts, clear)
+    p_middle = (p_parts[0].device.straps[0].x + p_parts[-1].device.straps[-1].x) // 2
+    p_parts = [part.moved(centre - p_middle, 0) for part in p_parts]
+    out_risers = (p_parts[0].straps("OUT")[0].x, p_parts[-1].straps("OUT")[0].x)
+    supply_drops = (p_parts[0].straps("VDD")[0].x, p_parts[-1].straps("VDD")[0].x)
     outb_x = centre
-    if pair_nets[len(pair_nets) // 2] != "OUT" or pair.straps[len(pair_nets) // 2].x != centre:
-        raise LayoutError("sense_amp: the middle strap of the PMOS pair is not on OUT")
+    if (p_parts[0].device.straps[0].x != out_risers[0] or p_parts[-1].device.straps[-1].x != out_risers[1]
+            or (p_middle - centre) % grid):
+        raise LayoutError("sense_amp: the PMOS pair does not end on OUT at both sides")
 
     # ------------------------------------------------------------------------
     # NMOS rows: tails and input pair, the NMOS latch pair above
@@ -263,7 +264,7 @@ def plan(kit, sizes):
         segment(kit, "input_blb_left", "nfet", blb_width, table["input_blb_length"], half, input_a, "bottom",
                 pitch, joins=("TAIL",)),
         segment(kit, "input_bl", "nfet", bl_width, table["input_bl_length"], FINGERS, input_b, "bottom",
-                pitch, joins=("TAIL", "Y")),
+                pitch, joins=("TAIL", "Y"), slots=(0, -1)),
         segment(kit, "input_blb_right", "nfet", blb_width, table["input_blb_length"], half, input_a, "bottom",
                 pitch, joins=("TAIL",)),
         segment(kit, "tail_right", "nfet", tail_width, table["tail_length"], 1, ("TAIL", "VSS"), "bottom"),
@@ -276,19 +277,20 @@ def plan(kit, sizes):
     latch_b = alternating("OUTB", "Y", FINGERS)
     row_latch = in_a_row([
         segment(kit, "latch_n_a_left", "nfet", finger_width(table, "latch_n", FINGERS, grid),
-                table["latch_n_length"], half, latch_a, "top", pitch, joins=("X", "OUT"), slots=(1, 2)),
+                table["latch_n_length"], half, latch_a, "top", pitch, joins=("X", "OUT"), slots=(1, -1)),
         segment(kit, "latch_n_b", "nfet", finger_width(table, "latch_n", FINGERS, grid),
                 table["latch_n_length"], FINGERS, latch_b, "bottom", pitch, joins=("Y",), slots=(0,)),
         segment(kit, "latch_n_a_right", "nfet", finger_width(table, "latch_n", FINGERS, grid),
-                table["latch_n_length"], half, latch_a, "top", pitch, joins=("X", "OUT"), slots=(1, 2)),
+                table["latch_n_length"], half, latch_a, "top", pitch, joins=("X", "OUT"), slots=(1, -1)),
     ], clear, blb_left.device.diffusion.left)
     for upper, lower in zip(row_latch, row_input[1:4]):
         if [strap.x for strap in upper.device.straps] != [strap.x for strap in lower.device.straps]:
             raise LayoutError("sense_amp: the latch pair's straps do not stand over the input pair's")
 
     # Lift the latch row clear of the input row and of the links under it.
-    input_top = max(max(part.device.outline.top for part in row_input),
-                    max(strap.metal.top for part in row_input for strap in part.device.straps))
+    # The tails stand beside the latch row, so only the input pair counts.
+    input_top = max(max(part.device.outline.top for part in row_input[1:4]),
+                    max(strap.metal.top for part in row_input[1:4] for strap in part.device.straps))
     latch_bottom = min(part.device.outline.bottom for part in row_latch)
     row_latch = [part.moved(0, up(input_top + m1_space + 2 * pad_half - latch_bottom, grid))
                  for part in row_latch]
@@ -311,7 +313,7 @@ def plan(kit, sizes):
     # OUT and X lines across the latch row, out to the risers and the X lane
     out_track = latch_left.device.tracks[1]
     x_track = latch_left.device.tracks[0]
-    out_ends = [strap.x for part in (latch_left, latch_right) for strap in part.straps("OUT")] + list(out_risers)
+    out_ends = [strap.x for part in (latch_left, latch_right) for strap in part.straps("OUT")] + [out_risers[1]]
     nmos.horizontal(centre_y(out_track), min(out_ends), max(out_ends))
     x_ends = [strap.x for part in (latch_left, latch_right) for strap in part.straps("X")]
     nmos.horizontal(centre_y(x_track), lanes["X"], max(x_ends))
@@ -410,7 +412,7 @@ def plan(kit, sizes):
     # resets: drains under the risers, sources inward, tops level
     reset_plans = {}
     for net, key, drain_x, inward in (("X", "reset_inner", lanes["X"], 1),
-                                      ("OUT", "reset_output", out_risers[0], 1),
+                                      ("OUT", "reset_output", out_risers[1], -1),
                                       ("OUTB", "reset_output", outb_x, 1),
                                       ("Y", "reset_inner", lanes["Y"], -1)):
         nets = (net, "VDD") if inward > 0 else ("VDD", net)
@@ -423,29 +425,37 @@ def plan(kit, sizes):
                      max(bar.metal.right for bar in reset_bars), max(bar.metal.top for bar in reset_bars))
     pmos.add("first_metal", reset_line)
 
-    # pair above the reset line
+    # pair above the reset line, its tracks and bars joined across
+    p_bottom = min(part.device.outline.bottom for part in p_parts)
     pair_lift = up(max(reset_line.top, max(part.device.outline.top for part in reset_plans.values()))
-                   + 2 * m1_space - pair.outline.bottom, grid)
-    pair = pair.moved(0, pair_lift)
-    tracks = {LATCH_P[net]: track for net, track in zip(latch_p.shared, pair.tracks)}
-    bottom_bar = pair.gate("A", matched_pair.ENDS["A"])
-    top_bar = pair.gate("B", matched_pair.ENDS["B"])
+                   + 2 * m1_space - p_bottom, grid)
+    p_parts = [part.moved(0, pair_lift) for part in p_parts]
+    tracks = {}
+    for index, net in enumerate(LATCH_P_TRACKS):
+        xs = [strap.x for part in p_parts for strap in part.straps(net)]
+        tracks[net] = pmos.horizontal(centre_y(p_parts[0].device.tracks[index]), min(xs), max(xs))
+    bar_lines = {}
+    for letter, end in LATCH_P_ENDS.items():
+        found = [bar.metal for part in p_parts for bar in part.device.gates if bar.name == letter]
+        bar_lines[end] = pmos.add("first_metal", Box(min(bar.left for bar in found), min(bar.bottom for bar in found),
+                                                     max(bar.right for bar in found), max(bar.top for bar in found)))
 
-    # OUT from its track onto the top bar
-    y = pmos.on_bar(centre, top_bar, "top")
-    pmos.vertical(centre, centre_y(tracks["OUT"]), y)
+    # OUT from its track onto the top bars, beside OUTB's riser
+    stub_x = p_parts[len(p_parts) // 2].straps("OUT")[0].x
+    pmos.via(stub_x, centre_y(bar_lines["top"]), first="x")
+    pmos.vertical(stub_x, centre_y(tracks["OUT"]), centre_y(bar_lines["top"]))
 
-    ntap_opening = opening(kit, [part.device.outline for part in reset_plans.values()] + [pair.outline],
+    ntap_opening = opening(kit, [part.device.outline for part in list(reset_plans.values()) + p_parts],
                            pmos.shapes, margin)
     ntap_ring = guard_ring.plan(kit, ntap_opening, "ntap")
     pmos_dy = up(sae_top + m1_space + via_half - ring_metal_half - ntap_ring.metal[0].bottom, grid)
     pmos_dy = max(pmos_dy, up(ptap_ring.outline.top + rule["diff/tap.11"] - ntap_ring.well.bottom, grid))
     ntap_ring = ntap_ring.moved(0, pmos_dy)
     pmos_shapes = shifted(pmos.shapes, 0, pmos_dy)
-    pair = pair.moved(0, pmos_dy)
+    p_parts = [part.moved(0, pmos_dy) for part in p_parts]
     reset_plans = {net: part.moved(0, pmos_dy) for net, part in reset_plans.items()}
-    tracks = {LATCH_P[net]: track for net, track in zip(latch_p.shared, pair.tracks)}
-    bottom_bar = pair.gate("A", matched_pair.ENDS["A"])
+    tracks = {net: box.moved(0, pmos_dy) for net, box in tracks.items()}
+    bar_lines = {end: box.moved(0, pmos_dy) for end, box in bar_lines.items()}
     reset_line = reset_line.moved(0, pmos_dy)
     vdd_rail = ntap_ring.metal[2]
     ring_bottom = ntap_ring.metal[0]
@@ -480,10 +490,8 @@ def plan(kit, sizes):
     # risers: X and Y lanes, OUT and OUTB
     wires.vertical(lanes["X"], centre_y(x_track), centre_y(reset_plans["X"].device.tracks[0]))
     wires.vertical(lanes["Y"], centre_y(y_track), centre_y(reset_plans["Y"].device.tracks[0]))
-    riser = {}
-    for x in out_risers:
-        riser[x] = wires.vertical(x, centre_y(out_track), centre_y(tracks["OUT"]))
-    y = wires.on_bar(outb_x, bottom_bar, "bottom")
+    riser = {out_risers[1]: wires.vertical(out_risers[1], centre_y(out_track), centre_y(tracks["OUT"]))}
+    wires.via(outb_x, centre_y(bar_lines["bottom"]), first="x")
     riser[outb_x] = wires.vertical(outb_x, outb_y, centre_y(tracks["OUTB"]))
 
     # VDD from the pair's outer source straps down to the ring
@@ -505,9 +513,8 @@ def plan(kit, sizes):
     # well across the cell, merging with the neighbours' wells
     well = Box(0, ntap_ring.well.bottom, width, ntap_ring.well.top)
     shapes = [("nwell", well)] + list(ptap_ring.shapes) + list(ntap_ring.shapes)
-    for part in row_input + row_latch + list(reset_plans.values()):
+    for part in row_input + row_latch + list(reset_plans.values()) + p_parts:
         shapes += part.device.shapes
-    shapes += pair.shapes
     shapes += nmos_shapes + pmos_shapes + wires.shapes
 
     # ports: pins of OUT and OUTB on the risers across the SAE line
@@ -529,7 +536,7 @@ def plan(kit, sizes):
               ("TAIL", "second_metal", tail_track))
     return Plan(width=width, height=height, bitline_x=bitline_x, tails=(tail_left, tail_right),
                 inputs=(blb_left, bl_input, blb_right), latch_n=(latch_left, latch_b_part, latch_right),
-                latch_p=pair, resets=reset_plans, ptap_ring=ptap_ring, ntap_ring=ntap_ring, well=well,
+                latch_p=tuple(p_parts), resets=reset_plans, ptap_ring=ptap_ring, ntap_ring=ntap_ring, well=well,
                 shapes=tuple(shapes), ports=ports, labels=labels, outline=Box(0, 0, width, height))
 
 

@@ -126,8 +126,9 @@ def plan(kit, kind, width, length, order="G", ends=None, dummies=(0, 0), dummy_e
     at the left and right, whose gates are tied to the outer diffusion;
     joins lists the straps that each second-metal track joins, straps
     numbered 0 to the finger count from the left; slots gives the contact
-    slot of each track, counted from the bottom, by default the lowest in
-    order; pitch sets the strap pitch, by default the least.
+    slot of each track, counted from the bottom or, if negative, from the
+    top, by default the lowest in order; pitch sets the strap pitch, by
+    default the least.
     """
     if kind not in KINDS:
         raise LayoutError(f"device kind {kind!r} is none of {', '.join(KINDS)}")
@@ -178,13 +179,15 @@ def plan(kit, kind, width, length, order="G", ends=None, dummies=(0, 0), dummy_e
     mcon = rule["mcon.1"]
     mcon_half = mcon // 2
     slot_y = row(local_bottom, local_top, mcon, rule["ct.2"], grid)
-    slots = tuple(range(len(joins))) if slots is None else tuple(slots)
-    if len(slots) != len(joins) or len(set(slots)) != len(slots):
-        raise LayoutError(f"slots {slots!r} must name one distinct slot for each of {len(joins)} tracks")
-    if len(slot_y) < max(slots, default=-1) + 1 or len(slot_y) < len(joins) + 1:
+    if len(slot_y) < len(joins) + 1:
         raise LayoutError(f"a finger {width} nm wide holds {len(slot_y)} contact slots, "
-                          f"tracks in slots {', '.join(map(str, slots)) or 'none'} and a local contact "
-                          f"need {max(max(slots, default=-1) + 1, len(joins) + 1)}")
+                          f"{len(joins)} tracks and a local contact need {len(joins) + 1}")
+    slots = tuple(range(len(joins))) if slots is None else tuple(slots)
+    if (len(slots) != len(joins) or not all(-len(slot_y) <= slot < len(slot_y) for slot in slots)
+            or len({slot % len(slot_y) for slot in slots}) != len(slots)):
+        raise LayoutError(f"slots {slots!r} must name one distinct slot of {len(slot_y)}, counted from the "
+                          f"bottom or, if negative, from the top, for each of {len(joins)} tracks")
+    slots = tuple(slot % len(slot_y) for slot in slots)
     track_y = [slot_y[slot] for slot in slots]
     local_contact_y = [y for index, y in enumerate(slot_y) if index not in slots]
 
