@@ -313,7 +313,7 @@ def plan(kit, sizes):
     # OUT and X lines across the latch row, out to the risers and the X lane
     out_track = latch_left.device.tracks[1]
     x_track = latch_left.device.tracks[0]
-    out_ends = [strap.x for part in (latch_left, latch_right) for strap in part.straps("OUT")] + [out_risers[1]]
+    out_ends = [strap.x for part in (latch_left, latch_right) for strap in part.straps("OUT")] + list(out_risers)
     nmos.horizontal(centre_y(out_track), min(out_ends), max(out_ends))
     x_ends = [strap.x for part in (latch_left, latch_right) for strap in part.straps("X")]
     nmos.horizontal(centre_y(x_track), lanes["X"], max(x_ends))
@@ -490,7 +490,7 @@ def plan(kit, sizes):
     # risers: X and Y lanes, OUT and OUTB
     wires.vertical(lanes["X"], centre_y(x_track), centre_y(reset_plans["X"].device.tracks[0]))
     wires.vertical(lanes["Y"], centre_y(y_track), centre_y(reset_plans["Y"].device.tracks[0]))
-    riser = {out_risers[1]: wires.vertical(out_risers[1], centre_y(out_track), centre_y(tracks["OUT"]))}
+    riser = {x: wires.vertical(x, centre_y(out_track), centre_y(tracks["OUT"])) for x in out_risers}
     wires.via(outb_x, centre_y(bar_lines["bottom"]), first="x")
     riser[outb_x] = wires.vertical(outb_x, outb_y, centre_y(tracks["OUTB"]))
 
