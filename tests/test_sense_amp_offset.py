@@ -24,8 +24,7 @@ def record(flip, vdd=VDD, halvings=12):
 
     def run(kind, split):
         high = split > flip
-        bl, blb = offset.bitline_levels(split, vdd)
-        rows.append([kind, 1000 * split, bl, blb, vdd if high else 0.0, 0.0 if high else vdd])
+        rows.append([kind, 1000 * split, vdd, vdd, vdd if high else 0.0, 0.0 if high else vdd])
         return high
 
     low, high = CENTRE - HALF, CENTRE + HALF
@@ -123,7 +122,7 @@ def test_bracket_width(halvings, passes):
 def test_search_row_outside_the_range():
     rows = record(1e-3)
     split = CENTRE + HALF + 1e-3
-    rows[5][1:] = [1000 * split, *offset.bitline_levels(split, VDD), VDD, 0.0]
+    rows[5][1:] = [1000 * split, VDD, VDD, VDD, 0.0]
     with pytest.raises(MeasureError, match="outside the range"):
         measure(rows)
 
@@ -154,15 +153,27 @@ def test_metastable_end():
         measure(rows)
 
 
-@pytest.mark.parametrize("drift, passes", [(0.049, True), (0.051, False), (-0.051, False)])
-def test_start_tracks_the_bitlines(drift, passes):
+@pytest.mark.parametrize("column, drift, passes", [
+    (2, 0.049, True), (2, 0.051, False), (2, -0.051, False),
+    (3, 0.049, True), (3, 0.051, False), (3, -0.051, False),
+])
+def test_start_at_vdd(column, drift, passes):
     rows = record(2e-3)
-    rows[4][3] -= drift * VDD
+    rows[4][column] -= drift * VDD
     if passes:
         measure(rows)
     else:
         with pytest.raises(MeasureError, match="before SAE"):
             measure(rows)
+
+
+def test_start_that_follows_the_bitlines():
+    # outputs passed from the bitlines, as the latch behind isolation devices did
+    rows = record(2e-3)
+    for row in rows:
+        row[2:4] = offset.bitline_levels(row[1] / 1000, VDD)
+    with pytest.raises(MeasureError, match="expected both at VDD"):
+        measure(rows)
 
 
 def test_start_at_the_metastable_point():

@@ -16,7 +16,7 @@ SPLIT  = 0.06
 TIME   = numpy.arange(0, 1001) * 1e-12
 HEADER = "time v(sae) v(bl) v(blb) v(out) v(outb)"
 
-# SAE ramps over 200 ps to 220 ps, the outputs part linearly over 100 ps
+# SAE ramps over 200 ps to 220 ps, OUTB falls linearly from VDD over 100 ps
 ENABLED = 210e-12
 RAMP    = 100e-12
 
@@ -25,7 +25,7 @@ def transient(vdd=VDD, split=SPLIT):
     sae = numpy.clip((TIME - 200e-12) / 20e-12, 0, 1) * vdd
     bl = numpy.full_like(TIME, vdd)
     blb = numpy.full_like(TIME, vdd - split)
-    apart = split + numpy.clip((TIME - ENABLED) / RAMP, 0, 1) * (vdd - split)
+    apart = numpy.clip((TIME - ENABLED) / RAMP, 0, 1) * vdd
     out = numpy.full_like(TIME, vdd)
     outb = vdd - apart
     return {"time": TIME, "sae": sae, "bl": bl, "blb": blb, "out": out, "outb": outb}
@@ -36,8 +36,8 @@ def measure(traces, vdd=VDD):
                                 traces["out"], traces["outb"], vdd)
 
 
-def hand_time(vdd=VDD, split=SPLIT):
-    return (resolve.APART * vdd - split) / (vdd - split) * RAMP
+def hand_time(vdd=VDD):
+    return resolve.APART * RAMP
 
 
 # ----------------------------------------------------------------------------
@@ -58,7 +58,7 @@ def test_either_input_higher():
 def test_wrong_way():
     traces = transient()
     traces["out"], traces["outb"] = traces["outb"].copy(), traces["out"].copy()
-    traces["out"][:200], traces["outb"][:200] = VDD, VDD - SPLIT
+    traces["out"][:200], traces["outb"][:200] = VDD, VDD
     with pytest.raises(MeasureError, match="wrong way"):
         measure(traces)
 
@@ -84,15 +84,26 @@ def test_end_thresholds(node, level, passes):
             measure(traces)
 
 
-@pytest.mark.parametrize("drift, passes", [(0.049, True), (0.051, False)])
-def test_reset_tracks_the_bitlines(drift, passes):
+@pytest.mark.parametrize("node, drift, passes", [
+    ("out", 0.049, True), ("out", 0.051, False), ("out", -0.051, False),
+    ("outb", 0.049, True), ("outb", 0.051, False), ("outb", -0.051, False),
+])
+def test_reset_at_vdd(node, drift, passes):
     traces = transient()
-    traces["outb"][100] -= drift * VDD
+    traces[node][100] -= drift * VDD
     if passes:
         measure(traces)
     else:
         with pytest.raises(MeasureError, match="stray"):
             measure(traces)
+
+
+def test_outputs_that_follow_the_bitlines():
+    # OUTB passed from BLB before SAE, as the latch behind isolation devices did
+    traces = transient(split=0.2)
+    traces["outb"][:200] = VDD - 0.2
+    with pytest.raises(MeasureError, match="from VDD"):
+        measure(traces)
 
 
 def test_sae_starts_high():

@@ -19,17 +19,22 @@ CONFIG = ROOT / "signoff" / "sram_sky130.toml"
 
 # transistors: drain gate source bulk, device, sizes key
 SENSE_AMP = {
-    "input_a":   ("OUT  SAE  BL   VDD", "pfet", "input_a"),
-    "input_b":   ("OUTB SAE  BLB  VDD", "pfet", "input_b"),
-    "latch_p_a": ("OUT  OUTB VDD  VDD", "pfet", "latch_p"),
-    "latch_p_b": ("OUTB OUT  VDD  VDD", "pfet", "latch_p"),
-    "latch_n_a": ("OUT  OUTB TAIL VSS", "nfet", "latch_n"),
-    "latch_n_b": ("OUTB OUT  TAIL VSS", "nfet", "latch_n"),
-    "tail":      ("TAIL SAE  VSS  VSS", "nfet", "tail"),
+    "tail":       ("TAIL SAE  VSS  VSS", "nfet", "tail"),
+    "input_blb":  ("X    BLB  TAIL VSS", "nfet", "input_blb"),
+    "input_bl":   ("Y    BL   TAIL VSS", "nfet", "input_bl"),
+    "latch_n_a":  ("OUT  OUTB X    VSS", "nfet", "latch_n"),
+    "latch_n_b":  ("OUTB OUT  Y    VSS", "nfet", "latch_n"),
+    "latch_p_a":  ("OUT  OUTB VDD  VDD", "pfet", "latch_p"),
+    "latch_p_b":  ("OUTB OUT  VDD  VDD", "pfet", "latch_p"),
+    "reset_out":  ("OUT  SAE  VDD  VDD", "pfet", "reset_output"),
+    "reset_outb": ("OUTB SAE  VDD  VDD", "pfet", "reset_output"),
+    "reset_x":    ("X    SAE  VDD  VDD", "pfet", "reset_inner"),
+    "reset_y":    ("Y    SAE  VDD  VDD", "pfet", "reset_inner"),
 }
 
 # matched pairs, device a and device b
-PAIRS = (("input_a", "input_b"), ("latch_p_a", "latch_p_b"), ("latch_n_a", "latch_n_b"))
+PAIRS = (("input_blb", "input_bl"), ("latch_p_a", "latch_p_b"), ("latch_n_a", "latch_n_b"),
+         ("reset_out", "reset_outb"), ("reset_x", "reset_y"))
 
 # bench: data file that its control block writes
 BENCHES = {"sa_offset": offset.RECORD, "sa_resolve": resolve.TRANSIENT}
@@ -80,11 +85,17 @@ def test_pairs_are_equal(built):
 def test_one_input_device_widened(tmp_path):
     # the sizes table moves one input device alone, as the fault sa_input_4x does
     table = sizes.load("sky130")
-    table["sense_amp"]["input_a_width"] *= 4
+    table["sense_amp"]["input_blb_width"] *= 4
     found = devices(netlist(tmp_path, table))
     plain = sizes.load("sky130")["sense_amp"]
-    assert float(found["input_a"][2]["W"]) == pytest.approx(4 * plain["input_a_width"] / 1000)
-    assert float(found["input_b"][2]["W"]) == pytest.approx(plain["input_b_width"] / 1000)
+    assert float(found["input_blb"][2]["W"]) == pytest.approx(4 * plain["input_blb_width"] / 1000)
+    assert float(found["input_bl"][2]["W"]) == pytest.approx(plain["input_bl_width"] / 1000)
+
+
+def test_committed_table_holds_equal_pairs():
+    table = sizes.load("sky130")["sense_amp"]
+    for key in ("width", "length"):
+        assert table[f"input_bl_{key}"] == table[f"input_blb_{key}"]
 
 
 @pytest.mark.parametrize("bench", sorted(BENCHES))
@@ -95,7 +106,7 @@ def test_bench_deck(tmp_path, bench):
     assert "Vdd vdd 0 {vdd}" in lines
     assert not [line for line in lines if re.match(r"(?i)\.(lib|inc|temp)", line)]
     assert [line for line in lines if line.startswith("x")] == ["xdut bl blb sae out outb vdd 0 sense_amp"]
-    assert "Cout out 0 3f m=1" in lines and "Coutb outb 0 3f m=1" in lines
+    assert "Cout out 0 16f m=1" in lines and "Coutb outb 0 16f m=1" in lines
     assert "Vsae sae 0 pulse(0 {vdd} 200p 20p 20p 10n 20n)" in lines
     assert any(BENCHES[bench] in line for line in lines)
     assert not [line for line in lines if re.match(r"(?i)(print|meas)\b", line)]

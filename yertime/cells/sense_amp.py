@@ -2,7 +2,7 @@
 # sense_amp.py : StrongARM latch sense amp, pairs in common centroid
 # ----------------------------------------------------------------------------
 
-from dataclasses import dataclass, fields, is_dataclass, replace
+from dataclasses import dataclass
 
 from yertime.cells import bitcell
 from yertime.layout import Box, Cell, LayoutError, centred
@@ -22,8 +22,9 @@ LATCH_P_DRAIN  = {"A": "OUT", "B": "OUTB"}
 LATCH_P_ENDS   = {"A": "bottom", "B": "top"}
 LATCH_P_TRACKS = ("OUTB", "VDD", "OUT")
 
-# Keep the OUT and OUTB pins clear for a via2 pad of the level above, and
-# the supply rails clear where the level above drops its via stacks.
+# Keep the OUT and OUTB pins clear for a via2 pad of the level above (width,
+# height), and the rails clear either side of where the bit slice drops its
+# supply stacks.
 PIN_PAD     = (280, 370)
 PIN_SPACE   = 140
 STACK_X     = {"VDD": 5210, "VSS": 6470}
@@ -33,17 +34,6 @@ STACK_CLEAR = 300
 # output latch below keeps its VDD rail and its pins
 VSS_BOTTOM  = 145
 LOWEST_WIRE = 615
-
-
-def flipped(value, axis):
-    """Mirror every box of a plan about the line y = axis."""
-    if isinstance(value, Box):
-        return value.mirror_y(axis)
-    if isinstance(value, tuple):
-        return tuple(flipped(item, axis) for item in value)
-    if is_dataclass(value):
-        return replace(value, **{item.name: flipped(getattr(value, item.name), axis) for item in fields(value)})
-    return value
 
 
 def centre_x(box):
@@ -127,9 +117,9 @@ def opening(kit, outlines, shapes, margin):
 # ----------------------------------------------------------------------------
 # Segments
 # ----------------------------------------------------------------------------
-# A pair whose devices share no diffusion net is drawn as three segments,
-# half of device A, all of device B and the other half of A, so that both
-# centroids meet in the middle. Each segment lists the net of each strap.
+# A device drawn as separate diffusions, each a segment that lists the net of
+# each strap. The NMOS pairs are half of device A, all of device B and the
+# other half of A, so that both centroids meet in the middle.
 
 @dataclass(frozen=True)
 class Segment:
@@ -185,6 +175,37 @@ class Plan:
     ports:      tuple
     labels:     tuple
     outline:    Box
+
+
+def keep_clear(kit, shapes, ports):
+    """Refuse metal in the way of the pads that the bit slice drops."""
+    rule = kit.RULES
+    boxes = {name: box for name, _, box, _ in ports}
+    for name in ("OUT", "OUTB"):
+        pin = boxes[name]
+        pad = centred((pin.left + pin.right) // 2, (pin.bottom + pin.top) // 2, *PIN_PAD)
+        zone = Box(pad.left - PIN_SPACE, pad.bottom - PIN_SPACE, pad.right + PIN_SPACE, pad.top + PIN_SPACE)
+        for role, box in shapes:
+            if role == "second_metal" and overlaps(box, zone) and not contains(box, pin):
+                raise LayoutError(f"sense_amp: second metal {box} lies within {PIN_SPACE} nm of the pad on {name}")
+    for name, x in STACK_X.items():
+        rail = boxes[name]
+        for role, space in (("first_metal", rule["m1.2"]), ("second_metal", rule["m2.2"])):
+            zone = Box(x - STACK_CLEAR, rail.bottom - space, x + STACK_CLEAR, rail.top + space)
+            for found, box in shapes:
+                if found == role and overlaps(box, zone) and not (role == "first_metal" and rail.bottom <= box.bottom
+                                                                  and box.top <= rail.top):
+                    raise LayoutError(f"sense_amp: {role.replace('_', ' ')} {box} lies on the {name} rail within "
+                                      f"{STACK_CLEAR} nm of x = {x} nm")
+
+
+def overlaps(one, other):
+    return one.left < other.right and other.left < one.right and one.bottom < other.top and other.bottom < one.top
+
+
+def contains(outer, inner):
+    return (outer.left <= inner.left and inner.right <= outer.right
+            and outer.bottom <= inner.bottom and inner.top <= outer.top)
 
 
 def check_table(table):
@@ -378,7 +399,7 @@ def plan(kit, sizes):
     nmos_parts = row_input + row_latch
     inside = opening(kit, [part.device.outline for part in nmos_parts], nmos.shapes, margin)
     rail_opening = VSS_BOTTOM + ring_metal_half + tap_half
-    nmos_dy = up(max(rail_opening - inside.bottom, LOWEST_WIRE + wire_half - low_y), grid)
+    nmos_dy = up(max(rail_opening - inside.bottom, LOWEST_WIRE + pad_half - low_y), grid)
     ptap_ring = guard_ring.plan(kit, Box(inside.left, rail_opening, inside.right, inside.top + nmos_dy), "ptap")
     if ptap_ring.metal[0].bottom != VSS_BOTTOM:
         raise LayoutError(f"sense_amp: the VSS rail starts at {ptap_ring.metal[0].bottom} nm, not {VSS_BOTTOM} nm")
@@ -529,11 +550,11 @@ def plan(kit, sizes):
              ("OUTB", "second_metal", pin(outb_x), "signal"),
              ("VDD", "first_metal", vdd_line, "power"),
              ("VSS", "first_metal", vss_rail, "ground"))
-    labels = (("X", "second_metal", Box(lanes["X"] - wire_half, centre_y(x_track) - wire_half,
-                                          lanes["X"] + wire_half, centre_y(x_track) + wire_half)),
-              ("Y", "second_metal", Box(lanes["Y"] - wire_half, centre_y(y_track) - wire_half,
-                                          lanes["Y"] + wire_half, centre_y(y_track) + wire_half)),
-              ("TAIL", "second_metal", tail_track))
+    probes = {"X": centred(lanes["X"], centre_y(x_track), 2 * wire_half, 2 * wire_half),
+              "Y": centred(lanes["Y"], centre_y(y_track), 2 * wire_half, 2 * wire_half),
+              "TAIL": tail_track}
+    labels = tuple((name, "second_metal", probes[name]) for name in LABELS)
+    keep_clear(kit, shapes, ports)
     return Plan(width=width, height=height, bitline_x=bitline_x, tails=(tail_left, tail_right),
                 inputs=(blb_left, bl_input, blb_right), latch_n=(latch_left, latch_b_part, latch_right),
                 latch_p=tuple(p_parts), resets=reset_plans, ptap_ring=ptap_ring, ntap_ring=ntap_ring, well=well,

@@ -317,12 +317,16 @@ def offset_sigma_mv(shares):
     return math.sqrt(sum(share.offset_sigma_mv ** 2 for share in shares))
 
 
-def pair_shares(sizes, cell_devices, sensitivities, library):
+def pair_shares(sizes, cell_devices, sensitivities, library, fingers=1):
+    """Share of each pair, each device drawn as fingers of equal width."""
     shares = []
     for pair, sensitivity in sensitivities.items():
         device = shifted_device(cell_devices, pair)
-        sigma = threshold_sigma_mv(device.model, sizes[device.width_key], sizes[device.length_key], library)
-        shares.append(Share(pair, sigma, sensitivity))
+        width = sizes[device.width_key]
+        if width % fingers:
+            raise SizingError(f"{device.width_key} {width} nm does not split into {fingers} fingers")
+        sigma = threshold_sigma_mv(device.model, width // fingers, sizes[device.length_key], library)
+        shares.append(Share(pair, sigma / math.sqrt(fingers), sensitivity))
     return tuple(shares)
 
 
@@ -486,7 +490,10 @@ def main(argv=None):
             RuntimeError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for line in estimate_lines(result) + resolve_lines(result):
+    drawn = Outcome(result.sizes, result.area, result.sensitivities,
+                    pair_shares(result.sizes, found.devices, result.sensitivities, found.library, FINGERS))
+    lines = estimate_lines(result) + [f"with {FINGERS} fingers a device, as drawn:"] + estimate_lines(drawn)
+    for line in lines + resolve_lines(result):
         print(line)
     failed = [value for value in result.resolve.values() if not isinstance(value, float)]
     return 1 if failed else 0
