@@ -175,6 +175,33 @@ def test_tracks_join_the_named_straps():
     assert not any(touching(via, contact) for via in vias for contact in local_contacts)
 
 
+def slot_heights(plan):
+    # track centres and the heights of the local contacts on the first strap
+    strap = plan.straps[0].local
+    contacts = sorted((box.bottom + box.top) // 2 for role, box in plan.shapes
+                      if role == "local_contact" and strap.left <= box.left and box.right <= strap.right
+                      and strap.bottom <= box.bottom and box.top <= strap.top)
+    return [(track.bottom + track.top) // 2 for track in plan.tracks], contacts
+
+
+def test_tracks_in_chosen_slots():
+    lowest = device.plan(sky130, "nfet", 3000, 150, "GG", joins=((0, 2),))
+    (low,), contacts = slot_heights(lowest)
+    slots = sorted([low] + contacts)
+    top = device.plan(sky130, "nfet", 3000, 150, "GG", joins=((0, 2),), slots=(-1,))
+    assert slot_heights(top)[0] == [slots[-1]]
+    assert slot_heights(top)[1] == slots[:-1]
+    both = device.plan(sky130, "nfet", 3000, 150, "GG", joins=((0, 2), (1,)), slots=(2, 0))
+    assert slot_heights(both)[0] == [slots[2], slots[0]]
+
+
+# a finger 3 um wide holds 8 contact slots
+@pytest.mark.parametrize("slots", [(0, 0), (7, -1), (8, 0), (0, -9), (0,)])
+def test_bad_slots_are_refused(slots):
+    with pytest.raises(LayoutError, match="slots"):
+        device.plan(sky130, "nfet", 3000, 150, "GG", joins=((0, 2), (1,)), slots=slots)
+
+
 def test_narrow_fingers_refuse_tracks():
     with pytest.raises(LayoutError, match="contact slots"):
         device.plan(sky130, "nfet", WIDTH, LENGTH, "GG", joins=((0, 2),))

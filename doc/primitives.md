@@ -56,7 +56,7 @@ The area is the bounding box of the GDS that Magic writes, which holds the selec
 
 ### 3.1 Design
 
-yertime/primitives/matched_pair.py draws two NMOS devices A and B with a common source, interdigitated in common-centroid order, one dummy finger at each end, inside a P-tap guard ring. The finger width, length and fingers per device are read from the [matched_pair] table of sizes/sky130.toml. The fingers per device must be even, and the order repeats ABBA (ABBA for 2, ABBAABBA for 4). With shared diffusions, ABBA gives the diffusions DA S DB S DA, so DA lies at both ends. The gate bar of A is at the top, the gate bar of B at the bottom. The function `pair` of the same module draws the pair without its ring, as NMOS or PMOS, for a cell that rings several devices together (the sense amp places its NMOS latch pair in one P-tap ring with the tail and its PMOS latch pair in one N-tap ring with the input devices).
+yertime/primitives/matched_pair.py draws two NMOS devices A and B with a common source, interdigitated in common-centroid order, one dummy finger at each end, inside a P-tap guard ring. The finger width, length and fingers per device are read from the [matched_pair] table of sizes/sky130.toml. The fingers per device must be even, and the order repeats ABBA (ABBA for 2, ABBAABBA for 4). With shared diffusions, ABBA gives the diffusions DA S DB S DA, so DA lies at both ends. The gate bar of A is at the top, the gate bar of B at the bottom. The function `pair` of the same module draws the pair without its ring, as NMOS or PMOS, for a cell that rings several devices together.
 
 Each dummy shares its end diffusion with an A finger. Its outer diffusion is put on DA too, and its gate is tied to that outer diffusion, so gate, source and drain of each dummy are DA and the body is VSS. With Vgs and Vds at zero, the dummy carries no current. Signoff's LVS drops such a device, so the schematic holds no dummy. Experiment showed that the drop needs gate, source and drain on one net. Dummies with source and drain on DA and the gate on VSS were kept, and LVS then found one device more in the layout than in the schematic.
 
