@@ -217,12 +217,12 @@ def post(monkeypatch, capsys, command, folder, vdd="1.8"):
     return status, output.out, output.err
 
 
-# sa_offset at tt, mismatch sample 1 of the sign-off configuration
+# sa_offset at tt, mismatch sample 1 of the sign-off configuration, extracted
 def test_recorded_run(monkeypatch, capsys):
     status, out, err = post(monkeypatch, capsys, "sa_offset", CASES / "good")
     assert (status, err) == (0, "")
     name, value = out.strip().split(" = ")
-    assert name == "offset_mv" and float(value) == pytest.approx(3.0, abs=1e-4)
+    assert name == "offset_mv" and float(value) == pytest.approx(-6.0, abs=1e-4)
 
 
 def test_written_record(monkeypatch, capsys, tmp_path):

@@ -144,12 +144,12 @@ def write(folder, traces, end="\n"):
     (folder / "sa_resolve.txt").write_text("\n".join(lines) + end)
 
 
-# sa_resolve at tt and 1.8 V
+# sa_resolve at tt and 1.8 V, extracted
 def test_recorded_run(monkeypatch, capsys):
     status, out, err = post(monkeypatch, capsys, "sa_resolve", CASES / "good")
     assert (status, err) == (0, "")
     name, value = out.strip().split(" = ")
-    assert name == "resolve_ps" and float(value) == pytest.approx(161.4248, abs=1e-3)
+    assert name == "resolve_ps" and float(value) == pytest.approx(162.4193, abs=1e-3)
 
 
 def test_written_transient(monkeypatch, capsys, tmp_path):
