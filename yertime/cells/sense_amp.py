@@ -497,11 +497,15 @@ def plan(kit, sizes):
     for rail in (vss_rail, vdd_line, sae_line):
         wires.add("first_metal", rail)
 
-    # SAE lanes up to the SAE line, SAE from the line to the reset bars
+    # SAE lanes up to the SAE line, SAE from the line to the reset bars next
+    # to the OUT risers, clear of the pin's pad. Keep the jumpers beside OUT,
+    # because a jumper beside OUTB couples the rising SAE into OUTB and
+    # offsets the latch by about 20 mV.
     for name in ("SAE_LEFT", "SAE_RIGHT"):
         wires.vertical(lanes[name], sae_y, sae_centre)
         wires.via(lanes[name], sae_centre)
-    jumper_xs = (up((lanes["X"] + out_risers[0]) // 2, grid), width - up((lanes["X"] + out_risers[0]) // 2, grid))
+    jumper = out_risers[0] - PIN_PAD[0] // 2 - PIN_SPACE - via_half
+    jumper_xs = (jumper, width - jumper)
     for x in jumper_xs:
         wires.via(x, sae_centre)
         y = centre_y(reset_line)
