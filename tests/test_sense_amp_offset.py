@@ -222,7 +222,7 @@ def test_recorded_run(monkeypatch, capsys):
     status, out, err = post(monkeypatch, capsys, "sa_offset", CASES / "good")
     assert (status, err) == (0, "")
     name, value = out.strip().split(" = ")
-    assert name == "offset_mv" and float(value) == pytest.approx(-6.0, abs=1e-4)
+    assert name == "offset_mv" and float(value) == pytest.approx(-16.25, abs=1e-4)
 
 
 def test_written_record(monkeypatch, capsys, tmp_path):

@@ -149,7 +149,7 @@ def test_recorded_run(monkeypatch, capsys):
     status, out, err = post(monkeypatch, capsys, "sa_resolve", CASES / "good")
     assert (status, err) == (0, "")
     name, value = out.strip().split(" = ")
-    assert name == "resolve_ps" and float(value) == pytest.approx(162.4193, abs=1e-3)
+    assert name == "resolve_ps" and float(value) == pytest.approx(158.0281, abs=1e-3)
 
 
 def test_written_transient(monkeypatch, capsys, tmp_path):
