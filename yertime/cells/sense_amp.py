@@ -500,7 +500,7 @@ def plan(kit, sizes):
     # SAE lanes up to the SAE line, SAE from the line to the reset bars next
     # to the OUT risers, clear of the pin's pad. Keep the jumpers beside OUT,
     # because a jumper beside OUTB couples the rising SAE into OUTB and
-    # offsets the latch by about 20 mV.
+    # moves the offset by 17.5 mV.
     for name in ("SAE_LEFT", "SAE_RIGHT"):
         wires.vertical(lanes[name], sae_y, sae_centre)
         wires.via(lanes[name], sae_centre)
