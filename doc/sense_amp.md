@@ -4,82 +4,184 @@
 
 ### 1.1 Circuit
 
-The sense amplifier is a cross-coupled latch whose inputs reach it through a pair of isolation devices. Its schematic is xschem/cells/sense_amp.sch, and its sizes are the [sense_amp] table of sizes/sky130.toml. While SAE is low, the PMOS input devices connect BL to OUT and BLB to OUTB, and the NMOS tail device is off. OUT and OUTB therefore follow the bitlines. When SAE rises, the input devices turn off and the tail turns on. The cross-coupled inverters then amplify the split that OUT and OUTB hold, and the side that started higher resolves to VDD while the other falls to VSS.
+The sense amplifier is a StrongARM latch. Its schematic is xschem/cells/sense_amp.sch, and its sizes are the [sense_amp] table of sizes/sky130.toml. While SAE is low, the tail is off and four PMOS reset devices hold OUT, OUTB and the inner nodes X and Y at VDD. When SAE rises, the reset devices turn off and the tail pulls the sources of the NMOS input pair (TAIL) down. The input devices discharge X and Y at rates set by their gates, the NMOS latch pair then discharges OUT and OUTB, and the cross-coupled inverters resolve the difference. The side whose input gate is higher falls.
 
-OUT resolves high when BL is above BLB as SAE rises. Once resolved, OUT and OUTB are complementary and full swing. The bitlines see only the off input devices while the latch swings, so the latch does not pull the bitlines with its output swing.
+The input device gated by BLB (input_blb) sits under OUT, and the input device gated by BL (input_bl) sits under OUTB. When BL is above BLB, Y falls faster than X, OUTB falls and OUT returns to VDD. OUT therefore resolves high when BL is above BLB as SAE rises, as with the previous circuit (section 1.4). Once resolved, OUT and OUTB are complementary and full swing until SAE falls.
+
+The bitlines see only the gates of the input pair. The split that the latch decides on is the split on these gates as SAE rises, and the bitlines carry no load from the latch nodes or from the output latch.
 
 The following table lists the ports. Their order is the order of the netlist, of xschem/cells/sense_amp.sym and of the sign-off configuration.
 
 | Port | Direction | Function |
 |------|-----------|----------|
-| BL   | inout | bitline, passed to OUT while SAE is low |
-| BLB  | inout | complement bitline, passed to OUTB while SAE is low |
+| BL   | inout | bitline, gate of input_bl |
+| BLB  | inout | complement bitline, gate of input_blb |
 | SAE  | input | sense enable, active high |
-| OUT  | output | high when BL was above BLB as SAE rose |
-| OUTB | output | complement of OUT |
+| OUT  | output | high when BL was above BLB as SAE rose, high while SAE is low |
+| OUTB | output | complement of OUT once resolved, high while SAE is low |
 | VDD  | supply | PMOS sources and n-well |
 | VSS  | ground | tail source and substrate |
 
 ### 1.2 Devices
 
-The following table gives the devices and the sizes written by the sizing search of section 3 (`python3 -m yertime.sizing.sense_amp --kit sky130 --write`, commit a30415f). These sizes missed the row sa_resolve after extraction, and section 8 gives the present sizes of sizes/sky130.toml, chosen on the extracted cell. Each device is drawn with the generic symbols xschem/devices/nfet.sym and pfet.sym as one finger of the whole width.
+The following table gives the devices and their sizes. Each pair has one sizes key for both devices, except the input pair, whose devices have keys of their own (input_bl and input_blb, equal in the design), so that the fault sa_input_4x of section 8.1 can widen one of them.
 
 | Device | Type | Drain | Gate | Source | Sizes key | Width | Length |
 |--------|------|-------|------|--------|-----------|-------|--------|
-| input_a | PMOS | OUT | SAE | BL | input_a | 0.84 µm | 0.15 µm |
-| input_b | PMOS | OUTB | SAE | BLB | input_b | 0.84 µm | 0.15 µm |
-| latch_p_a | PMOS | OUT | OUTB | VDD | latch_p | 2.00 µm | 0.15 µm |
-| latch_p_b | PMOS | OUTB | OUT | VDD | latch_p | 2.00 µm | 0.15 µm |
-| latch_n_a | NMOS | OUT | OUTB | TAIL | latch_n | 5.00 µm | 0.25 µm |
-| latch_n_b | NMOS | OUTB | OUT | TAIL | latch_n | 5.00 µm | 0.25 µm |
-| tail | NMOS | TAIL | SAE | VSS | tail | 3.00 µm | 0.15 µm |
+| tail | NMOS | TAIL | SAE | VSS | tail | 24.0 µm | 0.15 µm |
+| input_blb | NMOS | X | BLB | TAIL | input_blb | 32.0 µm | 0.25 µm |
+| input_bl | NMOS | Y | BL | TAIL | input_bl | 32.0 µm | 0.25 µm |
+| latch_n_a | NMOS | OUT | OUTB | X | latch_n | 16.0 µm | 0.15 µm |
+| latch_n_b | NMOS | OUTB | OUT | Y | latch_n | 16.0 µm | 0.15 µm |
+| latch_p_a | PMOS | OUT | OUTB | VDD | latch_p | 15.0 µm | 0.15 µm |
+| latch_p_b | PMOS | OUTB | OUT | VDD | latch_p | 15.0 µm | 0.15 µm |
+| reset_out | PMOS | OUT | SAE | VDD | reset_output | 1.0 µm | 0.15 µm |
+| reset_outb | PMOS | OUTB | SAE | VDD | reset_output | 1.0 µm | 0.15 µm |
+| reset_x | PMOS | X | SAE | VDD | reset_inner | 1.0 µm | 0.15 µm |
+| reset_y | PMOS | Y | SAE | VDD | reset_inner | 1.0 µm | 0.15 µm |
 
-The PMOS bodies are on VDD and the NMOS bodies on VSS. The summed gate area is 3.802 µm². The input devices have keys of their own (input_a_width, input_b_width and their lengths), equal in the design, so that the fault sa_input_4x of section 5.4 widens one of them in the table and the schematic and the layout change together.
+The NMOS bodies are on VSS and the PMOS bodies on VDD. The summed gate area is 29.5 µm². The schematic draws each device with the generic symbols xschem/devices/nfet.sym and pfet.sym as one finger of the whole width. The layout draws the pairs and the tail in fingers (section 4.2), which the LVS of signoff merges back.
 
 ### 1.3 Outputs while SAE is low
 
-Both outputs are high while SAE is low. Each sits at the level of its bitline, which is VDD after the precharge and falls by at most the split before SAE rises. A circuit that loads OUT and OUTB, such as the output latch, must take them only while SAE is high.
+Both outputs are high while SAE is low, through the reset devices, whatever the bitlines do. A write, which pulls one sense line to ground with SAE low, leaves OUT and OUTB at VDD (section 7). The output latch of the bit slice sees both inputs high outside a read, and it takes the data only when one output falls after SAE has risen.
 
-Note that the latch nodes and the load on OUT and OUTB hang on the bitlines while SAE is low, so the read path must count them in the bitline capacitance. When SAE falls, the low output shares its charge with its bitline until the precharge restores both.
+As SAE rises, both outputs first fall together before the latch separates them. In the bench of section 5.2 on the extracted cell, the output that wins dips to 1.01 V at ss_hot and 1.62 V, 112 ps after SAE crosses VDD/2, and to 1.05 V at tt and 1.80 V, before it returns to VDD. A circuit that loads OUT and OUTB must not take this common dip for a decision.
 
-## 2 Layout
+### 1.4 Why the latch behind isolation devices was replaced
 
-### 2.1 Floorplan
+The previous sense amp passed BL to OUT and BLB to OUTB through two 0.84 µm PMOS isolation devices while SAE was low, and its latch nodes carried about 40 fF each (13 µm and 5.5 µm latch devices). In the bit slice the 16-row sense lines split at about 2.5 mV/ps, and the latch nodes lagged far behind them through the isolation devices. On the schematic, SBL and SBLB stood 220 mV to 340 mV apart when SAE, fired at a 100 mV split, crossed VDD/2, but OUT and OUTB only 5 mV to 14 mV. Every read returned the data that the output latch held, 13 wrong samples of 23 at tt, ss_hot and ff_cold (Bit slice, SKY130, section 5.2).
 
-The layout is generated by yertime/cells/sense_amp.py from the [sense_amp] table of sizes/sky130.toml. The cell spans the two columns of the 2:1 mux, twice the width of the bitcell's plan, which is 11.380 µm on the present bitcell. It is 9.690 µm tall. Each device of the schematic is drawn as two fingers of half its width, which the LVS of signoff merges back into one device.
+The extracted slice on commit d11a16a did no better (`signoff sim signoff/sram_sky130.toml slice_rw --corner tt,ss_hot,ff_cold -j 2`). The following table gives its figures, with the separations read from slice_rw.txt over the eight reads when SAE crossed VDD/2, signed so that a positive value favours the right data.
 
-The NMOS devices sit in a P-tap ring in the lower row and the PMOS devices in an N-tap ring in the upper row. Between the rings runs the SAE line. Both rings are centred across the cell. The following table gives the floorplan from the bottom edge up, with the heights and the diffusion edges of each device in µm.
+| Corner | SBL minus SBLB | OUT minus OUTB | wrong_bits |
+|--------|----------------|----------------|------------|
+| tt | 134 mV to 161 mV | −6.1 mV to 17.5 mV | no value, run refused |
+| ss_hot | 115 mV to 136 mV | −61.9 mV to 63.3 mV | no value, run refused |
+| ff_cold | 150 mV to 178 mV | 5.5 mV to 11.2 mV | 13 of 23 |
 
-| Band | Height | Contents |
-|------|--------|----------|
-| NMOS row | 0.135 to 4.895 | P-tap ring from x = 2.320 to 8.715 around the tail (x = 2.845 to 3.955) and the NMOS latch pair (x = 4.730 to 8.160) |
+The post script refused the runs at tt and ss_hot, because the precharge did not restore the sense lines and the outputs in time. At ss_hot SBL stood at 1.584 V at the end of the 5.35 ns precharge of operation 3, and at tt OUT and OUTB stood 10 mV apart at the end of the same precharge, so the outputs at ss_hot started the reads from unequal levels. The isolation devices restored the sense-amp outputs through the mux, and in every write they passed the pulled-down sense line to OUT or OUTB, which fell to 0.92 V at ss_hot.
+
+A latch whose inputs are gates has none of these faults. Section 7 gives the slice with the StrongARM latch.
+
+## 2 Offset estimate
+
+### 2.1 Input pair by Pelgrom
+
+yertime.sizing.pelgrom reads the kit's mismatch terms and gives the offset sigma of an NMOS pair as the root of two times the threshold sigma of one device. The following table gives that estimate for the input pair beside the sigma of the 40 mismatch samples of the row sa_offset_sigma. The estimates come from `python3 -m yertime.sizing.sense_amp --kit sky130` on commit 5908812, the sigmas from sections 6.2 and 6.4.
+
+| Netlist | Input pair by Pelgrom | Sigma of 40 samples | Ratio |
+|---------|-----------------------|---------------------|-------|
+| schematic, one finger of 32 µm a device | 2.049 mV | 9.71 mV | 4.74 |
+| layout, four fingers of 8 µm a device | 2.141 mV | 9.83 mV | 4.59 |
+
+The input pair alone does not account for the offset. The ratio lies well outside a factor of 1.5 either way, which would catch a factor of two. Section 2.2 shows that the NMOS latch pair sets the offset, and that the estimate of all three pairs agrees with the samples.
+
+### 2.2 All three pairs
+
+The share of each pair in the offset is simulated, because the latch pairs reach the input through the dynamics of the latch. The sa_offset bench of section 5.1 is run at tt and 1.8 V with the threshold of one device raised by 20 mV (delvto of the kit device), and the flip point over 20 mV gives the offset per threshold shift. The estimate is the quadrature sum over the pairs of the offset per shift times the root of two times the device's threshold sigma. For sky130_fd_pr__nfet_01v8 the random term sits in swx_vth and delvto scales it by the finger's geometry factor, read by yertime.sizing.pelgrom. For sky130_fd_pr__pfet_01v8 the random term sits in delvto with no geometry factor.
+
+The following table gives the estimate (`python3 -m yertime.sizing.sense_amp --kit sky130`, commit 5908812). The column "as drawn" takes the threshold sigma of four fingers of a quarter of the width, as the layout draws each device.
+
+| Pair | Offset per threshold shift | Device sigma, schematic | Share, schematic | Device sigma, as drawn | Share, as drawn |
+|------|----------------------------|-------------------------|------------------|------------------------|-----------------|
+| input | 1.162 | 1.449 mV | 2.382 mV | 1.514 mV | 2.489 mV |
+| latch_n | −1.950 | 3.080 mV | 8.494 mV | 3.445 mV | 9.501 mV |
+| latch_p | −0.025 | 3.904 mV | 0.138 mV | 3.904 mV | 0.138 mV |
+| total | | | 8.823 mV | | 9.822 mV |
+
+The following table compares the totals with the sigma of 40 samples.
+
+| Netlist | Estimate | Sigma of 40 samples | Ratio |
+|---------|----------|---------------------|-------|
+| schematic | 8.823 mV | 9.71 mV (section 6.4) | 1.10 |
+| extracted layout | 9.822 mV | 9.83 mV (section 6.2) | 1.00 |
+
+The NMOS latch pair holds 93% of the variance. At the common mode of a precharged bitline, the input devices work with a gate overdrive above 1 V once the tail has pulled TAIL down, and they pass into the linear region as X and Y fall, so they give little gain before the latch pair takes over. A shift of the latch pair's threshold therefore reaches the input at 1.95 times its value, and a shift of an input device at 1.16 times. The input pair is wide and long (32 µm by 0.25 µm) to hold its own share small and to lower its current density, which lowers the weight of the latch pair. A share of the latch pair below the input pair's would need a latch pair several times larger, whose gate capacitance on OUT and OUTB would miss the row sa_resolve. tests/test_sense_amp_sizing.py runs the 40 samples on the schematic and holds the ratio of the sigma to the estimate within a factor of 1.5 either way.
+
+### 2.3 The sizing module
+
+yertime/sizing/sense_amp.py gives the estimate of section 2.2 and the resolve time of the schematic at the 15 points of the row sa_resolve, for the [sense_amp] table of the sizes file (`python3 -m yertime.sizing.sense_amp --kit sky130`, or `--estimate` for the estimate alone). Its decks include the cell netlisted by xschem with its sizes as parameter names, and the control blocks of the two benches of section 5. The search over latch sizes of the previous circuit was retired with that circuit, and its tests with it. The sizes of section 1.2 were chosen on the extracted cell (section 3).
+
+## 3 Sizing after extraction
+
+### 3.1 Method
+
+The sizes were first screened on the schematic with the sizing module of section 2.3, for a slowest resolve time near 200 ps and an estimate below 10 mV. Each candidate was then drawn, and the rows were run on the extracted cell with the following commands.
+
+1. `python3 -m yertime kit --kit sky130 && python3 -m yertime.xschem --kit sky130 && python3 -m yertime layout --kit sky130 sense_amp`
+2. `signoff run build/scratch/sa.toml --only drc,lvs`, a configuration that includes signoff/sram_sky130.limits.toml and lists the sense amp alone.
+3. `signoff sim signoff/sram_sky130.toml sa_offset --corner tt --samples 0`, the offset without mismatch, as a screen for the balance of OUT and OUTB.
+4. `signoff sim signoff/sram_sky130.toml sa_resolve -j 2`, at the points of the row, or at 1.62 V alone for a screen.
+5. `signoff sim signoff/sram_sky130.toml sa_offset --corner tt --samples 40 -j 2`, the rows sa_offset_sigma and sa_offset_bound.
+
+### 3.2 Attempts
+
+The following table gives the attempts on the extracted cell. Widths are in µm, and the input pair is 32 µm by 0.25 µm in all of them. "Offset at tt" is the offset without mismatch, and "Bounds" gives mean − 3 sigma and mean + 3 sigma of 40 samples.
+
+| Attempt | Commit | tail | latch_n | latch_p | Drawing | Offset at tt | Slowest resolve | Sigma | Bounds |
+|---------|--------|------|---------|---------|---------|--------------|-----------------|-------|--------|
+| 1 | ca093e6 | 12 | 12 | 10 | PMOS pair with end dummies on OUT, OUT rising on both sides | −75.5 mV | 242.32 ps, ss_hot 1.62 V | | |
+| 2 | copy of 1 | 12 | 12 | 10 | as 1, OUT rising on one side | −71.5 mV | 242.55 ps, ss_hot 1.62 V | | |
+| 3 | copy of 2 | 12 | 12 | 10 | PMOS pair in segments with a drain at each end | +21.0 mV | 284.07 ps, ss_hot 1.62 V | | |
+| 4 | cbc1f61 | 24 | 16 | 15 | as 3 | +17.25 mV | 240.00 ps, ss_hot 1.62 V | 10.15 mV | −15.64 mV, +45.28 mV |
+| 5 | af37522 | 24 | 16 | 15 | as 4, OUT rising on both sides | +3.75 mV | 231.42 ps, ss_hot 1.62 V | 10.36 mV | −29.97 mV, +32.19 mV |
+| 6 | copy of a8ba894 | 24 | 16 | 15 | as 5, SAE jumpers beside OUTB | +21.25 mV | 244.49 ps, ss_hot 1.62 V | | |
+| 7 | 9fa6d34 | 24 | 16 | 15 | as 5, SAE jumpers beside OUT | −7.0 mV | 225.25 ps, ss_hot 1.62 V | 9.83 mV | −37.82 mV, +21.17 mV |
+
+Attempt 7 is kept. The copies of attempts 2, 3 and 6 are not committed, and attempts 1, 2, 3 and 6 ran the resolve bench at 1.62 V alone. Attempt 2 also moved the Y track of input_bl to its top slot. In attempt 1 the dummies of the PMOS pair loaded OUT with 4.7 µm² more junction than OUTB, and the second OUT riser moved the offset by 4 mV only. The DRC of attempt 3 found a spacing fault of second metal at the PMOS pair, which cbc1f61 mended. Commit 60ce66c moved the NMOS rows up by 60 nm, to keep the via pads of the gate lines above the line of section 4.4. Run again on a8ba894, after this move, the layout of attempt 5 gave a sigma of 9.89 mV and bounds of −27.44 mV and +31.89 mV.
+
+The following findings come from the table.
+
+- The latch is sensitive to the loads of OUT and OUTB and to their coupling to nodes that move. On the extracted netlist of attempt 3 at tt without mismatch, a capacitor of 1 fF added from OUT to ground moved the offset by −8.75 mV, one on OUTB by +8.25 mV, one on X by −6.5 mV and one on Y by +6.0 mV. The same capacitors changed the slowest resolve time by −6 ps (OUT), +9.5 ps (OUTB), −5 ps (X) and +6 ps (Y), because the bench lets OUT win. These runs added the capacitors to copies of the extracted netlist and are not committed.
+- The PMOS pair of matched_pair (Primitives, SKY130) puts its two end dummies and both end diffusions on one drain. On OUT they added 4.7 µm² of junction area over OUTB, which offset the latch by −75 mV (attempt 1). Segments with a drain at each end balance the diffusions (attempt 3) and cost 42 ps, because OUTB, which falls in the bench, lost its light load.
+- A wider tail gives the most speed. On the same extracted netlist, a tail 1.5 times wider took 22 ps off the slowest point, a PMOS latch pair 1.5 times wider 7 ps, while an NMOS latch pair 1.5 times wider added 4.5 ps and an input pair 1.5 times wider 13 ps.
+- SAE couples into the output beside which its jumpers rise (section 4.4). Attempt 5 had its jumpers 1 µm from the OUT risers. Jumpers beside OUTB (attempt 6) moved the offset without mismatch by +17.5 mV and slowed the bench by 13 ps, and jumpers 0.41 µm from the OUT risers (attempt 7) moved it by −10.75 mV and sped the bench by 6 ps.
+
+### 3.3 Chosen sizes
+
+Attempt 7 meets the three rows on the extracted cell. The slowest resolve time is 225.25 ps against 250 ps, the sigma 9.83 mV against 12 mV, and mean ± 3 sigma lies from −37.82 mV to +21.17 mV against ±60 mV. The sizes are those of section 1.2.
+
+## 4 Layout
+
+### 4.1 Floorplan
+
+The layout is generated by yertime/cells/sense_amp.py from the [sense_amp] table of sizes/sky130.toml. The cell spans the two columns of the 2:1 mux, twice the width of the bitcell's plan, which is 11.380 µm on the present bitcell. It is 25.220 µm tall. The following table gives the bands from the bottom edge up, in µm.
+
+| Band | y | Contents |
+|------|---|----------|
 | VSS rail | 0.145 to 0.375 | bottom side of the P-tap ring, widened across the cell |
-| SAE line | 5.025 to 5.345 | first metal across the cell |
-| PMOS row | 5.310 to 9.055 | n-well across the cell, N-tap ring from x = 0.530 to 10.845 around the input pair (x = 1.410 to 5.280), the PMOS latch pair (x = 6.185 to 9.015) and the balance finger (x = 9.285 to 9.965) |
-| VDD rail | 8.635 to 8.865 | top side of the N-tap ring, widened across the cell |
-| BL and BLB | 9.005 to 9.690 | first-metal stubs up to the top edge |
+| gate lines | 0.645 to 1.585 | BL and BLB lines to the side lanes (0.705 to 0.845), SAE lines from the tail bars (0.985 to 1.125), the gate bars of the input row (1.325 to 1.555) |
+| input row | 1.715 to 13.715 | tail finger, half of input_blb, input_bl, other half of input_blb, tail finger; the tail fingers are 12 µm tall and stand beside the latch row |
+| NMOS latch row | 10.715 to 14.715 | half of latch_n_a, latch_n_b, other half of latch_n_a, over the input pair |
+| OUTB line | 15.245 to 15.475 | first metal over the gate bars of latch_n_a |
+| P-tap ring | 0.135 to 15.885 | around both rows, x = 1.450 to 9.930 |
+| SAE line | 16.015 to 16.335 | first metal across the cell |
+| reset row | 17.180 to 18.615 | reset_x, reset_outb, reset_out and reset_y, their gate bars joined above them on SAE |
+| PMOS latch row | 19.525 to 23.275 | four segments of one latch_p_a and one latch_p_b finger |
+| N-tap ring | 16.300 to 24.585 | with its n-well across the cell |
+| VDD rail | 24.165 to 24.395 | top side of the N-tap ring, widened across the cell |
+| BL and BLB | 24.535 to 25.220 | first-metal stubs up to the top edge |
 
-The n-well, the SAE line and both rails run across the whole width, so that they merge with those of the next bit. Every other shape keeps half the spacing of its layer from the cell edges: 0.135 µm for diffusion, 0.070 µm for metal and 0.635 µm between the n-well and the top or bottom edge. The height is set by the NMOS latch pair, whose fingers are 2.50 µm wide, and by the four lines of second metal above the input pair.
+The n-well, the SAE line and both rails run across the whole width, so that they merge with those of the next bit. Every other shape keeps half the spacing of its layer from the cell edges: 0.135 µm for diffusion, 0.070 µm for metal and 0.635 µm between the n-well and the top edge. The height is set by the input fingers, 8 µm tall, and the latch fingers, 4 µm tall.
 
-### 2.2 Pairs and balance
+### 4.2 Pairs
 
-The following table gives how the devices are drawn. DA, DB, GA, GB and S are the nets of matched_pair (Primitives, SKY130).
+The following table gives how the devices are drawn. A segment is one diffusion. The nets name the straps of a segment from the left.
 
-| Devices | Drawn as | Order | Nets |
-|---------|----------|-------|------|
-| latch_n_a, latch_n_b | matched_pair, NMOS | dummy ABBA dummy | DA = OUT, DB = OUTB, GA = OUTB, GB = OUT, S = TAIL |
-| latch_p_a, latch_p_b | matched_pair, PMOS, turned upside down | dummy ABBA dummy | DA = OUTB, DB = OUT, GA = OUT, GB = OUTB, S = VDD |
-| input_a, input_b | three diffusions, broken between A and B | dummy A, BB, A dummy | A from BL to OUT, B from BLB to OUTB, all gates on SAE |
-| tail | one diffusion | GG | drain TAIL between two sources on VSS |
-| balance finger | one finger of the PMOS pair's size | G | gate, source and drain on OUTB |
+| Devices | Segments from the left | Nets of each segment | Gate bars |
+|---------|------------------------|----------------------|-----------|
+| tail | two, one finger of 12 µm each, at the ends of the input row | VSS, TAIL and TAIL, VSS | below, SAE |
+| input_blb, input_bl | half of input_blb, input_bl, other half of input_blb; two, four and two fingers of 8 µm | TAIL, X, TAIL and TAIL, Y, TAIL, Y, TAIL | below, BLB and BL |
+| latch_n_a, latch_n_b | half of latch_n_a, latch_n_b, other half of latch_n_a; two, four and two fingers of 4 µm | OUT, X, OUT and OUTB, Y, OUTB, Y, OUTB | latch_n_a above (OUTB), latch_n_b below (OUT) |
+| latch_p_a, latch_p_b | four segments of one A and one B finger of 3.75 µm, in the order AB, BA, AB, BA | OUT, VDD, OUTB or OUTB, VDD, OUT | A below (OUTB), B above (OUT) |
+| resets | one finger of 1 µm each | drain and VDD | above, all on SAE |
 
-The input devices share only their gate, so the diffusion is broken where the nets differ. Each A finger faces the break with its drain OUT and each B finger with its drain OUTB, so both outputs carry two end diffusions of the input pair. The dummies at the two outer ends carry BL, which is driven by the bitline.
+Both NMOS pairs and the PMOS pair are in common centroid. The fingers of each device's two halves, or of its four segments, have the centroid of the other device's fingers, which is the middle of the cell. The segments of the latch row stand over those of the input row at the same strap pitch (0.53 µm), so that the X straps of input_blb and latch_n_a run straight up on first metal. The Y straps of input_bl and latch_n_b are joined by second-metal jumpers between their tracks, which cross the gate bar of latch_n_b.
 
-The end dummies of a matched pair share its drain DA, and with the outer diffusions DA carries four diffusions and two dummy gates against one diffusion of DB. The NMOS pair puts these on OUT and the PMOS pair on OUTB, so that they partly cancel. The NMOS fingers are larger, however, and without the balance finger the extracted cell offsets by −49.5 mV at tt without mismatch (`signoff sim signoff/sram_sky130.toml sa_offset --corner tt --samples 0`, on a copy of commit 0c252d7 with the finger left out of the plan). With the finger the same command on commit 0c252d7 gives −9.25 mV. The finger slows the resolve time of the bench at sf_cold and 1.62 V from 270.68 ps (`signoff sim signoff/sram_sky130.toml sa_resolve --corner sf_cold` on the copy without it) to 312.79 ps (section 6.3), because the bench lets OUT win and the finger loads OUTB, which falls. Without the finger, a read of the other value would see the heavier node OUT fall instead. The copy without the finger is not committed.
+The NMOS latch row carries three second-metal lines: Y in the lowest contact slot, out to the Y lane on the right, X in the second slot, out to the X lane on the left, and OUT in the highest slot. The OUTB straps of latch_n_b rise on first metal to a line over the gate bars of latch_n_a. OUT rises on second metal on both sides of the PMOS pair and OUTB in the middle, across the SAE line, to the three tracks of the PMOS row (OUTB, VDD and OUT from the bottom). The reset devices stand under these risers and under the X and Y lanes, so that each riser lands on the drain of its reset device.
 
-Note that the latch is sensitive to capacitance that one node alone carries. In the sa_offset deck of section 4.1 at tt without mismatch, on the schematic, a capacitor of 0.5 fF added from OUT to ground moved the offset from 0 mV to −19.5 mV, and one of 0.1 fF from OUT to SAE moved it to −16 mV. First metal of OUT and OUTB therefore keeps 1 µm from SAE metal beside it (SAE_SPACE), and both outputs cross the SAE line on second metal of one width.
-
-### 2.3 Ports
+### 4.3 Ports
 
 The following table lists the ports of the layout.
 
@@ -87,313 +189,176 @@ The following table lists the ports of the layout.
 |------|-------|----------|-----------|
 | BL | metal1 stub, 0.23 µm wide | top edge, centred at x = 1.165 µm | inout |
 | BLB | metal1 stub, 0.23 µm wide | top edge, centred at x = 4.525 µm | inout |
-| SAE | metal1 line across the cell | y = 5.025 µm to 5.345 µm | input |
-| OUT | metal2 riser across the SAE line | x = 8.125 µm | output |
-| OUTB | metal2 riser across the SAE line | x = 6.740 µm | output |
-| VDD | metal1 rail across the cell | y = 8.635 µm to 8.865 µm | supply |
+| SAE | metal1 line across the cell | y = 16.015 µm to 16.335 µm | input |
+| OUT | metal2 riser across the SAE line | x = 8.190 µm | output |
+| OUTB | metal2 riser across the SAE line | x = 5.690 µm | output |
+| VDD | metal1 rail across the cell | y = 24.165 µm to 24.395 µm | supply |
 | VSS | metal1 rail across the cell | y = 0.145 µm to 0.375 µm | ground |
 
-The positions of BL and BLB are read from the bitcell's plan. They lie at the bitline positions of the first column of the bit (the column at x = 0, not mirrored), so that the shared lines of the column mux can come down on first metal of the bitline width and meet them end to end. A change of the bitcell moves them. OUT and OUTB leave on second metal between the rings, OUT to the right of OUTB. The level above takes them from there to the output latch.
+The positions of BL and BLB are read from the bitcell's plan. They lie at the bitline positions of the first column of the bit, so that the sense lines of the write driver above meet them end to end. BL reaches the input pair through a second-metal lane at the left edge and BLB through one at the right edge. OUT lies to the right of OUTB. The layout labels the inner nets X, Y and TAIL on second metal, for benches that probe them after extraction.
 
-### 2.4 Devices after extraction
+### 4.4 Room for the level above
 
-Magic extracts 21 devices from the layout. The following table gives them by kind.
+The bit slice drops vias onto the sense amp from above. The plan refuses a layout that leaves them no room, and tests/test_sense_amp_layout.py checks the same clearances.
+
+- Each of OUT and OUTB has no other second metal within 0.14 µm of a via2 pad of 0.28 µm by 0.37 µm centred on its pin.
+- The VDD rail and the VSS rail carry no other first or second metal within 0.3 µm either side of x = 5.21 µm (VDD) and x = 6.47 µm (VSS), where the slice's fourth-metal straps tap them through via stacks, and within the metal spacing above and below the rail.
+- The SAE line carries no second metal from x = 1.220 µm to 2.650 µm and from 8.730 µm to 10.160 µm. The slice drops its SAE stack there, beside the output latch's pins. With the present output latch the stack lies at x = 1.51 µm.
+- The lowest second metal lies 0.645 µm above the bottom edge, above the line of 0.615 µm kept for the output latch below, whose VDD rail and output pins reach its top edge. The VSS rail lies at 0.145 µm to 0.375 µm.
+- The n-well keeps 0.635 µm from the top edge, where the write driver above keeps its own n-well 0.635 µm inside its bottom edge.
+
+The SAE jumpers from the SAE line to the gate bars of the reset devices rise beside the OUT risers, just clear of the OUT pin's pad, because SAE couples into the output beside its jumpers (section 3.2).
+
+### 4.5 Devices after extraction
+
+Magic extracts 30 devices from the layout. The following table gives them by kind.
 
 | Devices | Count | Width | Length |
 |---------|-------|-------|--------|
-| NMOS latch fingers | 4 | 2.50 µm | 0.25 µm |
-| tail fingers | 2 | 1.50 µm | 0.15 µm |
-| PMOS latch fingers | 4 | 1.00 µm | 0.15 µm |
-| input fingers | 4 | 0.42 µm | 0.15 µm |
-| NMOS dummies on OUT | 2 | 2.50 µm | 0.25 µm |
-| PMOS dummies on OUTB, balance finger included | 3 | 1.00 µm | 0.15 µm |
-| PMOS dummies on BL | 2 | 0.42 µm | 0.15 µm |
+| tail fingers | 2 | 12.00 µm | 0.15 µm |
+| input_blb fingers | 4 | 8.00 µm | 0.25 µm |
+| input_bl fingers | 4 | 8.00 µm | 0.25 µm |
+| latch_n_a fingers | 4 | 4.00 µm | 0.15 µm |
+| latch_n_b fingers | 4 | 4.00 µm | 0.15 µm |
+| latch_p_a fingers | 4 | 3.75 µm | 0.15 µm |
+| latch_p_b fingers | 4 | 3.75 µm | 0.15 µm |
+| reset devices | 4 | 1.00 µm | 0.15 µm |
 
-The LVS of signoff drops the seven dummies, whose gate, source and drain are one net, and merges the parallel fingers, and then matches 7 devices and 7 ports against the schematic. tests/test_sense_amp_layout.py checks the extracted devices, the pairs' centroids, the bitline positions and the rings.
+The LVS of signoff merges the parallel fingers and matches 11 devices and 7 ports against the schematic. The extracted wiring adds 15.62 fF to OUT, 12.60 fF to OUTB, 10.38 fF to X and 10.30 fF to Y. OUT carries more wiring than OUTB by design: the two OUT risers and the SAE jumpers beside them balance the coupling of OUT to X and TAIL, which fall when SAE rises.
 
-### 2.5 Mismatch of the drawn fingers
+## 5 Benches
 
-Note that the schematic holds one finger of the whole width, while the layout holds two fingers of half the width. The kit's NMOS mismatch term grows as the finger narrows, so two fingers of 2.50 µm give a threshold sigma of 4.335 mV a latch_n device against 3.965 mV for one finger of 5.00 µm (yertime.sizing.pelgrom). With the sensitivities of section 3.2 the estimate of the drawn cell is 5.87 mV, against 5.37 mV for the schematic. The kit's PMOS mismatch term does not depend on the finger, so the PMOS pairs keep their figures.
+### 5.1 Offset
 
-## 3 Sizing
+xschem/benches/sa_offset.sch drives BL and BLB from ideal sources, with the common mode of a precharged bitline pair. For a signed split ΔV = BL − BLB, the higher input stays at VDD and the lower one sits |ΔV| below it. SAE rises from 0 V to VDD at 200 ps in 20 ps, and each output carries 16 fF, the input of the output latch (section 5.3). The latch is read 1 ns after SAE rises.
 
-### 3.1 Method
-
-yertime/sizing/sense_amp.py sizes the latch pairs and the tail. The threshold sigma of one device comes from the kit's mismatch terms in libs.tech/combined. The section tt_mm sets MC_MM_SWITCH = 1 and mismatch_factor = 1, which is the section that signoff loads for a mismatch sample, with one fixed seed a sample. For sky130_fd_pr__nfet_01v8 the random term sits in swx_vth, with sw_mm_vth0_sky130_fd_pr__nfet_01v8 = 3.356 mV µm over the square root of W L, and delvto scales it by the finger's geometry factor. This part is read by yertime.sizing.pelgrom. For sky130_fd_pr__pfet_01v8 the random term sits in delvto itself, with sw_mm_vth0_sky130_fd_pr__pfet_01v8 = 5.856 mV µm over the square root of W L and no geometry factor.
-
-The share of each pair in the input-referred offset is simulated rather than taken as one, because the latch pairs reach the input through the dynamics of the latch. The sa_offset bench is run at tt and 1.8 V with the threshold of one device of the pair raised by 20 mV (delvto of the kit device), and the flip point over 20 mV gives the offset per threshold shift. The estimate is the quadrature sum over the three pairs of the offset per shift times the square root of 2 times the device sigma.
-
-The target for the offset sigma is 6 mV, half the limit of the row sa_offset_sigma. The sign-off judges the sigma of 40 samples, whose standard error is 1/√78 of the sigma, so the estimate must lie at or below 6 mV / (1 + 1/√78) = 5.39 mV. The resolve time must stay at or below 0.9 of the row sa_resolve, 225 ps, at each of its 15 corner and supply points.
-
-The search takes 684 candidates: latch_n widths from 2.50 µm to 7.00 µm in steps of 0.25 µm, latch_n lengths of 0.20 µm, 0.25 µm and 0.30 µm, latch_p widths of 1.0 µm, 1.5 µm, 2.0 µm and 3.0 µm, and tail widths of 2 µm, 3 µm and 4 µm. The input devices stay at two least-width fingers, because they only pass the bitlines before SAE. A pilot of five candidates is run at every point and for every pair. Every candidate is then estimated with the least pilot sensitivities and timed at the pilot's slowest point. The candidates that pass are confirmed four at a time in order of gate area, each with its own sensitivities and at all 15 points, and the first that meets both targets is kept. The decks include the cell netlisted by xschem with its sizes as parameter names, and the control blocks of the two benches of section 4.
-
-### 3.2 Estimate
-
-The following table gives the estimate of the chosen sizes (`python3 -m yertime.sizing.sense_amp --kit sky130 --estimate`, commit a30415f).
-
-| Pair | Device threshold sigma | Offset per threshold shift | Share of the offset sigma |
-|------|------------------------|----------------------------|---------------------------|
-| input | 16.497 mV | −0.025 | 0.583 mV |
-| latch_n | 3.965 mV | −0.950 | 5.327 mV |
-| latch_p | 10.692 mV | −0.025 | 0.378 mV |
-| total | | | 5.372 mV |
-
-The NMOS latch pair sets the offset. Its gates start at the bitline levels with the PMOS devices off, so its threshold difference reaches the input almost at full weight. The PMOS latch pair turns on only once the split has grown, and the input pair is off while the latch decides.
-
-### 3.3 Search
-
-The following table gives the short list of the search (`python3 -m yertime.sizing.sense_amp --kit sky130 --write`, 74 s with two ngspice processes). The pilot's slowest point was sf_cold at 1.62 V, where 73 of the 300 candidates within the estimate resolved in time.
-
-| latch_n | latch_p | tail | Gate area | Estimate | Slowest resolve | Result |
-|---------|---------|------|-----------|----------|-----------------|--------|
-| 5.00 µm by 0.25 µm | 2.0 µm | 2.0 µm | 3.652 µm² | 5.44 mV | 228.5 ps at ss_hot 1.62 V | fails both |
-| 6.50 µm by 0.20 µm | 2.0 µm | 2.0 µm | 3.752 µm² | 5.88 mV | 219.1 ps at ss_hot 1.62 V | fails the estimate |
-| 5.25 µm by 0.25 µm | 2.0 µm | 2.0 µm | 3.777 µm² | 5.29 mV | 233.8 ps at ss_hot 1.62 V | fails the resolve time |
-| 5.00 µm by 0.25 µm | 2.0 µm | 3.0 µm | 3.802 µm² | 5.37 mV | 214.5 ps at sf_cold 1.62 V | chosen |
-
-Note that the second candidate was the choice of an earlier version of the search, which held the estimate itself to 6 mV. Its 40 samples gave a sigma of 6.45 mV, above the target, and the estimate now keeps the margin of section 3.1.
-
-## 4 Benches
-
-### 4.1 Offset
-
-xschem/benches/sa_offset.sch drives BL and BLB from ideal sources, with the common mode of a precharged bitline pair. For a signed split ΔV = BL − BLB, the higher input stays at VDD and the lower one sits |ΔV| below it, so the common mode is VDD − |ΔV|/2. SAE rises from 0 V to VDD at 200 ps in 20 ps, and each output carries 3 fF, the input of the output latch. The latch is read 1 ns after SAE rises.
-
-The bench runs one ngspice process for each mismatch sample. It alters the two bitline sources between transients, so the sample holds for the whole search. The search first runs the two ends of its range, 512 mV either side of a centre 0.125 mV above zero, and then halves the range twelve times, which leaves the flip inside a bracket of 0.25 mV. The centre is off zero, because a matched latch stays metastable at a split of exactly zero. Two more transients at the middle of the bracket plus and minus 2 mV confirm the flip. Each transient appends one row to sa_offset.txt (kind, split_mv, out_start, outb_start, out_end, outb_end).
+The bench runs one ngspice process for each mismatch sample. It alters the two bitline sources between transients, so the sample holds for the whole search. The search first runs the two ends of its range, 512 mV either side of a centre 0.125 mV above zero, and then halves the range twelve times, which leaves the flip inside a bracket of 0.25 mV. Two more transients at the middle of the bracket plus and minus 2 mV confirm the flip. Each transient appends one row to sa_offset.txt (kind, split_mv, out_start, outb_start, out_end, outb_end).
 
 The post script `python3 -m yertime.measure sa_offset` (yertime/measure/offset.py) prints offset_mv, the middle of the bracket. It prints nothing and exits with status 1 when any of the following holds.
 
-- OUT or OUTB lies more than 0.05 VDD from its bitline level between 100 ps and 190 ps, before SAE rises.
+- OUT or OUTB lies more than 0.05 VDD from VDD between 100 ps and 190 ps, before SAE rises. The previous circuit's outputs followed the bitlines here, and the check now requires the reset.
 - An output pair has not resolved at the end, one at 0.8 VDD or more and the other at 0.2 VDD or less.
 - The two range ends give the same decision (the flip lies outside the range) or swapped ones.
 - A decision is out of order with the split, or the bracket is wider than 0.5 mV.
 - The confirming run at the flip plus 2 mV does not give OUT high, or the one at the flip minus 2 mV does not give OUT low.
 
-One run takes 0.86 s to 0.89 s on one core at tt (`taskset -c 0 ngspice -b run.sp`, three times in the folder of sample 1 of the run of section 5.1), within the cap of 4 s.
+### 5.2 Resolve time
 
-### 4.2 Resolve time
-
-xschem/benches/sa_resolve.sch holds BL at VDD and BLB 60 mV below it, with the SAE edge and the loads of the offset bench. It writes v(sae), v(bl), v(blb), v(out) and v(outb) at a step of at most 1 ps to sa_resolve.txt. The post script `python3 -m yertime.measure sa_resolve` (yertime/measure/resolve.py) prints resolve_ps, the time from SAE at VDD/2 to OUT − OUTB = 0.9 VDD. It prints nothing when the outputs stray more than 0.05 VDD from the bitlines while SAE is below 0.1 VDD, when OUTB wins, when the outputs never come 0.9 VDD apart, or when they do not end at 0.8 VDD or more and 0.2 VDD or less. One run takes 0.23 s on one core at sf_cold and 1.62 V.
+xschem/benches/sa_resolve.sch holds BL at VDD and BLB 60 mV below it, with the SAE edge and the loads of the offset bench. It writes v(sae), v(bl), v(blb), v(out) and v(outb) at a step of at most 1 ps to sa_resolve.txt. The post script `python3 -m yertime.measure sa_resolve` (yertime/measure/resolve.py) prints resolve_ps, the time from SAE at VDD/2 to OUT − OUTB = 0.9 VDD. It prints nothing when the outputs stray more than 0.05 VDD from VDD while SAE is below 0.1 VDD, when OUTB wins, when the outputs never come 0.9 VDD apart, or when they do not end at 0.8 VDD or more and 0.2 VDD or less.
 
 The row sa_resolve of signoff/sram_sky130.toml holds resolve_ps to 250 ps at the five corners and at 1.62 V, 1.80 V and 1.98 V.
 
-## 5 Results on the schematic
+### 5.3 Output load
 
-### 5.1 Offset over 40 mismatch samples
+The load on each output is the input of the output latch. It was taken from the latch's extracted netlist (`signoff extract signoff/sram_sky130.toml dout_latch`, build/extracted/dout_latch.spice on commit d11a16a). A deck with the kit's tt models at 27 °C drove OUT of the extracted latch from VDD to 0 V in 50 ps and back, with OUTB at VDD and 20 fF on DOUT, and integrated the current of the source. The charge over VDD gave 12.26 fF when the latch keeps its state and 16.11 fF when OUT falling flips it, in which QB rises against the gate and wiring of OUT. The ss and ff models gave 15.83 fF and 16.38 fF for the flip. Both benches set 16 fF on each output, the load of a falling output in a read that changes DOUT. This deck was run by hand and is not committed.
 
-The following table gives the offset over the 40 mismatch samples of the sign-off configuration (`signoff sim signoff/sram_sky130.toml sa_offset --schematic --corner tt --samples 40 -j 2`, commit a30415f).
-
-| Figure | Value | Limit |
-|--------|-------|-------|
-| mean | −0.63 mV | |
-| sigma (row sa_offset_sigma) | 5.91 mV | at most 12 mV |
-| mean − 3 sigma (row sa_offset_bound) | −18.36 mV | at least −60 mV |
-| mean + 3 sigma (row sa_offset_bound) | 17.11 mV | at most 60 mV |
-| least and greatest sample | −18.50 mV, 9.75 mV | |
-| estimate of section 3.2 | 5.37 mV | |
-| sigma over the estimate | 1.10 | within 1/1.5 and 1.5 |
-
-The sigma meets the design target of 6 mV. tests/test_sense_amp_sizing.py runs the same 40 samples and holds the ratio of the sigma to the estimate within a factor of 1.5 either way.
-
-### 5.2 Second method
-
-Every run of sa_offset ends with the two confirming transients of section 4.1, so each of the 40 samples above resolved to opposite outputs 2 mV above and 2 mV below its flip. The following table gives the confirming rows of sample 1 (tests/cases/sense_amp/good/sa_offset.txt, from the run of section 5.1), whose flip lies at 3.00 mV.
-
-| Split | OUT at the end | OUTB at the end | Decision |
-|-------|----------------|-----------------|----------|
-| 5.00 mV | 1.800 V | 0.32 µV | OUT high |
-| 1.00 mV | 0.36 µV | 1.800 V | OUT low |
-
-### 5.3 Resolve time
-
-The following table gives resolve_ps at the 15 corner and supply points (`signoff sim signoff/sram_sky130.toml sa_resolve --schematic -j 2`, commit a30415f).
-
-| Corner | 1.62 V | 1.80 V | 1.98 V |
-|--------|--------|--------|--------|
-| tt | 191.60 ps | 161.42 ps | 143.16 ps |
-| ss_hot | 212.38 ps | 184.76 ps | 167.14 ps |
-| ff_cold | 172.08 ps | 142.32 ps | 125.18 ps |
-| sf_cold | 214.48 ps | 170.17 ps | 145.12 ps |
-| fs_hot | 185.43 ps | 163.78 ps | 149.65 ps |
-
-The slowest point is sf_cold at 1.62 V, 214.48 ps against the limit of 250 ps.
-
-### 5.4 Fault sa_input_4x
-
-The fault widens input_a four times in the sizes table, to 3.36 µm, with input_b at 0.84 µm. The following table gives the offset over the same 40 samples with the fault (the run of section 5.1 after `python3 -m yertime kit --kit sky130 && python3 -m yertime.xschem --kit sky130` with input_a_width = 3360).
-
-| Figure | Value | Limit |
-|--------|-------|-------|
-| mean | −119.91 mV | |
-| sigma | 5.62 mV | at most 12 mV |
-| mean − 3 sigma | −136.78 mV | at least −60 mV |
-| mean + 3 sigma | −103.04 mV | at most 60 mV |
-
-The row sa_offset_bound fails with the fault, on both bounds. The wider input device adds gate overlap and junction capacitance on OUT, which lift OUT as SAE rises and slow its fall, so OUT wins at a lower BL. The row sa_offset_sigma still holds, because the fault moves the mean and not the spread.
+The Output latch datasheet (Output latch, SKY130, sections 1.3 and 6) gives a second figure. Each input carries 8.5 µm of gate width and 4.37 fF (OUT) or 4.53 fF (OUTB) of wiring, and its unit inverter takes 1.946 fF per µm of gate width, which gives 20.9 fF. The simulated 16.11 fF is 0.77 times this figure. The fan-out figure of the unit inverter counts the gate charge at the delay point rather than over the whole swing, so it lies above the charge of a full swing.
 
 ## 6 Results after extraction
 
-The figures of this section come from the whole sign-off run `signoff run signoff/sram_sky130.toml` on commit 0c252d7. It simulates the netlist that Magic extracts from the layout, with the capacitance of the wiring and without its resistance.
+The figures of this section come from the commands of section 3.1 on commit 9fa6d34, which simulate the netlist that Magic extracts from the layout, with the capacitance of the wiring and without its resistance.
 
 ### 6.1 Layout checks
 
-The following table gives the checks of the layout in that run.
+The following table gives the checks of the layout (`signoff run build/scratch/sa_slice.toml --only drc,lvs,pex`, a configuration that includes signoff/sram_sky130.limits.toml and lists sense_amp and bit_slice).
 
 | Check | Result |
 |-------|--------|
 | DRC, Magic full rules and KLayout deck | no violation |
-| LVS | 7 devices and 7 ports match |
-| sense_amp.area_um2 | 110.272 µm² |
-| sense_amp.wiring_fF | 24.55 fF |
+| LVS | 11 devices and 7 ports match |
+| sense_amp.area_um2 | 287.004 µm², 11.380 µm by 25.220 µm |
+| sense_amp.wiring_fF | 75.17 fF |
 | guard_ring check (`python3 -m yertime.checks guard_ring --kit sky130 sense_amp`) | clean |
-
-The area is the bounding box of the GDS that Magic writes, 11.380 µm by 9.690 µm.
 
 ### 6.2 Offset over 40 mismatch samples
 
-The following table gives the offset over the 40 mismatch samples of the rows sa_offset_sigma and sa_offset_bound.
+The following table gives the offset over the 40 mismatch samples of the rows sa_offset_sigma and sa_offset_bound (`signoff sim signoff/sram_sky130.toml sa_offset --corner tt --samples 40 -j 2`).
 
 | Figure | Value | Limit |
 |--------|-------|-------|
-| mean | −9.18 mV | |
-| sigma (row sa_offset_sigma) | 6.35 mV | at most 12 mV |
-| mean − 3 sigma (row sa_offset_bound) | −28.24 mV | at least −60 mV |
-| mean + 3 sigma (row sa_offset_bound) | 9.87 mV | at most 60 mV |
-| least and greatest sample | −23.00 mV, 9.25 mV | |
-| estimate of the drawn fingers (section 2.5) | 5.87 mV | |
+| mean | −8.33 mV | |
+| sigma (row sa_offset_sigma) | 9.83 mV | at most 12 mV |
+| mean − 3 sigma (row sa_offset_bound) | −37.82 mV | at least −60 mV |
+| mean + 3 sigma (row sa_offset_bound) | 21.17 mV | at most 60 mV |
+| least and greatest sample | −37.75 mV, 17.75 mV | |
+| offset without mismatch | −7.0 mV | |
 
-Both rows are met. The sigma lies 8% above the estimate of the drawn fingers and 7% above the sigma of the schematic (section 5.1). The mean moved from −0.63 mV on the schematic to −9.18 mV, which is the part of the node loads that the balance finger of section 2.2 leaves.
+Both rows are met, with 2.17 mV of margin on the sigma and 22.18 mV on the lower bound. Note that the sigma of 40 samples has a standard error of about 11%.
 
 ### 6.3 Resolve time
-
-The following table gives resolve_ps at the 15 corner and supply points of the row sa_resolve.
-
-| Corner | 1.62 V | 1.80 V | 1.98 V |
-|--------|--------|--------|--------|
-| tt | 269.16 ps | 234.36 ps | 212.08 ps |
-| ss_hot | 312.43 ps | 276.36 ps | 252.51 ps |
-| ff_cold | 236.06 ps | 204.92 ps | 185.88 ps |
-| sf_cold | 312.79 ps | 262.56 ps | 232.50 ps |
-| fs_hot | 262.43 ps | 233.31 ps | 213.85 ps |
-
-The row sa_resolve is not met. The slowest point is sf_cold at 1.62 V, 312.79 ps against the limit of 250 ps, and 7 of the 15 points lie above the limit. The schematic takes 214.48 ps at that point (section 5.3). It carries no junction capacitance, no dummies and no wiring, all of which the extracted netlist holds. Without the balance finger the point still takes 270.68 ps (section 2.2). The sizes were therefore changed on the extracted cell, and section 8 gives the attempts and the present figures.
-
-### 6.4 Faults
-
-The following table gives the two faults of the sense amp in the same run.
-
-| Fault | Patch | Result |
-|-------|-------|--------|
-| sa_input_4x | input_a_width = 3360 in sizes/sky130.toml, which widens the two A fingers of the layout to 1.68 µm | caught by the row sa_offset_bound, mean − 3 sigma −103.99 mV and mean + 3 sigma −67.34 mV |
-| guard_ring_missing_sense_amp | the P-tap ring left out of yertime/cells/sense_amp.py | caught, the guard_ring check exits with 1 and flags the NMOS devices as not enclosed by a closed P-tap ring |
-
-With sa_input_4x the mean is −85.66 mV and the sigma 6.11 mV, so the fault moves the mean and not the spread, as on the schematic (section 5.4).
-
-## 7 Choice of topology
-
-A StrongARM latch, with an NMOS input pair on the bitlines under the cross-coupled inverters, was tried first at schematic level. At the common mode of a precharged bitline its input devices work with a large gate overdrive, so the input pair gives little gain before the NMOS latch pair turns on, and the NMOS latch pair then reaches the input with more weight than the input pair itself. Exploratory searches took 268 StrongARM sizings with the loads and the SAE edge of section 4, and measured the offset per threshold shift of 218 of them. The NMOS latch pair outweighed the input pair in 215 of these, with a median offset per shift of 1.89 against 1.18. No sizing came below an estimate of 8.35 mV, and the fastest of those under 10 mV took 389 ps at ss_hot and 1.62 V. The latch behind isolation devices carries the split onto its own gates, so only the NMOS latch pair counts, at about its own weight. Those exploratory runs are not committed.
-
-## 8 Sizing after extraction
-
-### 8.1 Method
-
-The sizes of section 3 were chosen on the schematic, which has no junction or wiring capacitance. After extraction they missed the row sa_resolve (section 6.3). The sizes were therefore changed one attempt at a time in the [sense_amp] table, outside the search, and each change was checked on the extracted cell. Each attempt ran the following commands.
-
-1. `python3 -m yertime kit --kit sky130 && python3 -m yertime.xschem --kit sky130 && python3 -m yertime layout --kit sky130 sense_amp`
-2. `signoff run signoff/sram_sky130.toml --only drc,lvs,pex`, which must leave sense_amp clean.
-3. `signoff sim signoff/sram_sky130.toml sa_resolve -j 2`, extracted, at the 15 points of the row.
-4. `signoff sim signoff/sram_sky130.toml sa_offset --corner tt --samples 0 -j 2`, the offset without mismatch, as a screen for the balance of OUT and OUTB.
-5. For the attempts that passed the screen, `signoff sim signoff/sram_sky130.toml sa_offset --corner tt --samples 40 -j 2`, the rows sa_offset_sigma and sa_offset_bound.
-
-The input devices stay at 0.84 µm, two fingers of the least width. The PMOS latch pair cannot go below 2.0 µm, because a finger of 0.75 µm holds too few contact slots for the layout.
-
-### 8.2 Attempts
-
-The following table gives every attempt, run on the working tree of branch resolve on top of commit 4d4e04c. Widths and lengths are in µm, and the height is the extracted cell's area over its width of 11.380 µm. "Offset at tt" is the offset without mismatch for a screen, and mean ± 3 sigma for a run of 40 samples.
-
-| Attempt | latch_n W by L | latch_p W | tail W | Height | Slowest resolve | Offset at tt | Sigma of 40 samples | Result |
-|---------|----------------|-----------|--------|--------|-----------------|--------------|---------------------|--------|
-| before | 5.00 by 0.25 | 2.0 | 3.0 | 9.690 | 312.79 ps, sf_cold 1.62 V | −28.24 to +9.87 mV | 6.35 mV | resolve missed (section 6) |
-| a1 | 6.25 by 0.20 | 2.0 | 6.0 | 10.315 | 280.59 ps, sf_cold 1.62 V | −49.88 to −16.78 mV | 5.52 mV | resolve missed, mean −33 mV |
-| a2 | 5.00 by 0.20 | 2.0 | 6.0 | 10.280 | 286.29 ps, sf_cold 1.62 V | −7.75 mV | | resolve missed |
-| a3 | 5.00 by 0.20 | 2.0 | 10.0 | 12.180 | 290.91 ps, sf_cold 1.62 V | −10.25 mV | | resolve missed |
-| a4 | 5.00 by 0.20 | 1.0 | 6.0 | | | | | no layout, PMOS finger too narrow |
-| a5 | 5.00 by 0.15 | 2.0 | 6.0 | 10.280 | 255.22 ps, sf_cold 1.62 V | −1.75 mV | | resolve missed |
-| a6 | 5.00 by 0.15 | 1.5 | 6.0 | | | | | no layout, PMOS finger too narrow |
-| a7 | 5.00 by 0.15 | 2.0 | 4.0 | 9.690 | 250.87 ps, sf_cold 1.62 V | +1.50 mV | | resolve missed |
-| a8 | 7.00 by 0.15 | 2.0 | 6.0 | 10.690 | 250.30 ps, sf_cold 1.62 V | −37.75 mV | | resolve missed |
-| a9 | 5.00 by 0.15 | 3.0 | 6.0 | 10.655 | no value at sf_cold 1.80 V | +39.75 mV | | OUTB wins at 2 points |
-| a10 | 5.00 by 0.15 | 2.0 | 3.0 | 9.690 | 244.09 ps, sf_cold 1.62 V | −31.15 to +28.34 mV | 9.91 mV | all rows met, sigma above 6 mV |
-| a11 | 5.00 by 0.15 | 2.0 | 2.0 | 9.690 | 265.60 ps, ss_hot 1.62 V | +1.25 mV | | resolve missed |
-| b1 | 7.00 by 0.15 | 2.5 | 3.0 | 10.815 | 234.72 ps, ss_hot 1.62 V | −13.00 mV | | met |
-| b2 | 7.00 by 0.15 | 3.0 | 4.0 | 11.065 | 222.20 ps, sf_cold 1.62 V | +2.00 mV | | met |
-| b3 | 5.00 by 0.18 | 2.0 | 3.0 | 9.690 | 265.16 ps, sf_cold 1.62 V | −2.50 mV | | resolve missed, DRC fails on second metal |
-| b4 | 6.00 by 0.15 | 2.5 | 3.0 | 10.315 | 233.57 ps, ss_hot 1.62 V | +1.50 mV | | met |
-| c1 | 9.00 by 0.15 | 4.0 | 5.0 | 12.565 | 209.76 ps, sf_cold 1.62 V | −15.39 to +23.28 mV | 6.44 mV | all rows met, sigma above 6 mV |
-| c2 | 10.00 by 0.15 | 4.0 | 5.0 | 13.065 | 203.75 ps, ss_hot 1.62 V | −9.00 mV | | met |
-| c3 | 9.00 by 0.15 | 3.5 | 5.0 | 12.315 | 209.60 ps, sf_cold 1.62 V | −11.50 mV | | met |
-| d1 | 7.00 by 0.20 | 3.0 | 4.0 | 11.065 | 253.15 ps, sf_cold 1.62 V | −3.75 mV | | resolve missed |
-| d2 | 8.00 by 0.20 | 3.5 | 5.0 | 11.815 | 246.57 ps, sf_cold 1.62 V | −24.70 to +15.37 mV | 6.68 mV | all rows met, sigma above 6 mV |
-| d3 | 13.00 by 0.15 | 5.5 | 7.0 | 15.315 | 195.29 ps, sf_cold 1.62 V | −27.05 to +8.49 mV | 5.92 mV | all rows met, chosen |
-
-The following findings come from the table.
-
-- A shorter NMOS latch pair helps most. At 5.00 µm and a tail of 3.0 µm, the length of 0.15 µm instead of 0.25 µm takes the slowest point from 312.79 ps to 244.09 ps (a10), but the sigma rises to 9.91 mV.
-- A wider tail does not help beyond the width of the pairs. With the pair at 5.00 µm by 0.15 µm, the tail of 3.0 µm resolves in 244.09 ps, 4.0 µm in 250.87 ps, 6.0 µm in 255.22 ps and 2.0 µm in 265.60 ps.
-- The widths of the two latch pairs must keep their ratio, because the NMOS dummies load OUT and the PMOS dummies and the balance finger load OUTB (section 2.2). An NMOS pair of 7.00 µm beside a PMOS pair of 2.0 µm offsets by −37.75 mV (a8), and a PMOS pair of 3.0 µm beside an NMOS pair of 5.00 µm by +39.75 mV (a9). A ratio of latch_n to latch_p width between 2.25 and 2.8 keeps the offset without mismatch within ±15 mV.
-- Wider pairs at 0.15 µm resolve faster, since the fixed load of 3 fF and the wiring weigh less against the larger devices, and their sigma falls with the gate area.
-
-### 8.3 Chosen sizes
-
-Attempt d3 is kept, because it is the only attempt that meets the design target of 6 mV for the sigma as well as all three rows. Its sizes are latch_n 13.00 µm by 0.15 µm, latch_p 5.5 µm by 0.15 µm, tail 7.0 µm by 0.15 µm and the input devices 0.84 µm by 0.15 µm. The summed gate area is 6.852 µm², against 3.802 µm² before. The cell stays 11.380 µm wide, and it grows from 9.690 µm to 15.315 µm tall, because the NMOS latch fingers are 6.50 µm wide. Attempt c1 would keep 12.565 µm of height at a sigma of 6.44 mV.
-
-Sections 1.2, 2, 3, 5 and 6 give the sizes and the figures of commit 0c252d7, before this change.
-
-### 8.4 Results of the chosen sizes
-
-The figures of this section come from the commands of section 8.1 on commit 52f59eb, with the extracted netlist. The following table gives the layout checks.
-
-| Check | Result |
-|-------|--------|
-| DRC, Magic full rules and KLayout deck | no violation |
-| LVS | 7 devices and 7 ports match |
-| sense_amp.area_um2 | 174.285 µm², 11.380 µm by 15.315 µm |
-| sense_amp.wiring_fF | 34.22 fF |
-| guard_ring check (`python3 -m yertime.checks guard_ring --kit sky130 sense_amp`) | clean |
 
 The following table gives resolve_ps at the 15 points of the row sa_resolve (`signoff sim signoff/sram_sky130.toml sa_resolve -j 2`).
 
 | Corner | 1.62 V | 1.80 V | 1.98 V |
 |--------|--------|--------|--------|
-| tt | 171.56 ps | 149.46 ps | 135.65 ps |
-| ss_hot | 193.44 ps | 171.31 ps | 156.99 ps |
-| ff_cold | 144.79 ps | 126.54 ps | 115.63 ps |
-| sf_cold | 195.29 ps | 163.74 ps | 145.44 ps |
-| fs_hot | 167.29 ps | 149.19 ps | 137.33 ps |
+| tt | 188.14 ps | 158.03 ps | 139.54 ps |
+| ss_hot | 225.25 ps | 192.09 ps | 171.25 ps |
+| ff_cold | 147.17 ps | 122.87 ps | 108.40 ps |
+| sf_cold | 190.89 ps | 154.11 ps | 132.08 ps |
+| fs_hot | 201.75 ps | 174.26 ps | 156.93 ps |
 
-The row sa_resolve is met at all 15 points. The slowest point is sf_cold at 1.62 V, 195.29 ps against the limit of 250 ps.
+The row sa_resolve is met at all 15 points. The slowest point is ss_hot at 1.62 V, 225.25 ps against the limit of 250 ps.
 
-The following table gives the offset over the 40 mismatch samples (`signoff sim signoff/sram_sky130.toml sa_offset --corner tt --samples 40 -j 2`).
+### 6.4 Schematic
+
+The schematic carries no junction or wiring capacitance. The following table gives its figures beside those of the extracted cell (`signoff sim signoff/sram_sky130.toml sa_offset --corner tt --schematic --samples 40 -j 2` and `signoff sim signoff/sram_sky130.toml sa_resolve --schematic -j 2`, commit 5908812).
+
+| Figure | Schematic | Extracted |
+|--------|-----------|-----------|
+| offset sigma, 40 samples | 9.71 mV | 9.83 mV |
+| mean − 3 sigma, mean + 3 sigma | −30.13 mV, 28.12 mV | −37.82 mV, 21.17 mV |
+| slowest resolve, ss_hot 1.62 V | 173.16 ps | 225.25 ps |
+| fastest resolve, ff_cold 1.98 V | 83.30 ps | 108.40 ps |
+
+The extracted cell is 1.30 times slower at its slowest point, mostly through the junctions and wiring on OUT, OUTB, X and Y.
+
+## 7 Bit slice
+
+The row slice_errors (Bit slice, SKY130, section 4.5) requires 0 wrong DOUT samples at tt, ss_hot and ff_cold, with SAE fired at a 100 mV split on SBL and SBLB. The following table gives the runs on the extracted slice with the present output latch (`python3 xschem/benches/slice_rw.py`, `python3 -m yertime.xschem --kit sky130`, then `signoff sim signoff/sram_sky130.toml slice_rw --corner tt,ss_hot,ff_cold -j 2`, commit 9fa6d34). The separations and levels are read from slice_rw.txt of each run by linear interpolation.
+
+| Figure | tt | ss_hot | ff_cold |
+|--------|----|--------|---------|
+| wrong_bits of 23 samples | 0 | 0 | 0 |
+| SAE at VDD/2 after the wordline starts to rise | 112 ps to 132 ps | 172 ps to 192 ps | 92 ps to 102 ps |
+| SBL minus SBLB when SAE crosses VDD/2 | 108.8 mV to 113.3 mV | 108.0 mV to 117.3 mV | 101.8 mV to 117.2 mV |
+| least OUT or OUTB in a write cycle | 1.784 V | 1.609 V | 1.957 V |
+| slowest restore of SBL, SBLB, OUT and OUTB to 0.95 VDD after PRE_B falls | 1.28 ns | 1.65 ns | 1.04 ns |
+
+The row slice_errors is met at all three corners, and the post script accepted every run: the sense lines and the outputs stood at VDD, each pair within 0.2 mV, at the end of every precharge. The split when SAE crosses VDD/2 lies just above the trigger of 100 mV, as the bench's SAE source gives it, and the latch decides on this split. The outputs fall by at most 1.2% of VDD in a write, and the restore after a write is set by the bitlines alone. The previous circuit restored its outputs through the mux and did not finish within the precharge of 5.35 ns at ss_hot (section 1.4).
+
+The same commit gave the slice 814.977 µm² and a clean LVS (`signoff run build/scratch/sa_slice.toml --only drc,lvs,pex`). Its DRC flags one fault, the least area of fourth metal at the SAE stack (x = 1.51 µm), which stands alone because the present output latch has no SAE pin to join it to. The slice on commit d11a16a shows the same fault.
+
+Note that the gates of the input pair load the sense lines more than the isolation devices did, so SAE fires 20 ps to 70 ps later after the wordline rises than on commit d11a16a, whose SAE crossed VDD/2 82 ps to 102 ps (tt), 102 ps to 172 ps (ss_hot) and 66 ps to 82 ps (ff_cold) after it. The trace of the bench holds a point every 10 ps, so these times are read to about 10 ps.
+
+## 8 Faults
+
+### 8.1 sa_input_4x
+
+tests/faults/sa_input_4x.patch sets input_blb_width to 128000 in the sizes table, four times input_bl_width, which widens the input device gated by BLB in the schematic and the layout alike. The fault was applied to a copy of commit 5908812 and run as its [[fault]] entry runs, with its build command and then `signoff sim signoff/sram_sky130.toml sa_offset --corner tt --samples 40 -j 2`. The following table gives the offset.
 
 | Figure | Value | Limit |
 |--------|-------|-------|
-| mean | −9.28 mV | |
-| sigma (row sa_offset_sigma) | 5.92 mV | at most 12 mV |
-| mean − 3 sigma (row sa_offset_bound) | −27.05 mV | at least −60 mV |
-| mean + 3 sigma (row sa_offset_bound) | 8.49 mV | at most 60 mV |
-| least and greatest sample | −21.00 mV, 1.50 mV | |
+| offset without mismatch | +119.25 mV | |
+| sigma | 5.22 mV | at most 12 mV |
+| mean − 3 sigma | 102.29 mV | at least −60 mV |
+| mean + 3 sigma | 133.61 mV | at most 60 mV |
+| least and greatest sample | 104.50 mV, 127.00 mV | |
 
-Both offset rows are met, and the sigma meets the design target of 6 mV. Note that the sigma of 40 samples has a standard error of about 11%, so the margin to the target is within the spread of the estimate.
+The row sa_offset_bound fails with the fault. Mean + 3 sigma lies 73.61 mV beyond the upper limit, and even mean − 3 sigma lies 42.29 mV beyond it. The wider device discharges X faster, so OUT falls first unless BL is well above BLB. The row sa_offset_sigma still holds.
 
-### 8.5 Fault sa_input_4x
+### 8.2 guard_ring_missing_sense_amp
 
-tests/faults/sa_input_4x.patch was written again on the new table, with the same first lines, so that it applies to it and sets input_a_width to 3360, four times 840. The following table gives the offset with the fault applied to commit 52f59eb (the commands of section 8.1 after `git apply tests/faults/sa_input_4x.patch`, with 40 samples).
+tests/faults/guard_ring_missing_sense_amp.patch leaves the P-tap ring out of the shapes of yertime/cells/sense_amp.py. Applied to a copy of commit 5908812, `python3 -m yertime layout --kit sky130 sense_amp` and then `python3 -m yertime.checks guard_ring --kit sky130 sense_amp` exit with 1 and flag all 8 NMOS diffusions (the two tail fingers and the six segments of the two NMOS pairs) as not enclosed by a closed P-tap ring. Without the fault the check reports the cell clean.
 
-| Figure | Value | Limit |
-|--------|-------|-------|
-| mean | −50.44 mV | |
-| sigma | 5.76 mV | at most 12 mV |
-| mean − 3 sigma | −67.72 mV | at least −60 mV |
-| mean + 3 sigma | −33.16 mV | at most 60 mV |
+## 9 Tests
 
-The row sa_offset_bound still fails with the fault, now on the lower bound only. The margin is smaller than before (−103.99 mV in section 6.4), because the wider latch devices make the added input capacitance a smaller part of the load on OUT.
+The following table gives what each test module checks.
+
+| Module | Checks |
+|--------|--------|
+| tests/test_sense_amp_layout.py | width of two columns, bitline stubs at 1.165 µm and 4.525 µm, ports and rails, half spacings of rings and well, devices in the ring of their type, common centroid of the three pairs, X and Y straps over each other, PMOS segments with a drain at each end, one input device widened alone, room for the via2 pads and the supply stacks, metal in the way refused and metal just clear accepted, sizes that do not split into fingers, a missing size, the guard_ring check and the extracted devices |
+| tests/test_sense_amp_schematic.py | ports, devices and sizes of the netlist, equal pairs, one input device widened alone, the bench decks with 16 fF on each output |
+| tests/test_sense_amp_offset.py | the flip point of the post script, outputs at VDD before SAE within 0.05 VDD either way, outputs that follow the bitlines refused, and a recorded run of the extracted cell (sample 1 at tt, −16.25 mV) |
+| tests/test_sense_amp_resolve.py | the resolve time by hand, the reset within 0.05 VDD of VDD, outputs that follow the bitlines refused, and a recorded run of the extracted cell (tt and 1.8 V, 158.03 ps) |
+| tests/test_sense_amp_sizing.py | the threshold sigma of one device, the shares and the Pelgrom estimate of the input pair by hand, unequal input devices in either order, the parametric netlist, the decks, the points of the row, the slowest point in either order, and the estimate against 40 samples of the schematic within a factor of 1.5 |
+| tests/test_device.py | tracks in chosen contact slots and slots refused |
