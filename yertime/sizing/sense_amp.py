@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from yertime import kits, xschem
+from yertime.cells.sense_amp import FINGERS
 from yertime.kits import sizes as sizes_table
 from yertime.measure import MeasureError, offset, resolve
 from yertime.sizing import limits, pelgrom
@@ -472,7 +473,6 @@ def resolve_lines(result):
 
 
 def main(argv=None):
-    from yertime.cells.sense_amp import FINGERS
     parser = argparse.ArgumentParser(prog="python3 -m yertime.sizing.sense_amp",
                                      description="offset estimate and schematic resolve time of the sense amp")
     parser.add_argument("--kit", required=True)
@@ -486,12 +486,12 @@ def main(argv=None):
         for line in pelgrom_lines(found, table, FINGERS):
             print(line)
         result, = evaluate(found, [table], points, timing=not arguments.estimate)
+        drawn = Outcome(result.sizes, result.area, result.sensitivities,
+                        pair_shares(result.sizes, found.devices, result.sensitivities, found.library, FINGERS))
     except (kits.UnknownKit, sizes_table.SizesError, SizingError, MeasureError, pelgrom.MismatchError,
             RuntimeError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    drawn = Outcome(result.sizes, result.area, result.sensitivities,
-                    pair_shares(result.sizes, found.devices, result.sensitivities, found.library, FINGERS))
     lines = estimate_lines(result) + [f"with {FINGERS} fingers a device, as drawn:"] + estimate_lines(drawn)
     for line in lines + resolve_lines(result):
         print(line)
