@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from dataclasses import replace
+from operator import attrgetter
 
 import pytest
 
@@ -262,10 +263,19 @@ def test_sae_tap_with_no_room_is_none(v):
 
 def test_sae_reaches_the_latch(plan):
     places = {place.name: place for place in plan.places}
-    latch_line = places["latch"].port("SAE")[1]
-    sa_line = places["sa"].port("SAE")[1]
-    low, high = (latch_line.bottom + latch_line.top) // 2, (sa_line.bottom + sa_line.top) // 2
-    jogs = [box for box in shapes(plan, "fourth_metal")
-            if box.bottom + box.width // 2 == low and box.top - box.width // 2 == high]
-    assert len(jogs) == 1
-    assert latch_line.left <= jogs[0].left and jogs[0].right <= latch_line.right
+    latch_y = sum(attrgetter("bottom", "top")(places["latch"].port("SAE")[1])) // 2
+    sa_y = sum(attrgetter("bottom", "top")(places["sa"].port("SAE")[1])) // 2
+    jog_y = places["sa"].y
+
+    def riser(low, high):
+        found = [box for box in shapes(plan, "fourth_metal")
+                 if box.bottom + box.width // 2 == low and box.top - box.width // 2 == high]
+        assert len(found) == 1
+        return (found[0].left + found[0].right) // 2
+
+    upper, lower = riser(jog_y, sa_y), riser(latch_y, jog_y)
+    if upper != lower:
+        assert any(box.left < min(upper, lower) and box.right > max(upper, lower) and box.bottom < jog_y < box.top
+                   for box in shapes(plan, "third_metal"))
+    for x, y in ((upper, sa_y), (lower, latch_y), (upper, jog_y), (lower, jog_y)):
+        assert any(box.left < x < box.right and box.bottom < y < box.top for box in shapes(plan, "third_via"))

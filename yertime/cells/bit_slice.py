@@ -280,8 +280,9 @@ def plan(kit, sizes):
         shapes += bend("third_metal", start, end, route_width)
         labels.append((name, "third_metal", centred(end[0], start[1], route_width, route_width)))
 
-    # SAE of the sense amp down to the latch's SAE line, at the first place
-    # from the left edge where both via stacks clear the wiring of the parts
+    # SAE of the sense amp down to the latch's SAE line. Each via stack takes
+    # the first place from the left edge where it clears the wiring of its
+    # part, and a third-metal jog at the parts' shared edge joins the two.
     _, sae_line = sa_place.port("SAE")
     sae_role = port_boxes(sa, "SAE")[0][0]
     latch_role, latch_line = latch_place.port("SAE")
@@ -290,14 +291,20 @@ def plan(kit, sizes):
     sae_pad = pad(stack(v, grid, 0, 0, 0, 3), "third_metal").width // 2
     first = sae_width // 2 + v.space[3] // 2
     last = min(out_xs) - route_width // 2 - v.space[2] - sae_pad
-    sae_x = clear_x(range(first - first % grid, last, grid), [
-        (sa_place, sae_line, level(sae_role), centre_y(sae_line)),
-        (latch_place, latch_line, level(latch_role), centre_y(latch_line))], v, grid)
-    if sae_x is None:
+    places_x = range(first - first % grid, last, grid)
+    sa_x = clear_x(places_x, [(sa_place, sae_line, level(sae_role), centre_y(sae_line))], v, grid)
+    latch_x = clear_x(places_x, [(latch_place, latch_line, level(latch_role), centre_y(latch_line))], v, grid)
+    if sa_x is None or latch_x is None:
         raise LayoutError("bit_slice: no room for the SAE via stacks left of the output routes")
-    shapes += stack(v, grid, sae_x, centre_y(sae_line), level(sae_role), 3)
-    shapes += stack(v, grid, sae_x, centre_y(latch_line), level(latch_role), 3)
-    shapes += line("fourth_metal", (sae_x, centre_y(latch_line)), (sae_x, centre_y(sae_line)), sae_width)
+    jog_y = sa_place.y
+    shapes += stack(v, grid, sa_x, centre_y(sae_line), level(sae_role), 3)
+    shapes += stack(v, grid, latch_x, centre_y(latch_line), level(latch_role), 3)
+    shapes += line("fourth_metal", (sa_x, jog_y), (sa_x, centre_y(sae_line)), sae_width)
+    shapes += line("fourth_metal", (latch_x, centre_y(latch_line)), (latch_x, jog_y), sae_width)
+    if sa_x != latch_x:
+        shapes += stack(v, grid, sa_x, jog_y, 2, 3, along="x")
+        shapes += stack(v, grid, latch_x, jog_y, 2, 3, along="x")
+        shapes += line("third_metal", (min(sa_x, latch_x), jog_y), (max(sa_x, latch_x), jog_y), track_width)
     ports.append(("SAE", sae_role, sae_line, "signal"))
 
     # DIN down to the bottom edge on fourth metal
