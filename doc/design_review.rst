@@ -12,7 +12,8 @@ Design review table
 
 The following table lists the sixteen findings raised against the plan, with
 findings 1 to 9 from Design review of the plan, 10 to 13 from Second review of
-the plan and 14 to 16 from Review of the changed plan. Each row gives the
+the plan and 14 to 16 from Review of the changed plan, and two findings of the
+project's own runs, 17 and 18, which the bit slice's bench slice_rw raised. Each row gives the
 failing case, its severity, the fix that the plan now carries, the test or run
 that covers it and its state. Section numbers in the Fix column are those of
 yertime architecture. For an open finding the test or run is the one that the
@@ -82,8 +83,11 @@ the open items (yertime architecture, section 6.2) that holds it.
        through the mux (row write_time, 570.4 ps at worst against 800 ps,
        Column cells datasheet).
      - Handled in the cell: column_mux is drawn as a transmission gate and
-       passes DRC, LVS and pex, and write_time is met through it. The read
-       split through it is open until read_path is built
+       passes DRC, LVS and pex, and write_time is met through it. In the
+       extracted bit_slice, slice_rw reads and writes both columns through
+       it with 0 wrong samples of 23 at tt, ss_hot and ff_cold, with SAE at
+       a split of 100.8 mV to 118.6 mV (Bit slice datasheet, section 5.1).
+       The split rows through it are open until read_path is built
        (sram_sky130:spec:split_min).
    * - 5 Dummy column grounds every wordline
      - demo_array with a dummy cell whose wordline is tied to ground, used in
@@ -99,7 +103,10 @@ the open items (yertime architecture, section 6.2) that holds it.
        dummy_row_cell on VSS and the bitlines of dummy_column_cell on VDD.
        LVS of demo_array and replica_timing, and demo_rw row pattern_errors,
        follow with those parts.
-     - Handled for the dummy cells and tiled_array. Open for demo_array and
+     - Handled for the dummy cells, tiled_array and bit_slice, whose LVS
+       matches with the wordlines of its two dummy rows on VSS and whose
+       array passes the edge_dummies check on its top and bottom edges (the
+       fault edge_dummies_missing_slice is caught). Open for demo_array and
        replica_timing (v0.1-sky130:cell:demo_array,
        v0.1-sky130:cell:replica_timing).
    * - 6 Write margin measured from the metastable point
@@ -221,11 +228,13 @@ the open items (yertime architecture, section 6.2) that holds it.
      - Open. The precharge cell and its row precharge_restore are met
        (268.2 ps at worst against 500 ps), but pre_b comes from
        replica_timing, which is not built (v0.1-sky130:cell:replica_timing).
-       dout_latch is a NAND set/reset latch that holds while both sense-amp
-       outputs are high, so it keeps dout through the reset and through
-       writes (row latch_errors, 0 at 15 points, Output latch datasheet). It
-       does not close while SAE is high and relies on the sense amp holding
-       its decision until SAE falls, which the gating of pre_b gives.
+       dout_latch takes the sense-amp outputs only while SAE is high and
+       holds dout through the reset and every write (row latch_errors, 0 at
+       15 points, Output latch datasheet). The bench slice_rw asserts pre_b
+       only after the wordline and SAE have fallen, its post refuses a run
+       that does not, and it samples dout after SAE falls and after each
+       write: 0 wrong samples of 23 at tt, ss_hot and ff_cold on the
+       extracted bit_slice (row slice_errors).
    * - 15 The demo_rw cap cannot be met on SG13G2
      - The 32-cycle pattern took 90 s at ss_hot on SKY130 without parasitics,
        which puts the slowest SG13G2 corner near 180 s against a cap of 90 s.
@@ -255,6 +264,37 @@ the open items (yertime architecture, section 6.2) that holds it.
      - Handled for tiled_array. Open for demo_array and its RBL stack
        (v0.1-sky130:cell:demo_array).
 
+   * - 17 The output latch takes write data
+     - In a write with SAE low, the isolation devices of the first sense amp
+       passed the pulled-down sense line to OUT or OUTB, and the enable-free
+       NAND latch loaded it. latch_hold with write-throughs gave
+       held_errors = 20 at tt (commit 04ac440).
+     - Every write can corrupt dout.
+     - dout_latch gates its inputs with SAE (OAI21 gates and an SAE
+       inverter), and the StrongARM sense amp holds both outputs at VDD
+       while SAE is low.
+     - latch_hold with write-throughs (row latch_errors, 0 at 15 points,
+       latch_delay 166.82 ps at worst). slice_rw samples dout after each
+       write that follows a read (row slice_errors).
+     - Handled.
+   * - 18 The isolation sense amp cannot read a real column
+     - slice_rw with SAE at a 100 mV split on SBL and SBLB: the latch nodes
+       of the first sense amp, which followed the sense lines through two
+       0.84 µm isolation devices, stood 5 mV to 14 mV apart when the sense
+       lines stood 220 mV to 340 mV apart, and every read returned the held
+       data (13 wrong samples of 23 at tt, ss_hot and ff_cold on the
+       schematic, commit 850cf48). The precharge left SBL at 1.584 V after
+       5.35 ns at ss_hot on the extracted slice (commit d11a16a).
+     - Every read of complementary data fails.
+     - The sense amp is a StrongARM latch with its input pair on the sense
+       lines and reset devices on its outputs and inner nodes (Sense
+       amplifier datasheet, section 1).
+     - slice_rw on the extracted bit_slice (row slice_errors, 0 wrong
+       samples of 23 at tt, ss_hot and ff_cold, commit e9fb754), with
+       sa_offset_sigma 9.83 mV, sa_offset_bound −37.82 mV to 21.17 mV and
+       sa_resolve 225.25 ps at worst on the extracted sense amp.
+     - Handled for the slice. The split rows follow with read_path
+       (sram_sky130:spec:split_min).
 
 2 Run times
 ===========

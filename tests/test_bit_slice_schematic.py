@@ -28,8 +28,7 @@ SLICE = [
     "xdriver SBL SBLB DIN WE VDD VSS write_driver",
     "xsa SBL SBLB SAE OUT OUTB VDD VSS sense_amp",
 ]
-LATCH_NOW   = "xlatch OUT OUTB DOUT VDD VSS dout_latch"
-LATCH_LATER = "xlatch OUT OUTB SAE DOUT VDD VSS dout_latch"
+LATCH = "xlatch OUT OUTB SAE DOUT VDD VSS dout_latch"
 
 
 def generator(path):
@@ -103,32 +102,13 @@ def test_slice_parts_and_nets(tmp_path):
     lines = top(netlist(tmp_path, "bit_slice"), "bit_slice")
     assert lines[0].split()[2:] == list(bit_slice.PORTS)
     parts = [line for line in lines if line.startswith("x")]
-    assert parts == SLICE + [LATCH_NOW]
+    assert parts == SLICE + [LATCH]
 
 
 def test_slice_carries_every_probe(tmp_path):
     lines = top(netlist(tmp_path, "bit_slice"), "bit_slice")
     nets = {word for line in lines if line.startswith("x") for word in line.split()[1:-1]}
     assert set(bit_slice.PROBES) <= nets
-
-
-def test_latch_takes_sae_once_its_symbol_has_it(tmp_path, monkeypatch):
-    source = tmp_path / "source"
-    shutil.copytree(ROOT / "xschem", source)
-    latch = source / "cells" / "dout_latch.sym"
-    text = latch.read_text().replace(
-        "B 5 77.5 -22.5 82.5 -17.5 {name=DOUT dir=out}",
-        "B 5 -82.5 57.5 -77.5 62.5 {name=SAE dir=in}\nB 5 77.5 -22.5 82.5 -17.5 {name=DOUT dir=out}")
-    latch.write_text(text)
-    assert symbol_pins(latch) == ["OUT", "OUTB", "SAE", "DOUT", "VDD", "VSS"]
-    module = generator(CELLS / "bit_slice.py")
-    monkeypatch.setattr(module, "HERE", source / "cells")
-    (source / "cells" / "bit_slice.sch").write_text(module.schematic())
-    (source / "cells" / "dout_latch.sch").write_text(
-        (source / "cells" / "dout_latch.sch").read_text().replace(
-            "lab=DOUT}", "lab=DOUT}\nC {ipin.sym} -600 600 0 0 {name=psae lab=SAE}", 1))
-    lines = top(netlist(tmp_path, "bit_slice", source), "bit_slice")
-    assert [line for line in lines if line.startswith("xlatch")] == [LATCH_LATER]
 
 
 def test_pin_without_a_net_is_refused(tmp_path, monkeypatch):

@@ -18,9 +18,8 @@ ROOT   = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "sram_sky130.toml"
 NAMES  = cells.cell_names("sky130")
 
-# schematics of cells not registered yet, with their declared order
+# schematics of parts that are no cell of their own, with their declared order
 UNREGISTERED = {
-    "bit_slice":   bit_slice.PORTS,
     "slice_array": port_order(bitcell.PORTS, bit_slice.ARRAY_ROWS, bit_slice.ARRAY_COLUMNS),
 }
 

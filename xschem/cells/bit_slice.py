@@ -48,8 +48,6 @@ def instances():
                   {"BL": "SBL", "BLB": "SBLB", "SAE": "SAE", "OUT": "OUT", "OUTB": "OUTB",
                    "VDD": "VDD", "VSS": "VSS"}))
 
-    # The latch takes SAE only once its symbol has that pin, so that the
-    # slice follows the latch's port list as it stands.
     found.append(("xlatch", "dout_latch", 600, 1300,
                   {"OUT": "OUT", "OUTB": "OUTB", "SAE": "SAE", "DOUT": "DOUT", "VDD": "VDD", "VSS": "VSS"}))
     return found

@@ -27,36 +27,78 @@ slice_array is a tiled array (Edge dummies and tiled array, SKY130, section 4) o
 
 The two column muxes join the selected column to one pair of sense lines, SBL and SBLB. Column c is selected with COLc high on its NMOS fingers and COLc_B low on its PMOS fingers. Only one column may be selected at a time, and the selects must change only while PRE_B is asserted, so that a precharged column meets precharged sense lines.
 
-The write driver, the sense amp and the output latch sit on the sense lines and serve both columns. In a write, the driver pulls SBL low for DIN = 0 and SBLB low for DIN = 1, and the mux passes the low level to the bitline of the selected column. In a read, the selected cell discharges one bitline, and the mux passes the split to SBL and SBLB. While SAE is low, the sense amp passes SBL to OUT and SBLB to OUTB through its input devices. When SAE rises, it isolates OUT and OUTB from the sense lines and resolves them, and the output latch takes the result to DOUT. The bitline precharge also restores the sense lines and the sense-amp outputs through the mux of the selected column, because the slice has no other precharge.
+The write driver, the sense amp and the output latch sit on the sense lines and serve both columns. In a write, the driver pulls SBL low for DIN = 0 and SBLB low for DIN = 1, and the mux passes the low level to the bitline of the selected column. In a read, the selected cell discharges one bitline, and the mux passes the split to SBL and SBLB. The sense amp is a StrongARM latch whose input pair has its gates on SBL and SBLB (Sense amplifier, SKY130, section 1). While SAE is low, its reset devices hold OUT and OUTB at VDD, whatever the sense lines do. When SAE rises, it resolves the split on its gates at that moment, and the output on the side of the lower sense line falls. The output latch takes that fall to DOUT only while SAE is high (Output latch, SKY130, section 1), so a write, in which SAE stays low, leaves DOUT as it was.
 
-The inner nets BL0, BLB0, BL1, BLB1, SBL, SBLB, OUT and OUTB carry these names in the schematic (PROBES in yertime/cells/bit_slice.py), so that benches can probe them as v(xdut.sbl).
+The bitline precharge restores the sense lines through the mux of the selected column. The sense amp loads the sense lines only with the gates of its input pair.
+
+The inner nets BL0, BLB0, BL1, BLB1, SBL, SBLB, OUT and OUTB carry these names in the schematic and in the layout (PROBES in yertime/cells/bit_slice.py), so that benches can probe them as v(xdut.sbl) after extraction too.
 
 ### 1.4 Schematic generator
 
-xschem/cells/bit_slice.py writes bit_slice.sch and bit_slice.sym. It reads PORTS and the pins of each symbol by name and labels every pin with its net, so a change of a part's port list reaches the slice on the next run. A pin with no net stops the generator, and so does a port or probe net that lands on no pin. The output latch is given SAE as well. The present dout_latch symbol has no SAE pin, so SAE drives only the sense amp. The latch takes SAE as soon as its symbol has a pin of that name.
+xschem/cells/bit_slice.py writes bit_slice.sch and bit_slice.sym. It reads PORTS and the pins of each symbol by name and labels every pin with its net, so a change of a part's port list reaches the slice on the next run. A pin with no net stops the generator, and so does a port or probe net that lands on no pin. SAE drives both the sense amp and the output latch.
 
 ## 2 Ports
 
-The following table lists the ports of bit_slice in netlist order, the order of PORTS and of bit_slice.sym.
+The following table lists the ports of bit_slice in netlist order, the order of PORTS, of bit_slice.sym and of the sign-off configuration. Section 3.3 gives where each lies.
 
 | Port | Layer | Direction | Function |
 |------|-------|-----------|----------|
-| WL0 to WL15 | see section 3 | input | wordlines of rows 0 to 15 of both columns |
-| PRE_B | see section 3 | input | precharge of both columns, active low |
-| COL0 | see section 3 | input | select of column 0, NMOS fingers of its mux |
-| COL0_B | see section 3 | input | select of column 0, PMOS fingers of its mux, active low |
-| COL1 | see section 3 | input | select of column 1, NMOS fingers of its mux |
-| COL1_B | see section 3 | input | select of column 1, PMOS fingers of its mux, active low |
-| WE | see section 3 | input | write enable |
-| DIN | see section 3 | input | write data |
-| SAE | see section 3 | input | sense enable, active high |
-| DOUT | see section 3 | output | read data, held from one read to the next |
-| VDD | see section 3 | supply | all cells |
-| VSS | see section 3 | ground | all cells and the wordlines of the dummy rows |
+| WL0 to WL15 | metal2 | input | wordlines of rows 0 to 15 of both columns |
+| PRE_B | metal2 | input | precharge of both columns, active low |
+| COL0 | metal3 | input | select of column 0, NMOS fingers of its mux |
+| COL0_B | metal3 | input | select of column 0, PMOS fingers of its mux, active low |
+| COL1 | metal3 | input | select of column 1, NMOS fingers of its mux |
+| COL1_B | metal3 | input | select of column 1, PMOS fingers of its mux, active low |
+| WE | metal2 | input | write enable |
+| DIN | metal4 | input | write data |
+| SAE | metal1 | input | sense enable, active high |
+| DOUT | metal2 | output | read data, held from one read to the next |
+| VDD | metal4 | supply | all cells |
+| VSS | metal4 | ground | all cells and the wordlines of the dummy rows |
 
 ## 3 Layout
 
-The layout section follows with the drawn cell.
+### 3.1 Floor plan
+
+The layout is generated by yertime/cells/bit_slice.py. It places every part as an instance of its own cell, with their outlines abutting, and draws only the routes between them. The slice is two bitcell columns wide (11.380 µm for the present bitcell) and 72.725 µm tall. The following table gives the parts from the bottom edge up.
+
+| Part | Instance | Lower edge | Height | Placement |
+|------|----------|------------|--------|-----------|
+| dout_latch | latch | 0 | 14.920 µm | mirrored in x when the outputs of the sense amp would otherwise cross |
+| sense_amp | sa | 14.920 µm | 25.220 µm | spans both columns |
+| write_driver | driver | 40.140 µm | 6.510 µm | under the mux of column 0, the second column left empty |
+| column_mux | mux0, mux1 | 46.650 µm | 5.520 µm | column 1 mirrored in x |
+| precharge | pre0, pre1 | 52.170 µm | 3.275 µm | column 1 mirrored in x |
+| slice_array | array | 55.445 µm | 17.280 µm | 16 rows, a dummy row above and below |
+
+The array is drawn by the tiled-array generator with dummy rows on its top and bottom edges and no dummy columns, because slices abut side by side in the demo array. The bitlines run straight down on first metal from the array through the precharge into the mux. The sense lines SBL and SBLB leave the mux of column 0 at the bitline positions, pass through the write driver on first metal and enter the sense amp at its top edge. The sense-line tracks of the two muxes meet at the shared column edge on second metal, which makes the 2:1 mux.
+
+### 3.2 Routes
+
+The slice draws three kinds of routes above the parts, on third and fourth metal, which no part uses.
+
+- Column selects. The select lines of each mux stop inside the cell. Four tracks on third metal (COL0, COL1, COL0_B, COL1_B from the bottom) cross the whole slice over the mux, and a fourth-metal jog joins each track to the select line of its own column through a via stack. The tracks reach both side edges, so that abutting slices share them.
+- Sense-amp outputs. OUT and OUTB leave the sense amp on second metal at its SAE line. A third-metal route runs from each across to the latch input of the same name and down to it. The latch is mirrored in x, because on the present cells the two outputs of the sense amp lie in the other order from the latch inputs, and the routes then do not cross.
+- SAE, DIN and supplies. SAE is tapped from the sense amp's first-metal line and from the latch's second-metal SAE line, each at the first place from the left edge where its via stack clears the wiring of that part, both left of the output routes. Two fourth-metal risers and a third-metal jog at the shared edge of the two parts join the taps, at x = 1.500 µm on the sense amp and x = 0.315 µm on the latch in the present cells. DIN leaves the write driver through a via stack and runs down on fourth metal to the bottom edge. VDD and VSS run on two fourth-metal straps from the bottom edge. The VDD strap is tapped on each supply line of the latch, the sense amp, the write driver and the mux, and on a second-metal jumper that joins the four VDD lines of the array where they end in the precharge. The VSS strap is tapped on the same parts and on every ground line of the array, because the bitcell joins the ground lines above and below it only through the substrate.
+
+Write-driver lines WE, VDD and VSS are carried across the empty second column on second metal, so that abutting slices join them. Every via stack has the tile sizes and enclosures of the kit's rules (the `stack` function), and metals between the ends of a stack are padded to their least area.
+
+### 3.3 Ports and probes
+
+The following table gives the layer and place of each port.
+
+| Port | Layer | Place |
+|------|-------|-------|
+| WL0 to WL15 | metal2 | the wordlines of the array, across the slice |
+| PRE_B | metal2 | across the precharge |
+| COL0, COL1, COL0_B, COL1_B | metal3 | tracks across the mux |
+| WE | metal2 | across the write driver |
+| DIN | metal4 | bottom edge |
+| SAE | metal1 | across the sense amp |
+| DOUT | metal2 | bottom edge |
+| VDD, VSS | metal4 | straps from the bottom edge |
+
+The inner nets BL0, BLB0, BL1, BLB1, SBL, SBLB, OUT and OUTB carry labels in the top cell, so that benches can probe them after extraction.
 
 ## 4 Bench slice_rw
 
@@ -97,7 +139,7 @@ Every operation takes one cycle of 7 ns. A cycle starts as PRE_B rises and ends 
 
 These are the rules of Review of the changed plan, finding 14 (Design review table, section 4.2). PRE_B is asserted only after the wordline and SAE have fallen, SAE falls before PRE_B, and the column select changes only while PRE_B is asserted.
 
-The cycle was chosen at ss_hot (1.62 V, 125 °C). The column benches restore a full-swing bitline in less than 300 ps and write a cell in less than 600 ps at every corner and supply (Column cells, SKY130, section 5.2). In the slice, however, the precharge must also restore SBL, SBLB and the sense-amp outputs through the mux and the sense amp's input devices, and this takes much longer. Section 5.4 gives the times. The access of 1.4 ns and the precharge of 5.35 ns leave 1.0 ns over the slowest write and 1.8 ns over the slowest restore at ss_hot. One run at ss_hot took 32 s on one core.
+The cycle was chosen at ss_hot (1.62 V, 125 °C). The column benches restore a full-swing bitline in less than 300 ps and write a cell in less than 600 ps at every corner and supply (Column cells, SKY130, section 5.2). The cycle was set while the slice still carried the isolation sense amp, which restored its outputs through the mux and took 2.50 ns to do so at ss_hot (section 5.6). The access of 1.4 ns and the precharge of 5.35 ns left 1.0 ns over the slowest write and 1.8 ns over that restore. The StrongARM sense amp resets its own outputs, and the precharge then restores only the bitlines and the sense lines. One run at ss_hot took 32 s on one core.
 
 ### 4.4 Sequence
 
@@ -137,9 +179,38 @@ The row slice_errors of signoff/sram_sky130.toml requires wrong_bits to be 0 at 
 
 ## 5 Figures
 
-### 5.1 Runs
+### 5.1 Extracted slice
 
-`signoff sim signoff/sram_sky130.toml slice_rw --corner tt --schematic` stops with "bit_slice is not in library.cells and has no [[cell]] entry", because the cell entry comes with the layout. The figures of this section therefore come from a scratch configuration, build/scratch/slice_sky130.toml, which includes the project's configuration and adds one entry.
+The figures of this section come from the extracted slice with the StrongARM sense amp and the output latch with its SAE input, on commit e9fb754, made with the following commands.
+
+```
+python3 -m yertime kit --kit sky130
+python3 -m yertime layout --kit sky130
+python3 xschem/benches/slice_rw.py
+python3 -m yertime.xschem --kit sky130
+signoff run build/dev/slice.toml --only drc,lvs,pex
+signoff sim signoff/sram_sky130.toml slice_rw --corner tt,ss_hot,ff_cold -j 3
+```
+
+build/dev/slice.toml is a scratch configuration that includes the limits file and lists bit_slice alone. The slice is clean in Magic's full rules and the kit's KLayout deck, its LVS matches, and the extraction gives 310.7 fF of wiring. The following table gives the bench. The split is SBL minus SBLB in magnitude when SAE crosses VDD/2, over the eight reads of each run, read from slice_rw.txt by linear interpolation.
+
+| Corner | wrong_bits | samples | Split at SAE |
+|--------|------------|---------|--------------|
+| tt | 0 | 23 | 108.4 mV to 112.3 mV |
+| ss_hot | 0 | 23 | 107.4 mV to 118.4 mV |
+| ff_cold | 0 | 23 | 100.8 mV to 118.6 mV |
+
+The row slice_errors is met at all three corners, and the post script accepted every run, so the precharge restored the sense lines and the sense-amp outputs before every access. The split lies just above the 100 mV trigger of the bench's SAE source, which is the split that the read was asked to resolve.
+
+### 5.2 First read with the isolation sense amp
+
+The slice was first simulated with the sense amp that passed the sense lines to its latch nodes through two isolation devices, and with the output latch without an SAE input. Every read failed. That sense amp was replaced (Sense amplifier, SKY130, section 1.4), and the output latch gained its SAE input (Output latch, SKY130, section 1). Sections 5.3 to 5.8 keep the runs that found the faults.
+
+On the extracted slice of commit d11a16a, with the same bench, the post script refused the runs at tt and ss_hot, because the precharge did not restore the sense lines and the outputs in time (SBL at 1.584 V after the 5.35 ns precharge at ss_hot), and ff_cold gave 13 wrong samples of 23.
+
+### 5.3 Runs on the schematic
+
+`signoff sim` refuses a bench whose cell has no [[cell]] entry, and the entry came with the layout. The runs on the schematic therefore came from a scratch configuration, build/scratch/slice_sky130.toml, which includes the project's configuration and adds one entry.
 
 ```
 include = "signoff/sram_sky130.toml"
@@ -150,7 +221,7 @@ ports  = "WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 
 layout = ""
 ```
 
-Every run is on the schematic of commit 850cf48, with the present dout_latch (no SAE input). The runs were made with the following commands.
+Every run of sections 5.4 to 5.7 is on the schematic of commit 850cf48, with the isolation sense amp and the output latch without SAE. The runs were made with the following commands.
 
 ```
 python3 -m yertime kit --kit sky130
@@ -159,7 +230,7 @@ signoff sim build/scratch/slice_sky130.toml slice_rw --corner tt,ss_hot,ff_cold 
 signoff sim build/scratch/slice_sky130.toml slice_rw --corner tt,ss_hot,ff_cold --schematic -j 2 --at sae_split=0.15,0.2,0.25,0.3,0.4
 ```
 
-### 5.2 Bench as specified
+### 5.4 Bench as specified
 
 The following table gives the figures of the first command, with SAE at a 100 mV split.
 
@@ -181,7 +252,7 @@ The following table gives the separation of the sense lines and of the sense-amp
 
 The sense lines pass 100 mV 39 ps (ff_cold) to 62 ps (ss_hot) after the wordline starts to rise, and by the time SAE reaches VDD/2 they are 220 mV to 340 mV apart. OUT and OUTB follow the sense lines only through the 0.84 µm input devices of the sense amp, which load them with the latch devices and the inputs of the output latch. They are only 5 mV to 14 mV apart as SAE rises, and the latch resolves against them in every read of 1. Note that the sense lines of the schematic carry no wiring, which makes their fall faster than in the drawn slice.
 
-### 5.3 Trigger sweep
+### 5.5 Trigger sweep
 
 The following table gives wrong_bits of the second command, with the trigger split sae_split raised in steps.
 
@@ -194,9 +265,9 @@ The following table gives wrong_bits of the second command, with the trigger spl
 | 0.30 V | 0 | 0 | 0 |
 | 0.40 V | 0 | 0 | 0 |
 
-All reads were right at ss_hot from a trigger of 0.2 V, with OUT and OUTB 28 mV to 37 mV apart as SAE crossed VDD/2, and at tt and ff_cold from 0.3 V, with 50 mV to 91 mV. The sense lines were then 330 mV (ss_hot) to 940 mV (ff_cold) apart. At a trigger of 0.25 V, OUT and OUTB were 34 mV to 41 mV apart, and one read failed at tt and all four reads of 1 at ff_cold. With the trigger at 0.3 V, the bench reads and writes without error at all three corners, so the failures of section 5.2 come from the read timing and not from the sequence or the sampling.
+All reads were right at ss_hot from a trigger of 0.2 V, with OUT and OUTB 28 mV to 37 mV apart as SAE crossed VDD/2, and at tt and ff_cold from 0.3 V, with 50 mV to 91 mV. The sense lines were then 330 mV (ss_hot) to 940 mV (ff_cold) apart. At a trigger of 0.25 V, OUT and OUTB were 34 mV to 41 mV apart, and one read failed at tt and all four reads of 1 at ff_cold. With the trigger at 0.3 V, the bench reads and writes without error at all three corners, so the failures of section 5.4 come from the read timing and not from the sequence or the sampling.
 
-### 5.4 Restore and write in the slice
+### 5.6 Restore and write in the slice
 
 The following table gives the restore and write times of the slice, from the decks of the runs at a trigger of 0.3 V with the bitlines, the storage nodes and the latch nodes added to their written traces, at the worst operation of each run.
 
@@ -209,11 +280,11 @@ The following table gives the restore and write times of the slice, from the dec
 
 The restore of the slice is set by the sense-amp output that a read left at 0 V, which recharges from the sense line through the input device of the sense amp. The bitlines follow, because the selected column shares its charge with the sense lines. At ss_hot the sense-amp outputs take 2.50 ns to reach 0.95 VDD, about eight times the 300 ps that a bitline alone takes.
 
-### 5.5 Writes with the present output latch
+### 5.7 Writes with the output latch without SAE
 
-The present dout_latch has no SAE input, and it sees OUT and OUTB whenever SAE is low. In a write, the sense amp passes the low sense line to OUT or OUTB through its PMOS input device, which stops at 0.85 V (ss_hot) to 0.97 V (ff_cold). The low node of the output latch then rises to 0.50 V (tt), 0.59 V (ss_hot) and 0.60 V (ff_cold) in the writes whose data differ from DOUT, and falls back when the write ends. With the trigger at 0.3 V, none of the 7 samples (c) is wrong at the three corners. The write-through failure that an unenabled latch could show did not occur in these runs, but the margin is about a third of VDD. The five wrong samples (c) of section 5.2 follow from the reads that failed, not from the writes.
+The output latch of commit 850cf48 had no SAE input, and it saw OUT and OUTB whenever SAE was low. In a write, the sense amp passes the low sense line to OUT or OUTB through its PMOS input device, which stops at 0.85 V (ss_hot) to 0.97 V (ff_cold). The low node of the output latch then rises to 0.50 V (tt), 0.59 V (ss_hot) and 0.60 V (ff_cold) in the writes whose data differ from DOUT, and falls back when the write ends. With the trigger at 0.3 V, none of the 7 samples (c) is wrong at the three corners. The write-through failure that an unenabled latch could show did not occur in these runs, but the margin is about a third of VDD. The five wrong samples (c) of section 5.4 follow from the reads that failed, not from the writes.
 
-### 5.6 Comparison
+### 5.8 Comparison
 
 The DOUT levels that the post script takes from slice_rw.txt by linear interpolation were compared once with `meas tran find v(dout) at=` at the 23 sample times, added to the deck of the tt run at a trigger of 0.3 V and run again with ngspice. The two agreed within 0.3 µV at every sample, with DOUT at each rail where the table of section 4.4 expects it, and both gave 0 wrong samples. The same comparison on the tt run at 0.1 V agreed within 0.1 pV and gave 13 wrong samples in both.
 
@@ -225,4 +296,10 @@ The same module checks that the post refuses a read whose SAE never fires, SAE i
 
 The expected bits are checked against the sources of the bench. The test reads the pwl sources and the initial states of xschem/benches/slice_rw.sch, replays them on a memory of the four cells and requires the table of operations, data and read results to come back. Swapping the WL0 and WL15 sources or the column sources makes the replay differ. The test also checks that every cell is written both ways and starts at the complement of its first write, and that DOUT moves both ways.
 
-tests/test_bit_slice_schematic.py checks that the committed schematics and symbols of tiled_array, slice_array, bit_slice and slice_rw equal what their generators write, that the banners name the generator, and that the symbols follow the declared port order. It netlists bit_slice and requires the instances and nets of section 1.1, with every probe net present. A copy of the project whose dout_latch symbol has an SAE pin gives `xlatch OUT OUTB SAE DOUT VDD VSS dout_latch`, and a latch pin with no net stops the generator. slice_array must hold 32 bitcells on their own bitlines and wordlines and 4 dummy row cells. tests/test_ports.py checks the subcircuit port order of bit_slice and slice_array, which are not registered cells yet.
+tests/test_bit_slice_schematic.py checks that the committed schematics and symbols of tiled_array, slice_array, bit_slice and slice_rw equal what their generators write, that the banners name the generator, and that the symbols follow the declared port order. It netlists bit_slice and requires the instances and nets of section 1.1, with every probe net present. The latch's line must read `xlatch OUT OUTB SAE DOUT VDD VSS dout_latch`, and a latch pin with no net stops the generator. slice_array must hold 32 bitcells on their own bitlines and wordlines and 4 dummy row cells. tests/test_ports.py checks the port order of bit_slice in its layout, schematic and sign-off entry, as for every registered cell, and the subcircuit port order of slice_array, which is a part of the slice and no cell of its own.
+
+tests/test_bit_slice.py checks the layout plan. The parts must abut from the latch up with column 1 mirrored, the slice must be two bitcell columns wide, and the array must hold 18 rows of two columns of bitcells and dummy row cells only. Every probe must be labelled over paint of its own. The latch must be mirrored when the outputs of the sense amp would cross, and kept when a latch with OUT and OUTB swapped lies in order. A part one grid step too narrow and a mux whose select lines leave no room for the four tracks are refused. Every via stack from each metal to each higher one, along either axis, must give each via its tile and the enclosures of the kit's rules, with the metals between the ends at their least area, and levels out of order are refused. The select tracks must cross the slice at their spacing, each select must reach the select line of its own column through one via and one jog, every ground line of the array must carry a via to the VSS strap, and the two output routes must not overlap. The SAE tap must skip a place where its pad would come within the spacing of a part's metal, find none where no place is clear, and join the sense amp's SAE line to the latch's through two risers and a jog.
+
+### 6.1 Fault
+
+The fault edge_dummies_missing_slice (tests/faults/edge_dummies_missing_slice.patch) draws the slice's array without its lower dummy row. Applied to a copy, with bit_slice rebuilt, the own check edge_dummies flags the bottom edge of both columns, at (2.845, 55.445) µm and (8.535, 55.445) µm on the present cells, with "no dummy beyond the core".

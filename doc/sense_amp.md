@@ -203,7 +203,7 @@ The bit slice drops vias onto the sense amp from above. The plan refuses a layou
 
 - Each of OUT and OUTB has no other second metal within 0.14 µm of a via2 pad of 0.28 µm by 0.37 µm centred on its pin.
 - The VDD rail and the VSS rail carry no other first or second metal within 0.3 µm either side of x = 5.21 µm (VDD) and x = 6.47 µm (VSS), where the slice's fourth-metal straps tap them through via stacks, and within the metal spacing above and below the rail.
-- The SAE line carries no second metal from x = 1.220 µm to 2.650 µm and from 8.730 µm to 10.160 µm. The slice drops its SAE stack there, beside the output latch's pins. With the present output latch the stack lies at x = 1.51 µm.
+- The SAE line carries no second metal from x = 1.220 µm to 2.650 µm and from 8.730 µm to 10.160 µm. The slice drops its SAE stack there, left of its output routes, and with the present cells the stack lies at x = 1.500 µm.
 - The lowest second metal lies 0.645 µm above the bottom edge, above the line of 0.615 µm kept for the output latch below, whose VDD rail and output pins reach its top edge. The VSS rail lies at 0.145 µm to 0.375 µm.
 - The n-well keeps 0.635 µm from the top edge, where the write driver above keeps its own n-well 0.635 µm inside its bottom edge.
 
@@ -314,7 +314,7 @@ The extracted cell is 1.30 times slower at its slowest point, mostly through the
 
 ## 7 Bit slice
 
-The row slice_errors (Bit slice, SKY130, section 4.5) requires 0 wrong DOUT samples at tt, ss_hot and ff_cold, with SAE fired at a 100 mV split on SBL and SBLB. The following table gives the runs on the extracted slice with the present output latch (`python3 xschem/benches/slice_rw.py`, `python3 -m yertime.xschem --kit sky130`, then `signoff sim signoff/sram_sky130.toml slice_rw --corner tt,ss_hot,ff_cold -j 2`, commit 9fa6d34). The separations and levels are read from slice_rw.txt of each run by linear interpolation.
+The row slice_errors (Bit slice, SKY130, section 4.5) requires 0 wrong DOUT samples at tt, ss_hot and ff_cold, with SAE fired at a 100 mV split on SBL and SBLB. The following table gives the runs on the extracted slice with the output latch of that commit, which had no SAE input (`python3 xschem/benches/slice_rw.py`, `python3 -m yertime.xschem --kit sky130`, then `signoff sim signoff/sram_sky130.toml slice_rw --corner tt,ss_hot,ff_cold -j 2`, commit 9fa6d34). The separations and levels are read from slice_rw.txt of each run by linear interpolation.
 
 | Figure | tt | ss_hot | ff_cold |
 |--------|----|--------|---------|
@@ -326,7 +326,7 @@ The row slice_errors (Bit slice, SKY130, section 4.5) requires 0 wrong DOUT samp
 
 The row slice_errors is met at all three corners, and the post script accepted every run: the sense lines and the outputs stood at VDD, each pair within 0.2 mV, at the end of every precharge. The split when SAE crosses VDD/2 lies just above the trigger of 100 mV, as the bench's SAE source gives it, and the latch decides on this split. The outputs fall by at most 1.2% of VDD in a write, and the restore after a write is set by the bitlines alone. The previous circuit restored its outputs through the mux and did not finish within the precharge of 5.35 ns at ss_hot (section 1.4).
 
-The same commit gave the slice 814.977 µm² and a clean LVS (`signoff run build/scratch/sa_slice.toml --only drc,lvs,pex`). Its DRC flags one fault, the least area of fourth metal at the SAE stack (x = 1.51 µm), which stands alone because the present output latch has no SAE pin to join it to. The slice on commit d11a16a shows the same fault.
+The same commit gave the slice 814.977 µm² and a clean LVS (`signoff run build/scratch/sa_slice.toml --only drc,lvs,pex`), with one DRC fault at the SAE stack that stood alone because that output latch had no SAE pin. With the output latch that takes SAE, on commit e9fb754, the slice is clean in DRC, LVS and extraction and reads without error at the three corners, with the split at SAE between 100.8 mV and 118.6 mV (Bit slice, SKY130, section 5.1).
 
 Note that the gates of the input pair load the sense lines more than the isolation devices did, so SAE fires 20 ps to 70 ps later after the wordline rises than on commit d11a16a, whose SAE crossed VDD/2 82 ps to 102 ps (tt), 102 ps to 172 ps (ss_hot) and 66 ps to 82 ps (ff_cold) after it. The trace of the bench holds a point every 10 ps, so these times are read to about 10 ps.
 
