@@ -34,7 +34,7 @@ The following table gives the behaviour of the sense amp that the latch relies o
 | SAE high, read 1 | high | falls to 0 V | loads 1 |
 | SAE high, read 0 | falls to 0 V | high | loads 0 |
 
-While SAE is low, the PMOS input devices of the sense amp join BL to OUT and BLB to OUTB (Sense amplifier, SKY130, section 1.1), so a write pulls one output low. The latch ignores it because SAE_B is high.
+The first sense amp joined BL to OUT and BLB to OUTB through PMOS input devices while SAE was low, so a write pulled one output low. The present sense amp holds both outputs at VDD while SAE is low (Sense amplifier, SKY130, section 1.3), and the latch ignores the outputs while SAE is low in any case, because SAE_B is high.
 
 The timing block must meet two rules. SAE must rise before the output falls, and the bench lets the output fall 100 ps after SAE starts to rise, which the resolve time of the sense amp exceeds. The output that falls must stay below VDD/2 for at least 300 ps before SAE falls through VDD/2. At sf_cold and 1.62 V, the slowest point, the latch loads after 190 ps and not after 170 ps (section 5). A shorter window lets DOUT follow the output and return when SAE falls, because the driver pair is faster than the latch nodes.
 
@@ -124,7 +124,7 @@ The extracted wiring of the signal nets in the same run is 8.89 fF on SAE_B, 7.5
 
 ## 3 Bench latch_hold
 
-The bench xschem/benches/latch_hold.sch holds two latches, xtrue and xreverse, each with 20 fF on DOUT for the output pin and its wire. Two sources shaped like the sense-amp outputs and one SAE source drive them. xtrue takes the outputs as OUT and OUTB, and xreverse takes them crossed, so it sees the reverse data. Every edge takes 50 ps. In a read, SAE rises, one output falls 100 ps later and stays at 0 V for 1 ns (the parameter resolve), SAE falls, and the output rises back once SAE is at 0 V. In a write-through, SAE stays low and one output falls to 0 V for 1 ns, as the write driver pulls a sense line through the open input devices of the sense amp.
+The bench xschem/benches/latch_hold.sch holds two latches, xtrue and xreverse, each with 20 fF on DOUT for the output pin and its wire. Two sources shaped like the sense-amp outputs and one SAE source drive them. xtrue takes the outputs as OUT and OUTB, and xreverse takes them crossed, so it sees the reverse data. Every edge takes 50 ps. In a read, SAE rises, one output falls 100 ps later and stays at 0 V for 1 ns (the parameter resolve), SAE falls, and the output rises back once SAE is at 0 V. In a write-through, SAE stays low and one output falls to 0 V for 1 ns, as a write did through the open input devices of the first sense amp.
 
 The following table gives the sequence. Each write-through pulls the output that would flip the data held, and each pause holds both outputs high and SAE low for 2 µs.
 
