@@ -2,9 +2,10 @@
 # dout_latch.py : SAE-gated OAI21 latch of the sense-amp outputs
 # ----------------------------------------------------------------------------
 
-from dataclasses import dataclass, fields, is_dataclass, replace
+from dataclasses import dataclass
 
 from yertime.cells import bitcell
+from yertime.cells.precharge import mirrored
 from yertime.layout import Box, Cell, LayoutError
 from yertime.layout import device
 from yertime.layout.device import row, up
@@ -92,17 +93,6 @@ class Plan:
     ports: tuple
     labels: tuple
     outline: Box
-
-
-def mirrored(value, axis):
-    """Mirror every box of a plan about the line x = axis."""
-    if isinstance(value, Box):
-        return value.mirror_x(axis)
-    if isinstance(value, tuple):
-        return tuple(mirrored(item, axis) for item in value)
-    if is_dataclass(value):
-        return replace(value, **{item.name: mirrored(getattr(value, item.name), axis) for item in fields(value)})
-    return value
 
 
 def moved(value, dx, dy):
