@@ -67,7 +67,7 @@ A dummy column cell is placed in each corner where a dummy row meets a dummy col
 
 ### 4.3 Instances
 
-The following table gives the instance names and cell names of an array. The edge_dummies check identifies core cells and dummies by them.
+The following table gives the instance names and cell names of an array. The edge_dummies check identifies core cells and dummies by their cell names.
 
 | Instance | Cell | Position |
 |----------|------|----------|
