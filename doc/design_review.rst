@@ -315,8 +315,9 @@ Each was measured on the project's machine with the command shown.
    * - CI on a clean clone
      - ``taskset -c 0,1 bash .ci/run``
      - 51 s at commit 73baf38, 63 s at commit 1fbde10, 157 s at commit
-       df103c5, 354 s at commit 018a739, 555 s at commit 56c50d2, each as
-       printed by .ci/run ("CI time")
+       df103c5, 354 s at commit 018a739, 555 s at commit 56c50d2, 536 s
+       at commit 4ec626d and 575 s at commit d1dc73f, each as printed by
+       .ci/run ("CI time")
 
 The CI runs used a clean clone with an empty HOME, first of commit 73baf38
 ("Tile schematic generator takes the net names from the tile layout"), then
@@ -327,7 +328,10 @@ array edges and both own checks, ran 670 tests in 88 s and the sign-off of
 eight cells with three faults. The run at 56c50d2, after the column cells,
 the output latch, the wordline driver, the replica cell and the sense amp,
 ran 1000 tests in 227 s and the sign-off of 17 cells with five faults, well
-inside the 60 minutes of CI. At that commit
+inside the 60 minutes of CI. The run at d1dc73f, after the bit slice with its
+StrongARM sense amp and its output latch with SAE, ran 1172 tests in 210 s,
+the sign-off of 18 cells with the slice_rw bench at three corners, and six
+faults. At that commit
 the sign-off runs the bitcell benches snm and write_margin, DRC and LVS of the
 bitcell and its tile, and the fault poly_spacing. The CI limit is 60 minutes
 (yertime architecture, section 6.3). The benches of the sense amp, the read
