@@ -629,8 +629,8 @@ def with_entry(monkeypatch, name, **fields):
 
 def test_bit_slice_entry():
     entry = edge_dummies.ARRAYS["sky130"]["bit_slice"]
-    assert entry == Array(core="bitcell", row_dummy=ROW_DUMMY, edges=bit_slice.ARRAY_EDGES)
-    assert entry.edges is bit_slice.ARRAY_EDGES
+    assert entry == Array(core="bitcell", row_dummy=ROW_DUMMY, edges=("bottom", "top"))
+    assert set(entry.edges) == set(bit_slice.ARRAY_EDGES)
     assert edge_dummies.listed_sides(entry) == (["bottom", "top"], [])
 
 

@@ -7,7 +7,6 @@ from typing import NamedTuple
 
 import klayout.db as db
 
-from yertime.cells import bit_slice
 from yertime.checks import CheckError, gds, layers, over_cells
 
 NAME = "edge_dummies"
@@ -34,13 +33,15 @@ class Array(NamedTuple):
     edges:        tuple = EDGES
 
 
-# core and dummy cells of each array, and the edges that carry dummies
+# Core and dummy cells of each array, and the edges that carry dummies. The
+# edges are stated here, apart from the drawing, so that a slice drawn
+# without one of its dummy rows is flagged.
 ARRAYS = {
     "sky130": {
         "tiled_array": Array(core="bitcell", row_dummy="dummy_row_cell",
                              column_dummy="dummy_column_cell", corner_dummy="dummy_column_cell",
                              edges=EDGES),
-        "bit_slice":   Array(core="bitcell", row_dummy="dummy_row_cell", edges=bit_slice.ARRAY_EDGES),
+        "bit_slice":   Array(core="bitcell", row_dummy="dummy_row_cell", edges=("bottom", "top")),
     },
 }
 

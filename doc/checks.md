@@ -128,7 +128,7 @@ The pitch boxes of the core instances must form a full grid of abutting columns 
 
 ### 3.4 Inputs
 
-The arrays are listed in the table ARRAYS of yertime/checks/edge_dummies.py, by kit. Each entry names the core cell, the edges that must carry dummies and the dummy cell of each kind that a listed edge or corner needs. The edges of bit_slice are read from ARRAY_EDGES of yertime.cells.bit_slice, the module that draws its array. The following table gives the entries.
+The arrays are listed in the table ARRAYS of yertime/checks/edge_dummies.py, by kit. Each entry names the core cell, the edges that must carry dummies and the dummy cell of each kind that a listed edge or corner needs. The edges of bit_slice are stated in the table and not read from ARRAY_EDGES of yertime.cells.bit_slice, the module that draws its array, so that a slice drawn without one of its dummy rows is flagged. A test requires the two to name the same edges. The following table gives the entries.
 
 | Kit | Array | Core | Edges | Corners | Row dummy | Column dummy | Corner dummy |
 |-----|-------|------|-------|---------|-----------|--------------|--------------|
@@ -179,7 +179,7 @@ The tests are in tests/test_checks_edges.py. Most of them write the array with k
 |------|---------|
 | test_boundary_layer_matches_the_kit | a boundary layer that differs from the kit's KLayout layer properties or from the layer that Magic's GDS style fills from FIXED_BBOX |
 | test_tiled_array_entry | a change of the core, dummy or corner cells of tiled_array, of its four edges and corners, or of the list of arrays |
-| test_bit_slice_entry | a change of the core or row dummy of bit_slice, or edges typed again instead of read from ARRAY_EDGES |
+| test_bit_slice_entry | a change of the core, row dummy or edges of bit_slice, or edges that differ from ARRAY_EDGES of the drawing |
 | test_every_kit_entry_is_well_formed | an entry of the table that the check would refuse |
 | test_unknown_kit_names_the_known_ones | a kit without a boundary layer or a list of arrays |
 | test_clean_array_passes | a false flag on the 4 by 4 array with dummies on four sides, with core or dummies written first |
