@@ -246,3 +246,16 @@ def test_open_pin_fails(tmp_path):
     done = run(tmp_path, "--source", str(CASES / "open_pin"))
     assert done.returncode != 0
     assert "open_pin: xschem failed: Error: undriven node" in done.stderr
+
+
+def test_symbol_pins_give_centres_in_order(tmp_path):
+    symbol = tmp_path / "part.sym"
+    symbol.write_text("v {xschem version=3.4.7 file_version=1.2}\n"
+                      "B 5 -82.5 -22.5 -77.5 -17.5 {name=B dir=in}\n"
+                      "B 5 77.5 17.5 82.5 22.5 {name=A}\n")
+    assert xschem.symbol_pins(symbol) == [("B", -80, -20, "in"), ("A", 80, 20, "")]
+
+
+def test_symbol_pins_of_a_missing_symbol_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        xschem.symbol_pins(tmp_path / "none.sym")

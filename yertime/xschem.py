@@ -29,6 +29,16 @@ REPORTED    = re.compile(r"(?i)\b(error|fatal|failed|not found|missing|unmatched
 ROUTINE     = ("Using run time directory", "Sourcing ", "Created ")
 
 
+# a pin box of a symbol, with its name and, where given, its direction
+SYMBOL_PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)(?: dir=(\w+))?", re.MULTILINE)
+
+
+def symbol_pins(path):
+    """Centre and direction of each pin of an xschem symbol, in its order."""
+    return [(name, round((float(x0) + float(x1)) / 2), round((float(y0) + float(y1)) / 2), direction)
+            for x0, y0, x1, y1, name, direction in SYMBOL_PIN.findall(Path(path).read_text())]
+
+
 class XschemError(RuntimeError):
     pass
 

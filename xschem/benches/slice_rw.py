@@ -3,13 +3,13 @@
 # slice_rw.py : writes slice_rw.sch, reads and writes of one bit slice
 # ----------------------------------------------------------------------------
 
-import re
 import sys
 from pathlib import Path
 
 from yertime.cells.bit_slice import ARRAY_COLUMNS, ARRAY_ROWS
 from yertime.measure.slice_rw import (ACCESS, EDGE, OPERATIONS, PRECHARGE, SELECT, TRACES, TRANSIENT, WINDOW,
                                       cycle_start, stop_time)
+from yertime.xschem import symbol_pins
 
 HERE     = Path(__file__).resolve().parent
 CELLS    = HERE.parent / "cells"
@@ -18,14 +18,10 @@ SPLIT    = 0.1       # V between SBL and SBLB that fires SAE
 FIRING   = "15f"     # with 1 kOhm, a 33 ps SAE edge from 10% to 90%
 MAX_STEP = "10p"
 
-PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", re.MULTILINE)
-
 
 def pins(symbol):
     # centre of each pin of the symbol, in its order
-    text = (CELLS / f"{symbol}.sym").read_text()
-    return [(name, round((float(x0) + float(x1)) / 2), round((float(y0) + float(y1)) / 2))
-            for x0, y0, x1, y1, name in PIN.findall(text)]
+    return [(name, x, y) for name, x, y, _ in symbol_pins(CELLS / f"{symbol}.sym")]
 
 
 def picoseconds(seconds):

@@ -3,17 +3,16 @@
 # bit_slice.py : writes bit_slice.sch and bit_slice.sym
 # ----------------------------------------------------------------------------
 
-import re
 import sys
 from pathlib import Path
 
 from yertime.cells import bitcell
 from yertime.cells.bit_slice import ARRAY, ARRAY_COLUMNS, ARRAY_ROWS, PORTS, PROBES
 from yertime.primitives.tiled_array import port_order
+from yertime.xschem import symbol_pins
 
 HERE = Path(__file__).resolve().parent
 
-PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", re.MULTILINE)
 
 OUTPUTS  = ("DOUT",)
 SUPPLIES = ("VDD", "VSS")
@@ -55,9 +54,7 @@ def instances():
 
 def pins(symbol):
     # centre of each pin of the symbol, in its order
-    text = (HERE / f"{symbol}.sym").read_text()
-    return [(name, round((float(x0) + float(x1)) / 2), round((float(y0) + float(y1)) / 2))
-            for x0, y0, x1, y1, name in PIN.findall(text)]
+    return [(name, x, y) for name, x, y, _ in symbol_pins(HERE / f"{symbol}.sym")]
 
 
 def direction(port):

@@ -3,13 +3,13 @@
 # tiled_array.py : writes the tiled array schematics and symbols
 # ----------------------------------------------------------------------------
 
-import re
 import sys
 from pathlib import Path
 
 from yertime.cells import bit_slice, bitcell
 from yertime.primitives import tiled_array
 from yertime.primitives.tiled_array import PARTS, ROW_NETS, net, port_order, sites
+from yertime.xschem import symbol_pins
 
 PITCH_X = 300
 PITCH_Y = 240
@@ -25,14 +25,10 @@ ARRAYS = (
 PIN_STEP  = 20
 BODY_HALF = 60
 
-PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+)", re.MULTILINE)
-
 
 def pins(symbol):
     # centre of each pin of the symbol, in its order
-    text = (HERE / f"{symbol}.sym").read_text()
-    return [(name, round((float(x0) + float(x1)) / 2), round((float(y0) + float(y1)) / 2))
-            for x0, y0, x1, y1, name in PIN.findall(text)]
+    return [(name, x, y) for name, x, y, _ in symbol_pins(HERE / f"{symbol}.sym")]
 
 
 def banner(file_name, rows, columns):

@@ -3,25 +3,22 @@
 # wl_driver_column.py : writes wl_driver_column.sch, 16 wordline drivers
 # ----------------------------------------------------------------------------
 
-import re
 import sys
 from pathlib import Path
 
 from yertime.cells.wl_driver_column import PORTS, ROWS, net
+from yertime.xschem import symbol_pins
 
 PITCH_Y = 200
 HERE    = Path(__file__).resolve().parent
 SYMBOL  = "wl_driver"
 
-PIN = re.compile(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\w+) dir=(\w+)", re.MULTILINE)
 PINS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 
 
 def pins(symbol):
     # centre and direction of each pin of the symbol, in its order
-    text = (HERE / f"{symbol}.sym").read_text()
-    return [(name, round((float(x0) + float(x1)) / 2), round((float(y0) + float(y1)) / 2), direction)
-            for x0, y0, x1, y1, name, direction in PIN.findall(text)]
+    return symbol_pins(HERE / f"{symbol}.sym")
 
 
 def schematic():
