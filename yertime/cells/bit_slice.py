@@ -5,7 +5,7 @@
 from dataclasses import dataclass
 
 from yertime import cells
-from yertime.layout import Box, Cell, LayoutError, centred
+from yertime.layout import Box, Cell, LayoutError, centred, placement
 from yertime.primitives import tiled_array
 
 # the slice's array: 16 rows of two columns, a dummy row above and below
@@ -155,10 +155,7 @@ class Place:
     flip_x: bool = False
 
     def moved(self, box):
-        frame = self.cell.outline
-        if self.flip_x:
-            box = Box(frame.left + frame.right - box.right, box.bottom, frame.left + frame.right - box.left, box.top)
-        return box.moved(self.x - frame.left, self.y - frame.bottom)
+        return placement(self.cell, self.x, self.y, self.flip_x, False)(box)
 
     def ports(self, name):
         return [(role, self.moved(box)) for role, box in port_boxes(self.cell, name)]
@@ -226,6 +223,9 @@ def plan(kit, sizes):
 
     shapes, ports, labels = [], [], []
 
+    # fourth-metal risers, as wide as a via3 tile with its metal4 border
+    riser = even(v.tile[2] + 2 * v.around[2][1], grid)
+
     # write-driver lines across the empty second column
     driver = places["driver"]
     carried = {}
@@ -246,7 +246,6 @@ def plan(kit, sizes):
     if lowest + (len(TRACKS) - 1) * track_pitch > highest:
         raise LayoutError(f"bit_slice: {len(TRACKS)} select tracks do not fit between the mux's select lines")
     track_y = {name: lowest + number * track_pitch for number, name in enumerate(TRACKS)}
-    jog_width = even(v.tile[2] + 2 * v.around[2][1], grid)
     for column in range(ARRAY_COLUMNS):
         mux = places[f"mux{column}"]
         for name, side in ((f"COL{column}", "COL"), (f"COL{column}_B", "COL_B")):
@@ -259,8 +258,7 @@ def plan(kit, sizes):
             stub_y = stub_low if side == "COL" else stub_high
             shapes += stack(v, grid, x, stub_y, 1, 3, along="x")
             shapes += stack(v, grid, x, track_y[name], 2, 3, along="x")
-            shapes.append(("fourth_metal", Box(x - jog_width // 2, min(stub_y, track_y[name]) - jog_width // 2,
-                                               x + jog_width // 2, max(stub_y, track_y[name]) + jog_width // 2)))
+            shapes += line("fourth_metal", (x, stub_y), (x, track_y[name]), riser)
     for name in TRACKS:
         box = Box(0, track_y[name] - track_width // 2, width, track_y[name] + track_width // 2)
         shapes.append(("third_metal", box))
@@ -287,9 +285,8 @@ def plan(kit, sizes):
     sae_role = port_boxes(sa, "SAE")[0][0]
     latch_role, latch_line = latch_place.port("SAE")
     out_xs = [centre_x(latch_place.port(name, "second_metal")[1]) for name in ("OUT", "OUTB")]
-    sae_width = even(v.tile[2] + 2 * v.around[2][1], grid)
     sae_pad = pad(stack(v, grid, 0, 0, 0, 3), "third_metal").width // 2
-    first = sae_width // 2 + v.space[3] // 2
+    first = riser // 2 + v.space[3] // 2
     last = min(out_xs) - route_width // 2 - v.space[2] - sae_pad
     places_x = range(first - first % grid, last, grid)
     sa_x = clear_x(places_x, [(sa_place, sae_line, level(sae_role), centre_y(sae_line))], v, grid)
@@ -299,8 +296,8 @@ def plan(kit, sizes):
     jog_y = sa_place.y
     shapes += stack(v, grid, sa_x, centre_y(sae_line), level(sae_role), 3)
     shapes += stack(v, grid, latch_x, centre_y(latch_line), level(latch_role), 3)
-    shapes += line("fourth_metal", (sa_x, jog_y), (sa_x, centre_y(sae_line)), sae_width)
-    shapes += line("fourth_metal", (latch_x, centre_y(latch_line)), (latch_x, jog_y), sae_width)
+    shapes += line("fourth_metal", (sa_x, jog_y), (sa_x, centre_y(sae_line)), riser)
+    shapes += line("fourth_metal", (latch_x, centre_y(latch_line)), (latch_x, jog_y), riser)
     if sa_x != latch_x:
         shapes += stack(v, grid, sa_x, jog_y, 2, 3, along="x")
         shapes += stack(v, grid, latch_x, jog_y, 2, 3, along="x")
@@ -311,12 +308,11 @@ def plan(kit, sizes):
     _, din = driver.port("DIN")
     din_x, din_y = centre_x(din), din.top - v.tile[0] // 2 - v.beyond[0][0]
     shapes += stack(v, grid, din_x, din_y, 0, 3)
-    strap = even(v.tile[2] + 2 * v.around[2][1], grid)
-    shapes.append(("fourth_metal", Box(din_x - strap // 2, 0, din_x + strap // 2, din_y + strap // 2)))
-    ports.append(("DIN", "fourth_metal", Box(din_x - strap // 2, 0, din_x + strap // 2, strap), "signal"))
+    shapes.append(("fourth_metal", Box(din_x - riser // 2, 0, din_x + riser // 2, din_y + riser // 2)))
+    ports.append(("DIN", "fourth_metal", Box(din_x - riser // 2, 0, din_x + riser // 2, riser), "signal"))
 
     # supply straps on fourth metal, one for VDD and one for VSS
-    supply_width = 2 * strap
+    supply_width = 2 * riser
     vdd_x = pitch - supply_width // 2 - v.space[3] // 2
     vss_x = pitch + supply_width // 2 + v.space[3] // 2 + v.space[3]
     vdd_x -= vdd_x % grid
