@@ -103,6 +103,20 @@ def vectors(run):
     return (READ_VECTORS if run.read else ()) + (WRITE_VECTORS if run.write else ())
 
 
+def sized_header(library, corner, supply_name, supply, sizes, keys, netlist, cell):
+    """Models, temperature, supply and sizes by parameter name, and the netlisted cell."""
+    return [
+        f".lib {library} {corner.process}",
+        f".temp {corner.temp:g}",
+        f".param {supply_name}={supply:g}",
+        ".param " + " ".join(f"{key}={micrometres(sizes[key])}" for key in keys),
+        "",
+        f"* netlisted {cell}, sizes by parameter name",
+        f".include {netlist}",
+        "",
+    ]
+
+
 def deck_text(kit, corner, runs, intervals, netlist, model_library=None):
     if not runs:
         raise SizingError(f"no runs for the deck at {corner.name}")
@@ -115,15 +129,8 @@ def deck_text(kit, corner, runs, intervals, netlist, model_library=None):
 
     lines = [f"* bitcell sizing sweeps at {corner.name}"]
     lines += banner(DECK, "bitcell sizing sweeps at one corner")
+    lines += sized_header(library, corner, "supply", first.supply, first.sizes, SIZE_KEYS, netlist, "bitcell")
     lines += [
-        f".lib {library} {corner.process}",
-        f".temp {corner.temp:g}",
-        f".param supply={first.supply:g}",
-        ".param " + " ".join(f"{key}={micrometres(first.sizes[key])}" for key in SIZE_KEYS),
-        "",
-        "* netlisted bitcell, sizes by parameter name",
-        f".include {netlist}",
-        "",
         "vsupply vdd    0 {supply}",
         "vforce  forced 0 0",
     ]

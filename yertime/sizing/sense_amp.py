@@ -17,7 +17,8 @@ from yertime.cells.sense_amp import FINGERS
 from yertime.kits import sizes as sizes_table
 from yertime.measure import MeasureError, offset, resolve
 from yertime.sizing import limits, pelgrom
-from yertime.sizing.deck import DONE, WORKERS, SizingError, banner, micrometres, prepare, simulate
+from yertime.sizing.deck import (DONE, WORKERS, SizingError, banner, micrometres, output_name, prepare,
+                                 simulate, sized_header)
 
 ROOT = Path(__file__).resolve().parents[2]
 CELL = "sense_amp"
@@ -172,25 +173,14 @@ class Run:
     shifted: str = None    # the device path whose threshold moves by SHIFT
 
 
-def output_name(index):
-    return f"run_{index:04d}.txt"
-
-
 def deck_text(corner, runs, bench, netlist, library):
     if not runs:
         raise SizingError(f"no runs for the deck at {corner.name}")
     first = runs[0]
     lines = [f"* sense-amp sizing runs at {corner.name}"]
     lines += banner("sizing.sp", "sense-amp sizing runs at one corner")
+    lines += sized_header(library, corner, "vdd", first.supply, first.sizes, SIZE_KEYS, netlist, "sense amp")
     lines += [
-        f".lib {library} {corner.process}",
-        f".temp {corner.temp:g}",
-        f".param vdd={first.supply:g}",
-        ".param " + " ".join(f"{key}={micrometres(first.sizes[key])}" for key in SIZE_KEYS),
-        "",
-        "* netlisted sense amp, sizes by parameter name",
-        f".include {netlist}",
-        "",
         *bench.elements,
         "",
         ".control",
