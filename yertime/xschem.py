@@ -39,6 +39,46 @@ def symbol_pins(path):
             for x0, y0, x1, y1, name, direction in SYMBOL_PIN.findall(Path(path).read_text())]
 
 
+# box symbol of a generated cell: pins 20 apart, body 60 on each side of x = 0
+PIN_STEP  = 20
+BODY_HALF = 60
+
+
+def box_symbol(banner, ports, direction):
+    """Text of a subcircuit symbol with its outputs down the right, VDD and VSS
+    above and below and every other port down the left, pins in port order."""
+    right = [port for port in ports if direction(port) == "out"]
+    left = [port for port in ports if port not in right and port not in ("VDD", "VSS")]
+    top = -BODY_HALF
+    bottom = top + PIN_STEP * (len(left) + 1)
+    lines = ["v {xschem version=3.4.7 file_version=1.2", *banner, "}",
+             "G {}", 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+             "V {}", "S {}", "E {}",
+             f"L 4 0 {top - 20} 0 {top} {{}}", f"L 4 0 {bottom} 0 {bottom + 20} {{}}",
+             f"B 4 -60 {top} 60 {bottom} {{}}"]
+
+    places = {port: (-80, top + PIN_STEP * (index + 1)) for index, port in enumerate(left)}
+    places.update({port: (80, top + PIN_STEP * (index + 1)) for index, port in enumerate(right)})
+    places["VDD"] = (0, top - 20)
+    places["VSS"] = (0, bottom + 20)
+    for port in ports:
+        x, y = places[port]
+        if x:
+            lines.append(f"L 4 {x} {y} {x - 20 if x > 0 else x + 20} {y} {{}}")
+        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir={direction(port)}}}")
+    lines.append(f"T {{@symname}} 0 {bottom - 40} 0 0 0.25 0.25 {{hcenter=true}}")
+    lines.append(f"T {{@name}} 0 {bottom - 20} 0 0 0.2 0.2 {{hcenter=true}}")
+    for port in ports:
+        x, y = places[port]
+        if x < 0:
+            lines.append(f"T {{{port}}} -55 {y - 7.5} 0 0 0.15 0.15 {{}}")
+        elif x > 0:
+            lines.append(f"T {{{port}}} 55 {y - 7.5} 0 1 0.15 0.15 {{}}")
+    lines.append(f"T {{VDD}} 5 {top + 5} 0 0 0.15 0.15 {{}}")
+    lines.append(f"T {{VSS}} 5 {bottom - 15} 0 0 0.15 0.15 {{}}")
+    return "\n".join(lines) + "\n"
+
+
 class XschemError(RuntimeError):
     pass
 

@@ -9,17 +9,12 @@ from pathlib import Path
 from yertime.cells import bitcell
 from yertime.cells.bit_slice import ARRAY, ARRAY_COLUMNS, ARRAY_ROWS, PORTS, PROBES
 from yertime.primitives.tiled_array import port_order
-from yertime.xschem import symbol_pins
+from yertime.xschem import box_symbol, symbol_pins
 
 HERE = Path(__file__).resolve().parent
 
-
 OUTPUTS  = ("DOUT",)
 SUPPLIES = ("VDD", "VSS")
-
-# symbol outline: signal pins 20 apart on the left, DOUT on the right
-PIN_STEP  = 20
-BODY_HALF = 60
 
 
 def column_nets(column):
@@ -96,36 +91,7 @@ def schematic():
 
 
 def symbol():
-    left = [port for port in PORTS if direction(port) == "in"]
-    top = -BODY_HALF
-    bottom = top + PIN_STEP * (len(left) + 1)
-    lines = ["v {xschem version=3.4.7 file_version=1.2", *banner("bit_slice.sym"), "}",
-             "G {}", 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
-             "V {}", "S {}", "E {}",
-             f"L 4 0 {top - 20} 0 {top} {{}}", f"L 4 0 {bottom} 0 {bottom + 20} {{}}",
-             f"B 4 -60 {top} 60 {bottom} {{}}"]
-
-    # inputs down the left, outputs on the right, supplies above and below
-    places = {port: (-80, top + PIN_STEP * (index + 1)) for index, port in enumerate(left)}
-    places.update({port: (80, top + PIN_STEP * (index + 1)) for index, port in enumerate(OUTPUTS)})
-    places["VDD"] = (0, top - 20)
-    places["VSS"] = (0, bottom + 20)
-    for port in PORTS:
-        x, y = places[port]
-        if x:
-            lines.append(f"L 4 {x} {y} {x - 20 if x > 0 else x + 20} {y} {{}}")
-        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir={direction(port)}}}")
-    lines.append(f"T {{@symname}} 0 {bottom - 40} 0 0 0.25 0.25 {{hcenter=true}}")
-    lines.append(f"T {{@name}} 0 {bottom - 20} 0 0 0.2 0.2 {{hcenter=true}}")
-    for port in PORTS:
-        x, y = places[port]
-        if x < 0:
-            lines.append(f"T {{{port}}} -55 {y - 7.5} 0 0 0.15 0.15 {{}}")
-        elif x > 0:
-            lines.append(f"T {{{port}}} 55 {y - 7.5} 0 1 0.15 0.15 {{}}")
-    lines.append(f"T {{VDD}} 5 {top + 5} 0 0 0.15 0.15 {{}}")
-    lines.append(f"T {{VSS}} 5 {bottom - 15} 0 0 0.15 0.15 {{}}")
-    return "\n".join(lines) + "\n"
+    return box_symbol(banner("bit_slice.sym"), PORTS, direction)
 
 
 def main():

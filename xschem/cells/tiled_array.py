@@ -9,7 +9,7 @@ from pathlib import Path
 from yertime.cells import bit_slice, bitcell
 from yertime.primitives import tiled_array
 from yertime.primitives.tiled_array import PARTS, ROW_NETS, net, port_order, sites
-from yertime.xschem import symbol_pins
+from yertime.xschem import box_symbol, symbol_pins
 
 PITCH_X = 300
 PITCH_Y = 240
@@ -20,10 +20,6 @@ ARRAYS = (
     ("tiled_array", tiled_array.ROWS, tiled_array.COLUMNS, tiled_array.EDGES),
     (bit_slice.ARRAY, bit_slice.ARRAY_ROWS, bit_slice.ARRAY_COLUMNS, bit_slice.ARRAY_EDGES),
 )
-
-# symbol outline: pins 20 apart on the left, supplies on top and bottom
-PIN_STEP  = 20
-BODY_HALF = 60
 
 
 def pins(symbol):
@@ -68,33 +64,7 @@ def schematic(name="tiled_array", rows=tiled_array.ROWS, columns=tiled_array.COL
 
 
 def symbol(name, rows, columns):
-    ports = port_order(bitcell.PORTS, rows, columns)
-    signals = [port for port in ports if port not in ("VDD", "VSS")]
-    top = -BODY_HALF
-    bottom = top + PIN_STEP * (len(signals) + 1)
-    lines = ["v {xschem version=3.4.7 file_version=1.2", *banner(f"{name}.sym", rows, columns), "}",
-             "G {}", 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
-             "V {}", "S {}", "E {}",
-             f"L 4 0 {top - 20} 0 {top} {{}}", f"L 4 0 {bottom} 0 {bottom + 20} {{}}",
-             f"B 4 -60 {top} 60 {bottom} {{}}"]
-
-    # signal pins down the left side, supplies above and below
-    places = {port: (-80, top + PIN_STEP * (index + 1)) for index, port in enumerate(signals)}
-    places["VDD"] = (0, top - 20)
-    places["VSS"] = (0, bottom + 20)
-    for port in ports:
-        x, y = places[port]
-        if x < 0:
-            lines.append(f"L 4 -80 {y} -60 {y} {{}}")
-        lines.append(f"B 5 {x - 2.5} {y - 2.5} {x + 2.5} {y + 2.5} {{name={port} dir={direction(port)}}}")
-    lines.append(f"T {{@symname}} 0 {bottom - 40} 0 0 0.25 0.25 {{hcenter=true}}")
-    lines.append(f"T {{@name}} 0 {bottom - 20} 0 0 0.2 0.2 {{hcenter=true}}")
-    for port in signals:
-        x, y = places[port]
-        lines.append(f"T {{{port}}} -55 {y - 7.5} 0 0 0.15 0.15 {{}}")
-    lines.append(f"T {{VDD}} 5 {top + 5} 0 0 0.15 0.15 {{}}")
-    lines.append(f"T {{VSS}} 5 {bottom - 15} 0 0 0.15 0.15 {{}}")
-    return "\n".join(lines) + "\n"
+    return box_symbol(banner(f"{name}.sym", rows, columns), port_order(bitcell.PORTS, rows, columns), direction)
 
 
 def main():
