@@ -1,6 +1,6 @@
 # yertime
 
-yertime is a Python library of layout primitives and the SRAM blocks built from them, for SKY130 at 1.8 V and SG13G2 at 1.2 V. Its central block is a replica-bitline self-timing circuit that fires the sense amplifiers at a bitline split of 60 mV to 300 mV over corners, supply and mismatch, after extraction. Python writes the Magic Tcl of every layout, xschem holds every schematic and testbench, and ngspice runs every simulation.
+yertime is a Python library of layout primitives and the SRAM blocks built from them, for SKY130 at 1.8 V and SG13G2 at 1.2 V. The SKY130 primitives, column cells and bit slice are built; SG13G2 (release 0.2) is not built yet. Its central block, a replica-bitline self-timing circuit that is to fire the sense amplifiers at a bitline split of 60 mV to 300 mV over corners, supply and mismatch, after extraction, is not built yet, and neither is the 16x8 demo array; both are open items of signoff/pending. Python writes the Magic Tcl of every layout, xschem holds every schematic and testbench, and ngspice runs every simulation.
 
 ## 1 Setting up and running
 
@@ -28,7 +28,7 @@ The following tools must be on the PATH.
 
 ### 2.1 Python packages
 
-The Python packages of pyproject.toml are installed by `.ci/run` into a virtual environment under build/. The following table gives the part of the project that uses each of them. numpy, pytest and klayout are imported now. scipy, spicelib and jinja2 are not imported yet, and each comes into use with the part named in the table.
+The Python packages of pyproject.toml are installed by `.ci/run` into a virtual environment under build/. The following table gives the part of the project that uses each of them. numpy, scipy, pytest and klayout are imported now. spicelib and jinja2 are not imported yet.
 
 | Package | Use | Imported now |
 |---------|-----|--------------|
@@ -36,8 +36,8 @@ The Python packages of pyproject.toml are installed by `.ci/run` into a virtual 
 | pytest | the tests | yes |
 | klayout | the layout checks of yertime.checks, which read the built GDS through klayout.db | yes |
 | spicelib | reading the binary raw output of the transient benches read_path and demo_rw by trace name, from the replica timing block on | no |
-| scipy | hand calculations and statistics of the primitives: root finding of the current mirror's ratio with channel-length modulation, and the Pelgrom estimates of the matched pair and the sense amp | no |
-| jinja2 | templates of the regular generated decks and schematics, from the column cells on | no |
+| scipy | hand calculations of yertime.sizing: the root search and straight-line fit of the current-mirror characterisation (yertime.sizing.mirror), and the integration, interpolation and charge model of the precharge and write times (yertime.sizing.column) | yes |
+| jinja2 | templates of the regular generated decks and schematics; the generators built so far write their text from Python without it | no |
 
 ## 3 Sign-off verdict
 
@@ -52,7 +52,7 @@ The following table lists the main folders.
 | yertime/kits | layers, design rules and devices of each kit |
 | yertime/layout | shapes in nanometres and the Magic Tcl writer |
 | yertime/cells | one module per cell |
-| yertime/sizing | the bitcell sizing search |
+| yertime/sizing | the bitcell sizing search and the hand calculations of the primitives and column cells |
 | yertime/measure | figures computed from simulation output, run as bench post scripts |
 | sizes | device sizes of each kit |
 | xschem | device symbols, cell schematics and testbenches |
