@@ -1,6 +1,6 @@
 # yertime
 
-yertime is a Python library of layout primitives and the SRAM blocks built from them, for SKY130 at 1.8 V and SG13G2 at 1.2 V. The SKY130 primitives, column cells and bit slice are built; SG13G2 (release 0.2) is not built yet. Its central block, a replica-bitline self-timing circuit that is to fire the sense amplifiers at a bitline split of 60 mV to 300 mV over corners, supply and mismatch, after extraction, is not built yet, and neither is the 16x8 demo array; both are open items of signoff/pending. Python writes the Magic Tcl of every layout, xschem holds every schematic and testbench, and ngspice runs every simulation.
+yertime is a Python library of layout primitives and the SRAM blocks built from them, for SKY130 at 1.8 V and SG13G2 at 1.2 V. Its central block is to be a replica-bitline self-timing circuit that fires the sense amplifiers at a bitline split of 60 mV to 300 mV over corners, supply and mismatch, after extraction. On SKY130 every cell is built except that block and the 16x8 demo array, both open items of signoff/pending; no SG13G2 cell (release 0.2) is built yet. Python writes the Magic Tcl of every layout, xschem holds every schematic and testbench, and ngspice runs every simulation.
 
 ## 1 Setting up and running
 
